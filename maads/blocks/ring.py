@@ -1,0 +1,69 @@
+from maads.devices import Device
+from maads.draw import Cell, Rect
+from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
+from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
+from maads.rules import GRID, rule
+
+
+def ring_devices(wn_nm, wp_nm, l_nm):
+    return Device("nmos", wn_nm, l_nm), Device("pmos", wp_nm, l_nm)
+
+
+def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
+    if inverters < 2 or inverters % 2:
+        raise ValueError(f"a ring of one NAND2 needs an even number of inverters, not {inverters}")
+    nmos, pmos = ring_devices(wn_nm, wp_nm, l_nm)
+    nmos_cell, pmos_cell = device_library[nmos.name], device_library[pmos.name]
+    geometry = StageGeometry.of(nmos_cell, pmos_cell)
+    pitch = geometry.pitch
+    cell = Cell(name)
+
+    # stages
+    nand = nand2_stage(f"{name}_nand2", geometry, nmos_cell, pmos_cell)
+    cell.place(nand, 0, 0)
+    inverter = inverter_stage(f"{name}_inverter", geometry, nmos_cell, pmos_cell)
+    columns = [2 + index for index in range(inverters)]
+    for column in columns:
+        cell.place(inverter, column * pitch, 0)
+
+    # tap rows and well
+    last = columns[-1] * pitch
+    length = last + max(geometry.nmos.activ.x1, geometry.p_x + geometry.pmos.activ.x1)
+    bottom = ptap_row(length, "VSS", f"{name}_ptap")
+    top = ntap_row(length, supply, f"{name}_ntap")
+    cell.place(bottom, 0, 0)
+    cell.place(top, 0, geometry.top_tap_y)
+    well = geometry.nwell
+    cell.box("NWell", min(well.x0, -rule("NW.e")), well.y0, last + well.x1, well.y1)
+
+    # forward chain on Metal1 at the gate wire level
+    gate = geometry.gate_pad()
+    outputs = [nand.ports["Y"].rect] + [inverter.ports["Y"].rect.moved(c * pitch, 0) for c in columns]
+    inputs = [inverter.ports["A"].rect.moved(c * pitch, 0) for c in columns]
+    for driver, load in zip(outputs, inputs):
+        cell.box("Metal1", driver.x1, gate.y0, load.x0, gate.y1)
+
+    # loop back on Metal2 along the ground rail
+    tap = outputs[-1]
+    tap_via_y = geometry.n_pad("right").cy - geometry.n_pad("right").cy % GRID
+    tap_via = cell.via1(tap.cx - tap.cx % GRID, tap_via_y, vertical=True)
+    loop_input = nand.ports["B"].rect
+    # the loop input's Metal1 pad runs along x so that it stays clear of the series nmos wire below
+    loop_via = cell.via1(loop_input.cx - loop_input.cx % GRID, loop_input.cy - loop_input.cy % GRID,
+                         vertical=True, metal1_vertical=False)
+    for pads in (tap_via, loop_via):
+        cell.rect("Metal1", pads["Metal1"])
+        cell.rect("Metal2", pads["Metal2"])
+    wire = rule("Mn.a")
+    track = TAP_HEIGHT // 2 - (TAP_HEIGHT // 2) % GRID
+    cell.box("Metal2", loop_via["Metal2"].x0, track - wire // 2, tap_via["Metal2"].x1, track + wire // 2)
+    cell.box("Metal2", loop_via["Metal2"].x0, track - wire // 2, loop_via["Metal2"].x1, loop_via["Metal2"].y1)
+    cell.box("Metal2", tap_via["Metal2"].x0, track - wire // 2, tap_via["Metal2"].x1, tap_via["Metal2"].y1)
+
+    # ports
+    cell.port("ENABLE", "Metal1", nand.ports["A"].rect)
+    cell.port("OUT", "Metal1", Rect(tap.x0, tap.y1 - rule("M1.a"), tap.x1, tap.y1))
+    cell.port("VSS", "Metal1", Rect(0, 0, length, TAP_HEIGHT))
+    cell.port(supply, "Metal1", Rect(0, geometry.top_tap_y, length, geometry.height))
+    cell.box("prBoundary", min(well.x0, -rule("NW.e")), -rule("pSD.c1"), last + well.x1, well.y1)
+    return cell

@@ -1,0 +1,189 @@
+from dataclasses import dataclass
+
+from maads import layers
+from maads.draw import Cell, Rect, bounding_rect, rects_on
+from maads.primitives.tap_row import TAP_HEIGHT
+from maads.rules import GRID, rule
+
+
+def up(value):
+    return -(-value // GRID) * GRID
+
+
+@dataclass
+class DeviceShape:
+    activ: Rect
+    poly: Rect
+    channel: Rect
+    left_pad: Rect
+    right_pad: Rect
+    implant: Rect | None
+
+    @classmethod
+    def of(cls, gds_cell, implant_layer=None):
+        activ = bounding_rect(gds_cell, layers.drawing("Activ"))
+        poly = bounding_rect(gds_cell, layers.drawing("GatPoly"))
+        strips = [r for r in rects_on(gds_cell, layers.drawing("Activ")) if r.x0 <= poly.cx <= r.x1]
+        if not strips:
+            raise ValueError(f"{gds_cell.name} has no channel under its gate")
+        channel = Rect(poly.x0, min(r.y0 for r in strips), poly.x1, max(r.y1 for r in strips))
+        pads = rects_on(gds_cell, layers.drawing("Metal1"))
+        if len({(p.x0, p.y0, p.x1, p.y1) for p in pads}) != 2:
+            raise ValueError(f"{gds_cell.name} is not a one-finger device with two pads")
+        implant = bounding_rect(gds_cell, layers.drawing(implant_layer)) if implant_layer else None
+        return cls(activ, poly, channel, pads[0], pads[-1], implant)
+
+
+@dataclass
+class StageGeometry:
+    nmos: DeviceShape
+    pmos: DeviceShape
+    n_y: int
+    gate_contact_y: int
+    p_x: int
+    p_y: int
+    top_tap_y: int
+    nwell: Rect
+    pitch: int
+
+    @classmethod
+    def of(cls, nmos_cell, pmos_cell):
+        n = DeviceShape.of(nmos_cell)
+        p = DeviceShape.of(pmos_cell, "pSD")
+        tap_top = TAP_HEIGHT
+        tap_implant_top = tap_top + rule("pSD.c1")
+
+        # nmos above the substrate tap row
+        n_y = up(max(
+            tap_top + rule("Act.b") - n.activ.y0,
+            tap_implant_top + rule("pSD.d") - n.activ.y0,
+            tap_implant_top + rule("pSD.j") - n.channel.y0,
+            tap_top + rule("Gat.d") - n.poly.y0,
+            tap_top + rule("M1.b") - min(n.left_pad.y0, n.right_pad.y0),
+        ))
+        n_pad_top = n_y + max(n.left_pad.y1, n.right_pad.y1)
+
+        # gate contact between the devices
+        contact_y = up(max(
+            n_y + n.activ.y1 + rule("Cnt.e"),
+            n_pad_top + rule("M1.b") + rule("M1.c1"),
+        ))
+        gate_wire_top = contact_y + rule("Cnt.a") + rule("M1.c1")
+
+        # pmos above the gate contact, with its well clear of the nmos
+        p_x = n.poly.x0 - p.poly.x0
+        p_y = up(max(
+            contact_y + rule("Cnt.a") + rule("Cnt.e") - p.activ.y0,
+            gate_wire_top + rule("M1.b") - min(p.left_pad.y0, p.right_pad.y0),
+            n_y + n.activ.y1 + rule("NW.d") + rule("NW.c") - p.activ.y0,
+            n_y + n.activ.y1 + rule("pSD.d") - p.implant.y0,
+        ))
+        nwell_bottom = n_y + n.activ.y1 + rule("NW.d")
+
+        # well tap row above the pmos
+        top_tap_y = up(max(
+            p_y + p.activ.y1 + rule("Act.b"),
+            p_y + p.implant.y1 + rule("pSD.d1"),
+            p_y + max(p.left_pad.y1, p.right_pad.y1) + rule("M1.b"),
+            p_y + p.poly.y1 + rule("Gat.d"),
+        ))
+        width = max(n.activ.x1, p_x + p.activ.x1)
+        pitch = up(width + rule("Act.b"))
+        nwell = Rect(p_x + p.activ.x0 - rule("NW.c"), nwell_bottom,
+                     p_x + p.activ.x1 + rule("NW.c"), top_tap_y + TAP_HEIGHT + rule("NW.e"))
+        return cls(n, p, n_y, contact_y, p_x, p_y, top_tap_y, nwell, pitch)
+
+    @property
+    def height(self):
+        return self.top_tap_y + TAP_HEIGHT
+
+    def gate_pad(self):
+        center = self.nmos.poly.cx
+        half = rule("Cnt.a") // 2
+        return Rect(center - half - rule("M1.c1"), self.gate_contact_y - rule("M1.c1"),
+                    center - half + rule("Cnt.a") + rule("M1.c1"), self.gate_contact_y + rule("Cnt.a") + rule("M1.c1"))
+
+    def n_pad(self, side):
+        pad = self.nmos.left_pad if side == "left" else self.nmos.right_pad
+        return pad.moved(0, self.n_y)
+
+    def p_pad(self, side):
+        pad = self.pmos.left_pad if side == "left" else self.pmos.right_pad
+        return pad.moved(self.p_x, self.p_y)
+
+    def strap(self, top):
+        n, p = self.n_pad("right"), self.p_pad("right")
+        return Rect(min(n.x0, p.x0), n.y0, max(n.x1, p.x1), top)
+
+
+def column(cell, geometry, nmos_cell, pmos_cell, x):
+    cell.place(nmos_cell, x, geometry.n_y)
+    cell.place(pmos_cell, x + geometry.p_x, geometry.p_y)
+    n, p = geometry.nmos, geometry.pmos
+    bottom = geometry.n_y + n.poly.y1
+    top = geometry.p_y + p.poly.y0
+    pad = geometry.gate_pad()
+    half = rule("Cnt.a") // 2
+    cx = n.poly.cx
+    contact = Rect(cx - half, geometry.gate_contact_y, cx - half + rule("Cnt.a"), geometry.gate_contact_y + rule("Cnt.a"))
+    poly = Rect(n.poly.x0, min(bottom, contact.y0 - rule("Cnt.d")), n.poly.x1, max(top, contact.y1 + rule("Cnt.d")))
+    cell.rect("GatPoly", poly.moved(x, 0))
+    cell.rect("Cont", contact.moved(x, 0))
+    return cell.rect("Metal1", pad.moved(x, 0))
+
+
+def to_rail(cell, pad, rail_y0, rail_y1, x):
+    cell.box("Metal1", pad.x0 + x, min(pad.y0, rail_y0), pad.x1 + x, max(pad.y1, rail_y1))
+
+
+def inverter_stage(name, geometry, nmos_cell, pmos_cell):
+    cell = Cell(name)
+    gate = column(cell, geometry, nmos_cell, pmos_cell, 0)
+    strap = cell.rect("Metal1", geometry.strap(geometry.p_pad("right").y1))
+    to_rail(cell, geometry.n_pad("left"), 0, TAP_HEIGHT, 0)
+    to_rail(cell, geometry.p_pad("left"), geometry.top_tap_y, geometry.height, 0)
+    cell.port("A", "Metal1", gate, label=False)
+    cell.port("Y", "Metal1", strap, label=False)
+    return cell
+
+
+def nand2_stage(name, geometry, nmos_cell, pmos_cell):
+    cell = Cell(name)
+    pitch = geometry.pitch
+    gate_a = column(cell, geometry, nmos_cell, pmos_cell, 0)
+    gate_b = column(cell, geometry, nmos_cell, pmos_cell, pitch)
+
+    # series nmos: A to ground, B to the output
+    to_rail(cell, geometry.n_pad("left"), 0, TAP_HEIGHT, 0)
+    series_left, series_right = geometry.n_pad("right"), geometry.n_pad("left").moved(pitch, 0)
+    cell.box("Metal1", series_left.x0, series_left.y0, series_right.x1, series_left.y1)
+
+    # parallel pmos share their drains between the columns
+    to_rail(cell, geometry.p_pad("left"), geometry.top_tap_y, geometry.height, 0)
+    to_rail(cell, geometry.p_pad("right"), geometry.top_tap_y, geometry.height, pitch)
+    drain_left, drain_right = geometry.p_pad("right"), geometry.p_pad("left").moved(pitch, 0)
+    drains = cell.box("Metal1", drain_left.x0, drain_left.y0, drain_right.x1, drain_left.y1)
+
+    # output strap from the B nmos drain up to the gate wire level
+    strap = cell.rect("Metal1", geometry.strap(geometry.gate_pad().y1).moved(pitch, 0))
+    join_x = drains.cx - drains.cx % GRID
+    drains_via = cell.via1(join_x, drains.cy - drains.cy % GRID, vertical=False)
+    strap_via = cell.via1(strap.cx - strap.cx % GRID, geometry.gate_pad().cy, vertical=True)
+    cell.rect("Metal1", strap_via["Metal1"])
+    cell.rect("Metal2", drains_via["Metal2"])
+    cell.rect("Metal2", strap_via["Metal2"])
+    wire = rule("Mn.a")
+    cell.box("Metal2", drains_via["Metal2"].x0, drains.cy - wire // 2 - drains.cy % GRID,
+             strap_via["Metal2"].x1, drains.cy - drains.cy % GRID + wire // 2)
+    cell.box("Metal2", strap_via["Metal2"].x0, strap_via["Metal2"].y0,
+             strap_via["Metal2"].x1, drains.cy - drains.cy % GRID + wire // 2)
+
+    # both gate pads stand alone, so widen them to the Metal1 area rule
+    for gate in (gate_a, gate_b):
+        width = up(-(-rule("M1.d") // gate.height))
+        cell.box("Metal1", gate.x1 - width, gate.y0, gate.x1, gate.y1)
+
+    cell.port("A", "Metal1", gate_a, label=False)
+    cell.port("B", "Metal1", gate_b, label=False)
+    cell.port("Y", "Metal1", strap, label=False)
+    return cell

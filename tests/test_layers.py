@@ -1,0 +1,42 @@
+import os
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import pytest
+
+from maads import layers
+
+
+@pytest.fixture(scope="module")
+def kit_layers():
+    table = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    found = {}
+    for entry in ElementTree.parse(table).getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if name and source and "." in name:
+            number, datatype = source.split("@")[0].split("/")
+            found[name] = (int(number), int(datatype))
+    assert found, f"no layers read from {table}"
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(layers.DRAWING))
+def test_drawing_layer_matches_kit(kit_layers, name):
+    assert layers.drawing(name) == kit_layers[f"{name}.drawing"]
+
+
+@pytest.mark.parametrize("name", sorted(layers.PIN))
+def test_pin_layer_matches_kit(kit_layers, name):
+    assert layers.pin(name) == kit_layers[f"{name}.pin"]
+
+
+@pytest.mark.parametrize("name", sorted(layers.TEXT))
+def test_text_layer_matches_kit(kit_layers, name):
+    assert layers.TEXT[name] == kit_layers[f"{name}.text"]
+
+
+def test_unknown_layer_rejected():
+    with pytest.raises(KeyError, match="Metal9"):
+        layers.drawing("Metal9")
+    with pytest.raises(KeyError, match="GatPoly"):
+        layers.pin("GatPoly")
