@@ -77,9 +77,11 @@ CI
    * - Run
      - Wall time
      - Verdict
-   * - ``bash .ci/run`` on a clean clone
-     - to be measured
-     - to be measured
+   * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``)
+     - 26 s
+     - SIGNOFF OPEN, 45 unit tests passed
+
+The Python packages were already in pip's environment for this run, so the time holds no download.
 
 Not verified
 ------------
