@@ -86,7 +86,7 @@ A second reading of the plan and the specification raised five cases. Each held 
      - high
      - At 0.9 V only the sign and reversals of the OP ring are checked. A ring near its insensitive supply passes them with a tempco so small that one count takes many degrees, so Valid rarely asserts where RD must be seen.
      - Project row ``op_resolution_low``, 2 C per count at 0.9 V over all corners, used in the OP ring length study. The datasheet states the temperature change that a valid reading needs.
-     - Row ``op_resolution_low`` (pending under ``spec:op_resolution*``) and the schematic study OP resolution at the low setting.
+     - Row ``op_resolution_low`` (pending under ``spec:op_resolution*``). The schematic study OP ring resolution at the low setting held the case, with 7.0 to 16.1 C per count at L 0.16 um and 0.9 V over tt, ss and ff.
    * - 3
      - high
      - If Enable or the latched enable closes the counter-input gate while the last edge is on its way, the prescaler clock is cut off high and drains slowly, so the count depends on read delay and Enable phase.
