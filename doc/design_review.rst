@@ -102,3 +102,55 @@ A second reading of the plan and the specification raised five cases. Each held 
      - Between Reset and Enable nothing drives the counter-input node, which drains at about 1 V/us at ff and 125 C, so two samples at one temperature differ with the Reset-to-Enable gap.
      - An NMOS driver holds the node low whenever the gate is off, replacing the reset device and the grounded NMOS.
      - Hold bench with Clear-to-Enable gaps of 10 ns and 5 us (``build:bench:hold``), not built yet.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes made for the second review were reviewed before design work by one reader who had only the plan and the changes. It worked cases by hand and ran 456 schematic runs of 15-stage rings. Its findings and the fixes now written into Changes to the plan are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - high
+     - Row ``op_resolution_low`` is missed at every uniform length within the plan's window of at most 1.25 us, with 2.2 C (L 0.13 um) to 14.9 C (L 0.16 um) per count at 0.9 V. The case that motivated the row was also stated with the wrong side of 0.9 V.
+     - The row stays at 2 C. The OP ring length study weighs split NMOS and PMOS lengths, mixed stages and a longer window at 0.9 V, which would be a change to the plan of its own. The case now names an insensitive supply just above 0.9 V, and the row is judged on the full sweep at each corner's process.
+     - Row ``op_resolution_low`` and ``build:study:op_ring_length``, not built yet. The schematic study OP ring resolution at the low setting gave the same result.
+   * - 2
+     - high
+     - With lower bits 8 to 15 before Clear, bit 3 falls as the prescaler clears, and through ``level_up`` it can reach the upper counter after that counter's clear has been released, adding 16 to the next count. This is a hazard worked by hand, not a simulated failure.
+     - The upper counter is held in clear until bit 3 at VDD is low, and the Verilog models the delay.
+     - Clear bench at the minimum Clear width at ss and -55 C (``build:proof:count_agreement``), not built yet.
+   * - 3
+     - medium
+     - A carry bench that ends anywhere from 32 to 39 periods passes with a rising-edge counter, which is wrong only where the lower bits are 8 to 15. Whether ``level_up`` inverts was not stated.
+     - The bench runs 40 to 47 periods. Every counter stage advances on the falling edge of the bit below, and ``level_up`` does not invert.
+     - Carry bench per sensor (``build:proof:count_agreement``), not built yet.
+   * - 4
+     - medium
+     - The stopped-ring signal was not defined, and the resting-low rule named the tap, while an inverting tap buffer makes the gate's input rest high. A detector on the wrong nodes closes the gate one stage delay (about 23 ps at ff and 125 C) after the last edge.
+     - The rule applies to the gate's input. The detector is logic on ring nodes with the tap near mid-loop and at least three stage delays of margin at ss and ff, -55 C.
+     - Start and end races in the hold bench at ss and -55 C (``build:bench:hold``) and the sensor's design, not built yet.
+   * - 5
+     - medium
+     - Eight Enable phases at ff and 125 C lie 3.7 stage delays apart while the critical zone is one stage delay wide, the races are worst at ss and -55 C, and no shortest read delay was given.
+     - Phases half a stage delay apart, a second corner at ss and -55 C, and a shortest read delay in the datasheet.
+     - Hold bench (``build:bench:hold``), not built yet.
+   * - 6
+     - medium
+     - One ngspice transient cannot span three temperatures, so the three-sample bench could not be built, and the order of read, compare, store and Clear was not given.
+     - A sample sequence table. Three transistor-level cycles at one temperature, and the sampling logic fed with counts from three temperatures.
+     - ``build:model:valid_hold``, not built yet.
+   * - 7
+     - low
+     - Clear was said to clear the counter-input node, which the driver holds instead. The polarity of the first-sample flag, Clear in ``level_down`` and a minimum Clear-to-Enable gap were not given, and the short gap was tested only at ff and 125 C.
+     - Clear does not act on the node, Reset sets the first-sample flag, ``level_down`` carries Clear, and the datasheet gives the minimum gap, tested also at ss and -55 C.
+     - ``build:bench:hold`` and ``build:cell:level_down``, not built yet.
+
+The reader found these sound. Splitting Clear from Reset removes the case in which Valid never asserts. At 10 C steps both counts move by several counts, so Valid asserts. At rest the NAND output is high, so the last edge at an odd node is a fall. With the gate closing on a low input and the node driven low, the count no longer depends on the Clear-to-Enable gap. A 12-bit counter holds the largest count. The reader also saw at 1.2 V and ss a smallest tempco of 0.032 %/C at L 0.15 um and 0.041 %/C at L 0.16 um, under the 0.05 %/C row, so the OP length window may be empty at ss. It did not check extracted rings, mismatch, level shifter and ripple delays, the 0.9 V energy beyond a hand estimate, or the test mux.
