@@ -77,11 +77,12 @@ CI
    * - Run
      - Wall time
      - Verdict
-   * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``)
-     - 26 s
-     - SIGNOFF OPEN, 45 unit tests passed
-
-The Python packages were already in pip's environment for this run, so the time holds no download.
+   * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``), Python packages already installed
+     - 34 s
+     - SIGNOFF OPEN, 55 unit tests passed
+   * - the same in a new Python venv, so that gdstk, pytest and setuptools come from PyPI
+     - 37 s
+     - SIGNOFF OPEN, 55 unit tests passed
 
 Not verified
 ------------
