@@ -4,7 +4,7 @@ xring enable out vring 0 ring_ktd
 vring vring 0 {vdd}
 venable enable 0 pwl(0 0 1n 0 1.05n {vdd})
 
-* tap buffer load, a minimum inverter as in the component sensor
+* tap load, a minimum inverter standing in for the component sensor's tap buffer, which is not sized yet
 xtapn tap out 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 xtapp tap out vring vring sg13_lv_pmos w=0.3u l=0.13u ng=1
 

@@ -53,7 +53,7 @@ OP resolution at the low setting
 
 Resolution is locked only at 1.2 V. At 0.9 V a ring whose length puts its insensitive supply just above 0.9 V is still RD and passes the sign and reversal rows with a tempco of a few thousandths of a percent per degree, so a valid reading needs a change of many degrees. The project adds its own acceptance row, ``op_resolution_low``, with the 1.2 V row's limit of 2 C per count at T_EN, judged on the full sweep from -55 C to 125 C at 0.9 V at the process of every sign-off corner. The OP ring length study judges each candidate against it, and the datasheet states the temperature change that a valid reading needs at each setting.
 
-Schematic runs show that no uniform length from 0.13 um to 0.20 um meets this row at T_EN of 1.1 us, and that the 1.2 V tempco row is missed at ss for 0.15 um and 0.16 um. The length study therefore also weighs different NMOS and PMOS lengths, mixed stage lengths and a longer Enable window at the low setting. A longer window at 0.9 V fits the energy row by hand, because ring power at 0.9 V is about a third of that at 1.2 V, but it makes T_EN depend on the setting, which the counter model and the Verilog would then take as an input. That choice is a change to the plan of its own and is reviewed before it is built. If none of these meets the row, it stays on the pending list with its best figure.
+Schematic runs show that no uniform length from 0.13 um to 0.20 um meets this row at T_EN of 1.1 us, and that the 1.2 V tempco row is missed at ss for 0.15 um and 0.16 um. The length study therefore also weighs different NMOS and PMOS lengths, mixed stage lengths and a longer Enable window at the low setting. The energy row is stated at 1.2 V, and by the review's hand estimate ring power at 0.9 V is about a third of that at 1.2 V, so a window of about 4 us at 0.9 V would still draw less than the row's limit. A longer window makes T_EN depend on the setting, which the counter model and the Verilog would then take as an input. That choice is a change to the plan of its own and is reviewed before it is built. If none of these meets the row, it stays on the pending list with its best figure.
 
 Counter-input gate timing
 -------------------------

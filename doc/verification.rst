@@ -6,7 +6,7 @@ This record gives the figures that sign-off and the project's own runs measured,
 Ring frequency of ring_ktd
 --------------------------
 
-The bench ``ring_frequency`` raises Enable at 1 ns, loads the tap with a minimum inverter (0.15/0.30 um, L 0.13 um) as the tap buffer of the component sensor will, and measures ten periods at the tap from the fifth rising edge at half the supply. Sign-off runs it on the netlist that Magic extracts, wiring capacitance only, through the stretch row ``ring_ktd_frequency``, which has no bound and feeds a goal with no bound.
+The bench ``ring_frequency`` raises Enable at 1 ns, loads the tap with a minimum inverter (0.15/0.30 um, L 0.13 um) standing in for the tap buffer of the component sensor, which is not sized yet, and measures ten periods at the tap from the fifth rising edge at half the supply. Sign-off runs it on the netlist that Magic extracts, wiring capacitance only, through the stretch row ``ring_ktd_frequency``, which has no bound and feeds a goal with no bound.
 
 .. list-table::
    :header-rows: 1
