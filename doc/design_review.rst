@@ -80,7 +80,7 @@ A second reading of the plan and the specification raised five cases. Each held 
    * - 1
      - high
      - One Reset clears the prescaler before every sample and also marks the next sample as the first, so Valid never asserts. Resetting only once leaves up to 15 counts in the prescaler.
-     - A per-sample Clear for the prescaler, the upper counter and the counter-input node, and a Reset for the previous-sample registers and the first-sample flag.
+     - A per-sample Clear for the prescaler and the upper counter, and a Reset for the previous-sample registers and the first-sample flag.
      - Three-sample bench through the joined blocks (``build:model:valid_hold``), not built yet.
    * - 2
      - high
@@ -100,7 +100,7 @@ A second reading of the plan and the specification raised five cases. Each held 
    * - 5
      - medium
      - Between Reset and Enable nothing drives the counter-input node, which drains at about 1 V/us at ff and 125 C, so two samples at one temperature differ with the Reset-to-Enable gap.
-     - An NMOS driver holds the node low whenever the gate is off, replacing the reset device and the grounded NMOS.
+     - The reset device drives the node low whenever the gate is off, instead of with a short pulse, and the grounded-gate NMOS stays beside it.
      - Hold bench with Clear-to-Enable gaps of 10 ns and 5 us (``build:bench:hold``), not built yet.
 
 Review of the changes to the plan
@@ -149,7 +149,7 @@ The changes made for the second review were reviewed before design work by one r
      - ``build:model:valid_hold``, not built yet.
    * - 7
      - low
-     - Clear was said to clear the counter-input node, which the driver holds instead. The polarity of the first-sample flag, Clear in ``level_down`` and a minimum Clear-to-Enable gap were not given, and the short gap was tested only at ff and 125 C.
+     - Clear was said to clear the counter-input node, which the reset device holds instead. The polarity of the first-sample flag, Clear in ``level_down`` and a minimum Clear-to-Enable gap were not given, and the short gap was tested only at ff and 125 C.
      - Clear does not act on the node, Reset sets the first-sample flag, ``level_down`` carries Clear, and the datasheet gives the minimum gap, tested also at ss and -55 C.
      - ``build:bench:hold`` and ``build:cell:level_down``, not built yet.
 

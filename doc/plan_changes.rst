@@ -74,9 +74,9 @@ Clear must not make a carry. With lower bits 8 to 15 before Clear, bit 3 falls a
 Counter-input node between Clear and Enable
 -------------------------------------------
 
-In the plan the reset device pulls the prescaler clock high and a grounded NMOS holds it low against leakage. Once Clear is released the node is driven by nothing and drains at about 1 V/us at ff and 125 C, so a cleared prescaler can see a slow falling edge before Enable, depending on the gap.
+In the plan the reset device sets the prescaler clock to its start state with a short pulse, and a grounded-gate NMOS holds the node against the reset device's leakage. Once the pulse ends the node is driven by nothing and drains at about 1 V/us at ff and 125 C, so a cleared prescaler can see a slow edge before Enable, depending on the gap.
 
-The node is driven actively to the resting level of the gate's input (low) by an NMOS whose gate is the inverse of the counter-input gate's enable. It is released as the gate opens and takes hold again as the gate closes. The reset device and the grounded NMOS of the plan are replaced by this driver, and Clear does not act on the node. The prescaler's start state is the state after Clear with its clock low. A bench runs one sample with the Clear-to-Enable gap at the datasheet's minimum and at 5 us, at ff and 125 C for leakage and at ss and -55 C (0.9 V for the OP sensor) for the slowest Clear, and the two counts at each corner must be equal.
+Both devices stay, as the reference paper describes them ("A Sensor to Detect Normal or Reverse Temperature Dependence in Nanoscale CMOS Circuits", Section 3.1). The reset device drives the node to its start state, the resting level of the gate's input (low), and it is now driven whenever the counter-input gate is off instead of by a short pulse. Its gate is the inverse of the counter-input gate's enable, so it lets go as the gate opens and takes hold again as the gate closes. The grounded-gate NMOS stays on the node beside it and holds the node low against leakage while the reset device switches. Clear does not act on the node. The prescaler's start state is the state after Clear with its clock low. A bench runs one sample with the Clear-to-Enable gap at the datasheet's minimum and at 5 us, at ff and 125 C for leakage and at ss and -55 C (0.9 V for the OP sensor) for the slowest Clear, and the two counts at each corner must be equal.
 
 Review
 ------
