@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from maads.spice import Result
+
 SCRIPT = Path(__file__).resolve().parents[1] / "study" / "op_low_resolution" / "run_study.py"
 
 
@@ -17,7 +19,8 @@ def study():
 
 def rows_of(frequencies, temperatures=(-55, -35, -15, 5, 25)):
     return [{"length_um": "0.16", "corner": "tt", "supply_v": "0.9", "temperature_c": temperature,
-             "frequency_hz": f"{frequency:.7e}", "cpu_s": "1.0"}
+             "frequency_hz": f"{frequency:.7e}", "cpu_s": "1.0",
+             "run": f"build/study/op_low_resolution/l0.16_tt_0.9v/t{temperature}"}
             for temperature, frequency in zip(temperatures, frequencies)]
 
 
@@ -60,10 +63,16 @@ def test_missing_25c_point_rejected(study):
         study.summarize(rows_of([500e6, 501e6, 502e6], (-55, -35, -15)), 0.0)
 
 
-@pytest.mark.parametrize("log", ["edge_first = failed\n", "", "edge_last = 1e-9\n"])
-def test_garbled_measure_reads_nothing(study, log):
-    assert study.measure("edge_first", log) is None
+def test_frequency_from_edges(study):
+    result = Result(Path("run"), {"edge_first": 1e-9, "edge_last": 11e-9}, 1.0)
+    assert study.frequency(result, 10) == pytest.approx(1e9)
 
 
-def test_measure_reads_value(study):
-    assert study.measure("edge_first", "edge_first          =  1.25e-08\n") == pytest.approx(1.25e-8)
+def test_edges_out_of_order_rejected(study):
+    result = Result(Path("run"), {"edge_first": 11e-9, "edge_last": 1e-9}, 1.0)
+    with pytest.raises(RuntimeError, match="out of order"):
+        study.frequency(result, 10)
+
+
+def test_run_folders_under_build(study):
+    assert study.RUNS.relative_to(Path(__file__).resolve().parents[1]) == Path("build/study/op_low_resolution")

@@ -1,12 +1,9 @@
 import csv
-import os
-import shutil
 import string
-import subprocess
 import sys
-from pathlib import Path
 
 import run_study
+from maads.spice import Job, run, run_all
 
 CHECKS = run_study.RUNS / "check"
 LENGTH_UM = 0.16
@@ -39,58 +36,37 @@ ${stages}
 .meas tran fall_in when v(n3)=${half} fall=1
 .meas tran rise_out when v(n4)=${half} rise=1
 
-.control
-pre_set num_threads=1
-pre_set rndseed=1
-.endc
-
 .end
 """
-
-
-def run(folder, arguments):
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log_file:
-        subprocess.run(["ngspice", "-b", *arguments, "deck.sp"], cwd=folder, env=environment,
-                       stdout=log_file, stderr=subprocess.STDOUT, check=True)
-    return (folder / "ngspice.log").read_text(errors="replace")
+EDGES = ("rise_in", "fall_out", "fall_in", "rise_out")
 
 
 def stage_delay():
-    folder = CHECKS / "chain"
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     stages = "\n".join(f"x{index} n{index - 1} n{index} vdd vss inverter"
                        for index in range(1, CHAIN_STAGES + 1))
     deck = string.Template(CHAIN).substitute(
         corner=CORNER, temperature=TEMPERATURE, supply=SUPPLY, half=SUPPLY / 2,
         width_n=f"{run_study.WIDTH_N_UM}u", width_p=f"{run_study.WIDTH_P_UM}u",
         length=f"{LENGTH_UM}u", stages=stages)
-    (folder / "deck.sp").write_text(deck)
-    log = run(folder, [])
-    values = {name: run_study.measure(name, log)
-              for name in ("rise_in", "fall_out", "fall_in", "rise_out")}
+    values = run(Job(CHECKS / "chain", deck, expect=EDGES)).values
     return values["fall_out"] - values["rise_in"], values["rise_out"] - values["fall_in"]
 
 
 def window_count(frequency, step):
-    folder = CHECKS / "window"
     stop = (SETTLE_PERIODS + 2) / frequency + run_study.ENABLE_TIME
-    run_study.write_deck(folder, LENGTH_UM, CORNER, SUPPLY, TEMPERATURE, step, stop, 1, 2)
+    deck = run_study.deck(LENGTH_UM, CORNER, SUPPLY, TEMPERATURE, step, stop, 1, 2)
 
-    # write an ascii raw file of v(n1) only, because ngspice measures nothing in batch mode with -r
-    deck = (folder / "deck.sp").read_text()
-    deck = deck.replace("pre_set rndseed=1", "pre_set rndseed=1\npre_set filetype=ascii")
-    deck = deck.replace(".tran", ".save v(n1)\n.tran")
-    (folder / "deck.sp").write_text(deck)
-    run(folder, ["-r", "window.raw"])
+    # run the transient from the control block, so that it runs once and v(n1) is written as data
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    deck = deck.replace(tran, "").replace(
+        "\n.end", f"\n.control\n{tran[1:]}\nwrdata window.dat v(n1)\n.endc\n.end")
+    result = run(Job(CHECKS / "window", deck))
 
     times, voltages = [], []
-    lines = (folder / "window.raw").read_text().splitlines()
-    values = lines[lines.index("Values:") + 1:]
-    for index in range(0, len(values) - 1, 2):
-        times.append(float(values[index].split()[1]))
-        voltages.append(float(values[index + 1]))
+    for line in (result.folder / "window.dat").read_text().splitlines():
+        time, voltage = (float(field) for field in line.split())
+        times.append(time)
+        voltages.append(voltage)
 
     half = SUPPLY / 2
     crossings = []
@@ -105,16 +81,15 @@ def window_count(frequency, step):
 
 
 def halved_step(rows):
-    frequencies = {}
-    for temperature in HALVED_TEMPERATURES:
-        row = rows[temperature]
-        folder = CHECKS / f"halved_t{temperature}"
-        run_study.write_deck(folder, LENGTH_UM, CORNER, SUPPLY, temperature,
-                             float(row["step_s"]) / 2, float(row["stop_s"]),
-                             run_study.RISE_FIRST, run_study.RISE_LAST)
-        frequencies[temperature] = run_study.run_deck(
-            folder, run_study.RISE_LAST - run_study.RISE_FIRST)[0]
-    return frequencies
+    jobs = [run_study.edge_job(CHECKS / f"halved_t{temperature}",
+                               run_study.deck(LENGTH_UM, CORNER, SUPPLY, temperature,
+                                              float(rows[temperature]["step_s"]) / 2,
+                                              float(rows[temperature]["stop_s"]),
+                                              run_study.RISE_FIRST, run_study.RISE_LAST))
+            for temperature in HALVED_TEMPERATURES]
+    results = run_all(jobs, workers=len(jobs))
+    return {temperature: run_study.frequency(result, run_study.RISE_LAST - run_study.RISE_FIRST)
+            for temperature, result in zip(HALVED_TEMPERATURES, results)}
 
 
 def tempco(frequencies):

@@ -1,16 +1,13 @@
 import argparse
-import concurrent.futures
 import csv
-import os
-import re
-import shutil
 import string
-import subprocess
 import sys
 from pathlib import Path
 
+from maads.spice import Job, run_all
+
 STUDY = Path(__file__).resolve().parent
-RUNS = Path("/tmp/op_low_resolution_runs")
+RUNS = STUDY.parents[1] / "build" / "study" / "op_low_resolution"
 TEMPLATE = STUDY / "ring.sp.template"
 
 LENGTHS_UM = [0.13, 0.15, 0.16, 0.20]
@@ -27,17 +24,14 @@ STEPS_PER_PERIOD = 300
 STOP_PERIODS = 24
 RISE_FIRST = 6
 RISE_LAST = 16
-WORKERS = 3
 
 
 def group_name(length, corner, supply):
     return f"l{length:.2f}_{corner}_{supply:.1f}v"
 
 
-def write_deck(folder, length, corner, supply, temperature, step, stop, rise_first, rise_last):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    deck = string.Template(TEMPLATE.read_text()).substitute(
+def deck(length, corner, supply, temperature, step, stop, rise_first, rise_last):
+    return string.Template(TEMPLATE.read_text()).substitute(
         corner=f"mos_{corner}",
         supply=f"{supply}",
         temperature=f"{temperature}",
@@ -49,64 +43,54 @@ def write_deck(folder, length, corner, supply, temperature, step, stop, rise_fir
         rise_first=rise_first,
         rise_last=rise_last,
     )
-    (folder / "deck.sp").write_text(deck)
 
 
-def measure(value_name, log):
-    match = re.search(rf"^{value_name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-    return float(match.group(1)) if match else None
+def edge_job(folder, text):
+    return Job(folder, text, expect=("edge_first", "edge_last"))
 
 
-def run_deck(folder, periods):
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-
-    # reap the child with wait4 so that its own CPU time is known while other workers run
-    with open(folder / "ngspice.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                   stdout=log_file, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu_seconds = usage.ru_utime + usage.ru_stime
-
-    log = (folder / "ngspice.log").read_text(errors="replace")
-    if process.returncode != 0:
-        raise RuntimeError(f"{folder}: ngspice exit code {process.returncode}")
-    first = measure("edge_first", log)
-    last = measure("edge_last", log)
-    if first is None or last is None or last <= first:
-        raise RuntimeError(f"{folder}: rising edges not measured")
-    return periods / (last - first), cpu_seconds
+def frequency(result, periods):
+    first, last = result.values["edge_first"], result.values["edge_last"]
+    if last <= first:
+        raise RuntimeError(f"{result.folder}: rising edges out of order")
+    return periods / (last - first)
 
 
-def run_group(length, corner, supply):
-    group = RUNS / group_name(length, corner, supply)
+def run_groups(groups, runs, workers):
 
     # size step and stop time from a coarse pilot
-    pilot = group / "pilot"
-    write_deck(pilot, length, corner, supply, PILOT_TEMPERATURE, PILOT_STEP, PILOT_STOP, 3, 8)
-    frequency, pilot_seconds = run_deck(pilot, 5)
-    period = 1.0 / frequency
-    step = period / STEPS_PER_PERIOD
-    stop = period * STOP_PERIODS
+    pilots = run_all([edge_job(runs / group_name(*group) / "pilot",
+                               deck(*group, PILOT_TEMPERATURE, PILOT_STEP, PILOT_STOP, 3, 8))
+                      for group in groups], workers)
+    sizes = {}
+    for group, pilot in zip(groups, pilots):
+        period = 1.0 / frequency(pilot, 5)
+        sizes[group] = (period / STEPS_PER_PERIOD, period * STOP_PERIODS, pilot.cpu_seconds)
 
     # temperature sweep at one step size
-    rows = []
-    for temperature in TEMPERATURES:
-        folder = group / f"t{temperature}"
-        write_deck(folder, length, corner, supply, temperature, step, stop, RISE_FIRST, RISE_LAST)
-        frequency, cpu_seconds = run_deck(folder, RISE_LAST - RISE_FIRST)
-        rows.append({
+    jobs, keys = [], []
+    for group in groups:
+        step, stop, _ = sizes[group]
+        for temperature in TEMPERATURES:
+            jobs.append(edge_job(runs / group_name(*group) / f"t{temperature}",
+                                 deck(*group, temperature, step, stop, RISE_FIRST, RISE_LAST)))
+            keys.append((group, temperature))
+    results = {group: ([], sizes[group][2]) for group in groups}
+    for (group, temperature), result in zip(keys, run_all(jobs, workers)):
+        length, corner, supply = group
+        step, stop, _ = sizes[group]
+        results[group][0].append({
             "length_um": f"{length:.2f}",
             "corner": corner,
             "supply_v": f"{supply:.1f}",
             "temperature_c": temperature,
-            "frequency_hz": f"{frequency:.7e}",
+            "frequency_hz": f"{frequency(result, RISE_LAST - RISE_FIRST):.7e}",
             "step_s": f"{step:.4g}",
             "stop_s": f"{stop:.4g}",
-            "cpu_s": f"{cpu_seconds:.2f}",
-            "run": str(folder),
+            "cpu_s": f"{result.cpu_seconds:.2f}",
+            "run": str(result.folder.relative_to(runs.parents[2])),
         })
-    return rows, pilot_seconds
+    return results
 
 
 def summarize(rows, pilot_seconds):
@@ -141,8 +125,7 @@ def summarize(rows, pilot_seconds):
         "resolution_min_c": f"{min(entry[2] for entry in steps):.3f}",
         "runs": len(rows) + 1,
         "cpu_s": f"{pilot_seconds + sum(float(row['cpu_s']) for row in rows):.1f}",
-        "run_folder": str(RUNS / group_name(float(rows[0]["length_um"]), rows[0]["corner"],
-                                            float(rows[0]["supply_v"]))),
+        "run_folder": str(Path(rows[0]["run"]).parent),
     }
 
 
@@ -158,31 +141,23 @@ def main():
     parser.add_argument("--lengths", type=float, nargs="+", default=LENGTHS_UM)
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--supplies", type=float, nargs="+", default=SUPPLIES)
+    parser.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args()
 
     groups = [(length, corner, supply) for length in arguments.lengths
               for corner in arguments.corners for supply in arguments.supplies]
-    results = {}
-    failures = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(run_group, *group): group for group in groups}
-        for future in concurrent.futures.as_completed(futures):
-            try:
-                results[futures[future]] = future.result()
-                print("done", group_name(*futures[future]), flush=True)
-            except Exception as error:
-                failures.append(str(error))
-                print("failed", error, file=sys.stderr, flush=True)
 
-    # write nothing when any run failed, so no missing point reads as a result
-    if failures:
-        print(f"{len(failures)} group(s) failed", file=sys.stderr)
-        return 1
+    # only the whole study replaces the committed tables; a subset writes beside its runs
+    whole = sorted(groups) == sorted((length, corner, supply) for length in LENGTHS_UM
+                                     for corner in CORNERS for supply in SUPPLIES)
+    results = run_groups(groups, RUNS, arguments.workers)
 
     rows = [row for group in groups for row in results[group][0]]
     summaries = [summarize(*results[group]) for group in groups]
-    write_csv(STUDY / "results.csv", rows)
-    write_csv(STUDY / "summary.csv", summaries)
+    tables = STUDY if whole else RUNS
+    write_csv(tables / "results.csv", rows)
+    write_csv(tables / "summary.csv", summaries)
+    print(f"tables written to {tables}")
     for summary in summaries:
         print(summary["length_um"], summary["corner"], summary["supply_v"],
               summary["frequency_25c_hz"], summary["tempco_min_pct_per_c"],
