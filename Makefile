@@ -1,8 +1,8 @@
 PYTHON ?= python3
 
-.PHONY: all layouts install test clean
+.PHONY: all layouts tables install test clean
 
-all: layouts
+all: layouts tables
 
 install: build/.installed
 
@@ -13,6 +13,9 @@ build/.installed: pyproject.toml
 
 layouts: install
 	$(PYTHON) -m maads.build --out build
+
+tables: install
+	$(PYTHON) -m maads.vins_table --out build/vins
 
 test: install
 	$(PYTHON) -m pytest -q
