@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` installs the Python dependencies (gdstk) and builds every layout, netlist and view into `build/`. `make test` runs the unit tests.
+`make` installs the Python dependencies (gdstk) and builds every layout, netlist and view into `build/`, and regenerates the insensitive-supply table from device sweeps into `build/vins/`. Sign-off compares that table with the committed copy in `doc/`. `make test` runs the unit tests.
 
 ## Tools
 
@@ -30,5 +30,5 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 | `benches/` | ngspice benches run by sign-off |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, plan changes and verification record |
-| `study/` | schematic studies that chose a size or a length |
+| `study/` | schematic studies that chose a size, a length or a topology |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` |
