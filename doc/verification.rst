@@ -42,7 +42,7 @@ The bench ``ring_frequency`` raises Enable at 1 ns, loads the tap with a minimum
      - 420.5
      - 356.6
 
-The extracted column comes from ``signoff run signoff/dependence_sensor.toml``, check spec, and the schematic column from ``signoff sim signoff/dependence_sensor.toml ring_frequency --schematic``, both at 1.2 V. Extraction lowers the frequency by 15 to 18 %. Most of that is the drain and source junction capacitance, which the hand-written schematic leaves out because it gives no diffusion areas, and the rest is 6.36 fF of wiring, 1.04 fF of it between the tap and VSS along the loop-back wire. The plan expected about 285 MHz at ss and 125 C after extraction, and 270.2 MHz was measured.
+The extracted column comes from ``signoff run signoff/dependence_sensor.toml``, check spec, and the schematic column from ``signoff sim signoff/dependence_sensor.toml ring_frequency --schematic``, both at 1.2 V. Extraction lowers the frequency by 15 to 18 %. The schematic already carries junction capacitance, because the kit's model computes source and drain areas for one finger (W times 0.34 um) when the netlist gives none. Extraction adds 6.36 fF of wiring, 1.04 fF of it between the tap and VSS along the loop-back wire, and the drawn diffusion, which the PCell widens to 0.30 um around the contact of a 0.15 um NMOS. How the shift divides between wiring and diffusion was not measured. The OP ring study (section "Extraction and junctions") found that removing the junctions of the model's rule raises a ring's frequency by about 7 %. The plan expected about 285 MHz at ss and 125 C after extraction, and 270.2 MHz was measured.
 
 Second measurement
 ~~~~~~~~~~~~~~~~~~
