@@ -50,7 +50,7 @@ The plan was reviewed before design work. These are its nine findings.
    * - 7
      - high
      - With T_EN = 1.6 us the OP ring draws 150 to 190 pJ at ff and -55 C with its counter on the same supply.
-     - Separate ring and counter supply pins, and T_EN of about 1.1 us from both binding corners after extraction.
+     - Separate ring and counter supply pins, and T_EN fixed from both binding corners after extraction. The change OP ring and Enable window moved T_EN to 3.1 us.
      - Rows ``ktd_energy`` and ``op_energy``, not built yet.
    * - 8
      - high
@@ -121,7 +121,7 @@ The changes made for the second review were reviewed before design work by one r
      - high
      - Row ``op_resolution_low`` is missed at every uniform length within the plan's window of at most 1.25 us, with 2.2 C (L 0.13 um) to 14.9 C (L 0.16 um) per count at 0.9 V. The case that motivated the row was also stated with the wrong side of 0.9 V.
      - The row stays at 2 C. The OP ring length study weighs split NMOS and PMOS lengths, mixed stages and a longer window at 0.9 V, which would be a change to the plan of its own. The case now names an insensitive supply just above 0.9 V, and the row is judged on the full sweep at each corner's process.
-     - Row ``op_resolution_low`` and ``build:study:op_ring_length``, not built yet. The schematic study OP ring resolution at the low setting gave the same result.
+     - Row ``op_resolution_low``, not built yet. The schematic study OP ring resolution at the low setting gave the same result. The OP ring study meets the row at schematic level with a five-stage stacked ring at T_EN 3.1 us, 1.87 C per count at ff and 0.9 V.
    * - 2
      - high
      - With lower bits 8 to 15 before Clear, bit 3 falls as the prescaler clears, and through ``level_up`` it can reach the upper counter after that counter's clear has been released, adding 16 to the next count. This is a hazard worked by hand, not a simulated failure.
