@@ -25,10 +25,10 @@ Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 
 | Folder | Holds |
 |---|---|
-| `maads/` | layer map, rules, device generation, primitives and blocks |
+| `maads/` | layer map, rules, device generation, the ngspice runner, device sweeps and the insensitive-supply table, primitives and blocks |
 | `netlist/` | schematics of the cells as SPICE subcircuits, written apart from the layouts |
 | `benches/` | ngspice benches run by sign-off |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, plan changes and verification record |
+| `doc/` | design review, plan changes, insensitive-supply table and verification record |
 | `study/` | schematic studies that chose a size, a length or a topology |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` |
