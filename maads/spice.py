@@ -57,7 +57,10 @@ def prepare(job, kit=KIT):
     # one thread and a fixed seed, set before ngspice reads the circuit
     (folder / ".spiceinit").write_text(
         spiceinit.read_text() + f"\nset num_threads=1\nset rndseed={int(job.seed)}\n")
-    (folder / DECK).write_text(job.deck)
+
+    # The kit's mismatch draws ignore rndseed, so seed the circuit too, on the line after the title.
+    title, _, body = job.deck.partition("\n")
+    (folder / DECK).write_text(f"{title}\n.option seed={int(job.seed)}\n{body}")
     return folder
 
 

@@ -37,6 +37,14 @@ def test_seed_written(tmp_path):
     assert "set rndseed=17" in (tmp_path / "run" / ".spiceinit").read_text()
 
 
+def test_mismatch_draw_repeats_with_its_seed(tmp_path):
+    deck = DIODE.format(model="sg13_lv_nmos", extra="").replace("mos_tt", "mos_tt_mismatch")
+    currents = [run(Job(tmp_path / f"run{index}", deck, ("current",), seed=seed)).values["current"]
+                for index, seed in enumerate((5, 5, 6))]
+    assert currents[0] == currents[1]
+    assert currents[0] != currents[2]
+
+
 def test_failed_measure_fails(tmp_path):
     with pytest.raises(SimulationError, match=r"run .*/run: ngspice reported .*measure  second"):
         run(Job(tmp_path / "run", PULSE.format(second="second", rise=5), ("first",)))
