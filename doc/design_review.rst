@@ -50,7 +50,7 @@ The plan was reviewed before design work. These are its nine findings.
    * - 7
      - high
      - With T_EN = 1.6 us the OP ring draws 150 to 190 pJ at ff and -55 C with its counter on the same supply.
-     - Separate ring and counter supply pins, and T_EN fixed from both binding corners after extraction. The change OP ring and Enable window moved T_EN to 3.1 us.
+     - Separate ring and counter supply pins, and T_EN fixed from both binding corners after extraction. The change OP ring and Enable window sets T_EN to 3.0 us at 1.2 V and 5.0 us at 0.9 V.
      - Rows ``ktd_energy`` and ``op_energy``, not built yet.
    * - 8
      - high
@@ -121,7 +121,7 @@ The changes made for the second review were reviewed before design work by one r
      - high
      - Row ``op_resolution_low`` is missed at every uniform length within the plan's window of at most 1.25 us, with 2.2 C (L 0.13 um) to 14.9 C (L 0.16 um) per count at 0.9 V. The case that motivated the row was also stated with the wrong side of 0.9 V.
      - The row stays at 2 C. The OP ring length study weighs split NMOS and PMOS lengths, mixed stages and a longer window at 0.9 V, which would be a change to the plan of its own. The case now names an insensitive supply just above 0.9 V, and the row is judged on the full sweep at each corner's process.
-     - Row ``op_resolution_low``, not built yet. The schematic study OP ring resolution at the low setting gave the same result. The OP ring study meets the row at schematic level with a five-stage stacked ring at T_EN 3.1 us, 1.87 C per count at ff and 0.9 V.
+     - Row ``op_resolution_low``, not built yet. The schematic study OP ring resolution at the low setting gave the same result. The OP ring study meets the row at schematic level with a five-stage stacked ring and its loads at T_EN 5.0 us, 1.67 C per count at ff and 0.9 V.
    * - 2
      - high
      - With lower bits 8 to 15 before Clear, bit 3 falls as the prescaler clears, and through ``level_up`` it can reach the upper counter after that counter's clear has been released, adding 16 to the next count. This is a hazard worked by hand, not a simulated failure.
@@ -154,3 +154,137 @@ The changes made for the second review were reviewed before design work by one r
      - ``build:bench:hold`` and ``build:cell:level_down``, not built yet.
 
 The reader found these sound. Splitting Clear from Reset removes the case in which Valid never asserts. At 10 C steps both counts move by several counts, so Valid asserts. At rest the NAND output is high, so the last edge at an odd node is a fall. With the gate closing on a low input and the node driven low, the count no longer depends on the Clear-to-Enable gap. A 12-bit counter holds the largest count. The reader also saw at 1.2 V and ss a smallest tempco of 0.032 %/C at L 0.15 um and 0.041 %/C at L 0.16 um, under the 0.05 %/C row, so the OP length window may be empty at ss. It did not check extracted rings, mismatch, level shifter and ripple delays, the 0.9 V energy beyond a hand estimate, or the test mux.
+
+Review of the OP ring and Enable window change
+----------------------------------------------
+
+The change OP ring and Enable window was reviewed before design work by one reader who had only the plan and the change. It worked cases at the worst corners with schematic runs of the five-stage ring, among them 29 mismatch samples each at ff, 0.9 V and at ss, 1.2 V. Its findings and the fixes now written into Changes to the plan are below. Figures of the fixes come from attempt 9 of the OP ring study. The pending list of sign-off names these as ring change review findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - high
+     - With a minimum tap inverter on one ring node and the inputs of the enable latch and the stopped-ring gate on the loop input, the weakest tempco at ss, 1.2 V, 120 to 125 C falls from 0.0515 to 0.0473 %/C, under the 0.05 %/C row. The loads lower the frequency by 14 % and make the 0.9 V resolution about 14 % worse.
+     - The ring is re-centred with these loads in place (OP ring study, attempt 9). The PMOS is widened to 0.35 um and lengthened to 0.16 um, which gives 0.0545 %/C on 5 C steps with the loads.
+     - OP ring study attempt 9, whose load check reproduced the tempco case with 0.0475 %/C and 15 % lower frequency. It did not reproduce the 0.9 V loss: with the loads the frequency slope at ff and 0.9 V is 0.991 of the bare ring's, so the resolution there is about 1 % worse. Rows ``op_tempco`` and ``op_resolution`` on the extracted ``sensor_op`` with its tap buffer, not built yet.
+   * - 2
+     - high
+     - At ff and 0.9 V, 29 mismatch samples give +0.0297 %/C with a sigma of 0.0023 %/C, so the resolution at the mean plus three sigma is 2.14 C per count at 3.1 us. Meeting 2 C needs about 3.31 us, at the 12-bit counter's bound.
+     - The Enable window follows the setting. At 0.9 V it is 5.0 us, chosen from the resolution at the mean plus three sigma of 30 samples at ff, which gives 1.93 C per count for the re-centred ring. The counter has 13 bits.
+     - OP ring study attempt 9, mismatch at ff and 0.9 V. Row ``op_resolution_low`` on the extracted cell, not built yet.
+   * - 3
+     - medium
+     - At ss, 1.2 V and 120 to 125 C, 29 mismatch samples give -0.0508 %/C with a sigma of 0.0012 %/C, and 9 of them lie under the 0.05 %/C row.
+     - The study's target is 0.054 %/C nominal on 5 C steps at ss and 1.2 V with the loads, so that three sigma stays above the row. The re-centred ring gives 0.0545 %/C, and its 30 samples a mean of 0.0540 %/C with a sigma of 0.0011 %/C, the smallest 0.0520 %/C.
+     - OP ring study attempt 9, mismatch at ss and 1.2 V.
+   * - 4
+     - medium
+     - With the tap near the middle of the loop the stopped-ring signal closes the gate about 2.5 stage delays after the last edge, under the rule of three.
+     - The tap is the enable stage's output, whose buffer is on the counter pin. A two-inverter buffer gave 3.2 stage delays but rests high, against the resting-low rule of second review case 3, so the buffer inverts an odd number of times and the sensor's design sets it and the detector together.
+     - Start and end races in the hold bench at ss and -55 C (``build:bench:hold``), not built yet.
+   * - 5
+     - medium
+     - The change did not say which pin feeds the tap buffer. On the ring pin it adds 48.5 pJ to 92.9 pJ at ff and -55 C, 141 pJ in all.
+     - The tap buffer and the stop logic are on the counter pin, so the ring pin carries the ring, the enable buffer and the latch. At the 1.2 V window of 3.0 us the re-centred ring draws 92.9 pJ on the ring pin and its three-inverter tap buffer 30.9 pJ on the counter pin.
+     - OP ring study attempt 9, ring-pin energy and counter-pin energy. Row ``op_energy`` (``build:bench:op_energy``), not built yet.
+   * - 6
+     - medium
+     - The bare ring counts 4504 in 3.1 us at schematic level at ff, -55 C and 1.2 V. The 3821 of the change rests on the KTD ring's extraction ratio, with 7 % headroom in 12 bits, and no row catches an overflow.
+     - The counter has 13 bits, and the counter model and the Verilog refuse a count above 8191.
+     - OP ring study attempt 9, counter bound at the schematic count and at the fastest mismatch sample. Counter model (``build:model:counter``), not built yet.
+   * - 7
+     - medium
+     - At ff the 0.9 V resolution holds only within a few mV of 0.9 V. The frequency moves 0.255 % per mV, so one count equals about 0.2 mV of supply drift during a sample.
+     - The datasheet states the supply tolerance of the 0.9 V setting and the supply drift that one count equals.
+     - Datasheet (``build:view:datasheet``), not built yet. No run of the project yet measures the resolution away from 0.9 V.
+   * - 8
+     - medium
+     - A bench over the whole window costs about 9 CPU minutes per ring at schematic level, more after extraction.
+     - CI keeps the short benches of the plan (sign on two temperatures, energy from start-up plus P T_EN, step test of at most 15 periods), and only the hold bench runs a whole window.
+     - Run-time table of the verification record, one line per bench as it is built.
+   * - 9
+     - low
+     - The latch's decision window was not given. A glitch of 46 ps on its input gave no runt pulse in the reader's run.
+     - The start test and the aimed step test place the end of Enable across the latch's window.
+     - Start test and aimed step test, not built yet.
+   * - 10
+     - low
+     - A bench that holds Enable high from t = 0 settles at a metastable operating point.
+     - Every bench of the OP ring starts with Enable low and raises it after t = 0. This replaces the alternating first guesses of the change.
+     - OP ring study attempt 9 decks.
+   * - 11
+     - low
+     - The 1.2 V resolution bound of the change (1.295 us) does not follow from its own 5 C figures, which give 1.333 us. The KTD bound of 0.940 us differs from the plan's 0.97 us. The mismatch pair at tt was not at the weakest step at 0.9 V, which lies at 20 to 25 C. The sign reference at 0.9 V is the diode table at W 1 um, while the logic reference rings cross at 1.07 to 1.11 V.
+     - The window is given again from attempt 9's figures. The KTD bound is the study's own, from measured frequencies with the extraction ratio, and the plan's is an estimate. Mismatch at tt is run at the weakest step of each setting. The sign row stays as locked, with the diode table, and the logic crossing is stated beside it.
+     - OP ring study attempt 9.
+
+The reader did not simulate an extracted ring or the component sensor, neither of which exists yet. The re-centred ring and the per-setting Enable window were reviewed again, as below.
+
+Review of the re-centred OP ring
+--------------------------------
+
+The section OP ring and Enable window as re-centred, with the amended paragraph of Counter-input gate timing, was reviewed before design work by a second fresh reader who had only the plan and the change. It ran 15 schematic runs of the ring as the change describes it, with its loads and a tap buffer, 26 CPU minutes in all. Its findings and the fixes now written into Changes to the plan are below. The pending list of sign-off names these as re-centred ring review findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - high
+     - With the tap at the enable stage's output the first edge reaches the gate 0.88 to 1.09 stage delays after Enable with a one-inverter buffer and 1.38 to 1.72 with three. No signal on ring nodes can open the gate earlier, so the opening margin of three stage delays cannot be met. It is tightest at 125 C, which the rule did not name.
+     - The OP tap is the third stage's output with a buffer of three or five inverters, which gave 3.18 to 3.62 stage delays at the opening, and the stopped-ring signal's assertion is delayed by at least two stage delays more than its release. The KTD tap is ``OUT``, six stages after the NAND output. The rule holds at -55 C and 125 C.
+     - Eight short runs of the sensor cell with latch, detector and gate (``build:bench:hold``), not built yet. OP ring study attempt 9 with the tap load on the third stage's output.
+   * - 2
+     - high
+     - At ff and 50 to 55 C the 0.9 V resolution at 5.0 us is 1.65, 1.99, 2.51 and 3.41 C per count at 0.90, 0.91, 0.92 and 0.93 V, so the row fails at 10 mV above the setting, and the 8 % left at the mismatch mean plus three sigma in the reader's estimate is all the room for the extraction shift. The study's repeatable mismatch run leaves 4 %.
+     - The datasheet states the supply range of the 0.9 V setting. A longer window at 0.9 V is bounded by the KTD ring, which shares the Enable pulse and reaches 130 pJ on its pin at about 5.35 us, so the window stays at 5.0 us. The margin stays open until the extracted cell is measured.
+     - Row ``op_resolution_low`` on the extracted cell and a run at the upper end of the stated range (``build:bench:op_sweep``), not built yet.
+   * - 3
+     - medium
+     - At ss, 120 to 125 C the 1.2 V tempco is 0.0536, 0.0511 and 0.0485 %/C at 1.20, 1.19 and 1.18 V, so the row fails about 14 mV below the setting.
+     - The datasheet states the lower supply limit of the 1.2 V setting. More ND margin at ss would cost the 0.9 V resolution at ff, which is tighter.
+     - Row ``op_tempco`` on the extracted cell and a run at the lower end of the stated range (``build:bench:op_sweep``), not built yet.
+   * - 4
+     - medium
+     - The plan's verification table has no row at 0.9 V for resolution, and the sign row checks only the corner temperatures, while the weakest 0.9 V step at ff lies at 50 to 55 C.
+     - Already handled. The project row ``op_resolution_low`` judges the full 0.9 V sweep at the process of every sign-off corner (Changes to the plan, section OP resolution at the low setting), at T_EN_LOW.
+     - Row ``op_resolution_low`` (pending under ``spec:op_resolution*``) on the OP sweep bench, not built yet.
+   * - 5
+     - medium
+     - At ff, 0.9 V and 50 C the ring moves 0.266 % per mV against 0.026 % per C, so 1 mV of supply change between two compared samples reads as about 10 C, 1.5 to 3.3 times worse than the plan's ring. One count is 0.16 mV.
+     - No fix at the ring. Any ring near its insensitive supply has this property. The datasheet states, per corner, the temperature change that 1 mV between samples reads as.
+     - Datasheet (``build:view:datasheet``) with plus and minus 1 mV runs at one temperature, not built yet. This remains a limit of the design.
+   * - 6
+     - low
+     - A bench over a whole window costs about 20 to 27 CPU minutes for the bare schematic ring, and the hold does not depend on the window's length.
+     - No CI bench runs a whole window. The hold bench counts at least 16 periods before the longest read delay, and one whole-window run per setting is made outside CI.
+     - Run-time table of the verification record, one line per bench as it is built.
+   * - 7
+     - low
+     - T_EN is no longer one constant, so every part that takes it must take it per setting, and the KTD rows must be judged at the binding window.
+     - T_EN_HIGH and T_EN_LOW are named in the plan. The digital side times Enable, so the sensor needs no window input. ``ktd_energy`` is judged at T_EN_LOW and ``ktd_resolution`` at T_EN_HIGH. The reader measured 121.7 pJ on the KTD pin at 5.0 us at ff and -55 C.
+     - Counter model (``build:model:counter``) and KTD benches, not built yet.
+   * - 8
+     - low
+     - The KTD bound is 0.975 us by the plan's figures, the enable buffer and latch allowance was given as 57 pJ and as 20 pJ, the 1.2 V bound was nominal while the 0.9 V bound carried mismatch, and the prescaler figure was the extraction-scaled one.
+     - The text gives both KTD bounds, the 20 pJ allowance that the study keeps with the reason it grows with T_EN, the 1.2 V bound with mismatch (1.72 us in the study, about 1.63 us by the reader's hand estimate), and the prescaler's schematic figure of 1.12 GHz for its sizing.
+     - Text of Changes to the plan, section OP ring and Enable window.
+   * - 9
+     - low
+     - The KTD ring's tap position and buffer parity were not stated under the amended timing rule.
+     - The KTD tap is ``OUT``, resting high six stages after the NAND output, with a buffer that inverts an odd number of times.
+     - The runs of finding 1 on the KTD cell at 1.2 V (``build:bench:hold``), not built yet.
+
+The reader found sound the loop parity, the enable stage's logic and rest state, and the start of the ring at every corner with Enable raised after t = 0. Its runs reproduced the change's ring-pin energy at 3.0 us (92.88 pJ), the weakest 0.9 V step at ff, the insensitive supply at ff (0.962 V) and the supply at which the 0.9 V resolution reaches 2 C (0.910 V). It confirmed that ff binds the 0.9 V resolution, that the 13-bit counter has the stated headroom, and that holding Valid low after a setting change is right. It ran no mismatch samples and no extraction, did not simulate the latch, detector and gate at transistor level or the prescaler at ss, -55 C and 0.9 V, ran only pairs of temperatures, and did not check the standard-cell rings, the test mux, the level shifters or the Verilog.

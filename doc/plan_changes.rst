@@ -60,9 +60,9 @@ Counter-input gate timing
 
 The plan does not say what closes the counter-input gate. If Enable or the latched enable closes it while the last edge is still on its way to the tap, the prescaler clock is cut off high and then drains slowly through the hold device, and the count depends on the read delay.
 
-The gate is closed by a stopped-ring signal that is true only once the loop has come to rest, and the gate's input, the output of the tap buffer, rests low when the ring is stopped. The gate therefore closes with its input low and no edge in flight. The stopped-ring signal is logic on ring nodes, given in the sensor's design with the tap placed near the middle of the loop. Between the last edge at the gate's input and the gate closing, and between the gate opening and the first edge, there are at least three stage delays at ss and -55 C and at ff and -55 C, at each setting of the sensor's supply.
+The gate is closed by a stopped-ring signal that is true only once the loop has come to rest, and the gate's input, the output of the tap buffer, rests low when the ring is stopped. The gate therefore closes with its input low and no edge in flight. The stopped-ring signal is logic on ring nodes, given in the sensor's design. The first edge reaches the gate's input one tap delay after the gated Enable rises, and no signal on ring nodes can open the gate earlier, so the tap lies at least three stages downstream of the enable stage. In the OP ring the tap is the third stage's output, which rests high, and its buffer inverts three or five times, so that the gate's input rests low. The buffer is on the counter pin, and its first inverter is the only tap load on the ring. With a three-inverter buffer the first edge reaches the gate 3.18 to 3.62 stage delays after Enable, and the last edge leaves only 1.02 to 1.38 stage delays before the loop rests, so the stopped-ring signal's assertion is delayed by at least two stage delays more than its release. In the review of the change OP ring and Enable window a tap at the enable stage's output left at most 1.1 stage delays at the opening, at ss and ff, -55 C and 125 C and both settings, and the opening was tightest at 125 C. In the KTD ring the tap is ``OUT``, the loop input, which rests high six stages after the NAND output, and its buffer also inverts an odd number of times. Between the last edge at the gate's input and the gate closing, and between the gate opening and the first edge, there are at least three stage delays at ss and ff, at -55 C and 125 C, at each setting of the sensor's supply.
 
-The hold bench reads the count after the longest read delay with the end of Enable stepped across one ring period at half a stage delay apart (4N phases for an N-stage ring), at ff and 125 C for the hold, and at ss and -55 C (0.9 V for the OP sensor) for the races at the start and end of a sample. A second run reads at the shortest read delay at ss and -55 C.
+The hold bench reads the count after the longest read delay with the end of Enable stepped across one ring period at half a stage delay apart (4N phases for an N-stage ring), at ff and 125 C for the hold, and at ss and -55 C (0.9 V for the OP sensor) for the races at the start and end of a sample. A second run reads at the shortest read delay at ss and -55 C. Eight short runs of the sensor cell with its latch, detector and gate, at ss and ff, -55 C and 125 C and both settings, measure the time from the gate opening to the first edge and from the last edge to the gate closing, in stage delays.
 
 Carry from prescaler to upper counter
 -------------------------------------
@@ -97,13 +97,21 @@ The plan's OP ring is an inverter ring whose one length is chosen between 0.13 u
    * - NMOS
      - W 0.23 um, L 0.13 um, one finger, every NMOS of the ring
    * - PMOS
-     - W 0.30 um, L 0.15 um, one finger, every PMOS of the ring
+     - W 0.35 um, L 0.16 um, one finger, every PMOS of the ring
+   * - Tap
+     - the third stage's output, with one inverter of Wn/Wp 0.15/0.30 um at L 0.13 um as the only tap load on the ring
+   * - Loads on the loop input
+     - the inputs of the enable latch and of the stopped-ring gate, at most one NMOS 0.15/0.13 um and one PMOS 0.30/0.13 um for the latch and one NMOS 0.30/0.13 um and one PMOS 0.30/0.13 um for the gate
    * - T_EN
-     - 3.1 us, one window for both rings at both settings
+     - T_EN_HIGH of 3.0 us at the 1.2 V setting and T_EN_LOW of 5.0 us at the 0.9 V setting, one Enable pulse for both sensors
+   * - Counter
+     - 13 bits including the prescaler, largest count 8191
 
-With the gated Enable low the enable stage's output is held high and the loop rests with every stage output at a fixed level. The stack steepens the tempco on both sides of the ring's insensitive supply, and the longer PMOS restores ND at 1.2 V at the cold end, which lets the NMOS widen toward RD at 0.9 V. Five stages give more counts for the same energy, because ring power hardly depends on the stage count.
+With the gated Enable low the enable stage's output is held high and the loop rests with every stage output at a fixed level. The stack steepens the tempco on both sides of the ring's insensitive supply. The longer PMOS restores ND at 1.2 V at the hot end at ss, where the ring's loads weaken it, and the NMOS is as wide as RD at 0.9 V at ff allows. Five stages give more counts for the same energy than seven, because ring power hardly depends on the stage count. Three stages give more still, but their mismatch at ss and 1.2 V is larger and they fall short of the tempco row with these loads.
 
-The OP ring study gives these figures at schematic level for this ring with its enable stage in place, at T_EN 3.1 us. Frequencies are scaled by the extraction shift of the KTD ring, 0.815 for resolution and 0.848 for the fastest point. The energy is the ring's alone.
+The Enable window depends on the island setting, which the digital side already signals, because the rows that bind it lie at different settings. At 1.2 V the OP energy row bounds the window from above, and at 0.9 V the OP resolution at ff bounds it from below with mismatch. The digital side times Enable for the setting that holds during the sample, so the sensor itself needs no window input. Valid is held low for the first sample after a setting change, so no comparison spans two windows. The counter model takes the window from the setting, and every bench runs at the window of its setting. The KTD ring runs in both windows at its own supply, so ``ktd_energy`` is judged at T_EN_LOW and ``ktd_resolution`` at T_EN_HIGH.
+
+The OP ring study gives these figures at schematic level for this ring with its enable stage and the loads above in place. Frequencies are scaled by the extraction shift of the KTD ring, 0.815 for resolution and 0.848 for the fastest point. Mismatch is 30 fixed-seed samples at the weakest 5 C step of each point. The ring pin carries the ring and the loads' gate charge, and the tap buffer's own switching is on the counter pin.
 
 .. list-table::
    :header-rows: 1
@@ -112,40 +120,44 @@ The OP ring study gives these figures at schematic level for this ring with its 
      - Weakest figure
      - Where
    * - op_monotonic and op_tempco
-     - ND at every step, 0.0515 %/C on 5 C steps
-     - ss, 1.2 V, 105 to 125 C
+     - ND at every step, 0.0545 %/C on 5 C steps, mismatch mean 0.0540 %/C, sigma 0.0011 %/C, smallest 0.0520 %/C
+     - ss, 1.2 V, 120 to 125 C
    * - sign at 0.9 V
-     - RD at every step, +0.0280 %/C
-     - ff, 0.9 V, 105 to 125 C
-   * - op_resolution
-     - 0.86 C per count
-     - ss, 1.2 V
-   * - op_resolution_low
-     - 1.87 C per count
-     - ff, 0.9 V
-   * - op_energy
-     - 92.4 pJ
+     - RD at every step, +0.0248 %/C on 5 C steps, mismatch smallest +0.0215 %/C
+     - ff, 0.9 V, 55 to 65 C
+   * - op_resolution at 3.0 us
+     - 1.05 C per count, 1.12 C in the worst mismatch sample
+     - ss, 1.2 V, 120 to 125 C
+   * - op_resolution_low at 5.0 us
+     - 1.67 C per count, 1.93 C at the mismatch mean plus three sigma
+     - ff, 0.9 V, 55 to 65 C
+   * - op_energy at 3.0 us
+     - 92.9 pJ on the ring pin, leaving 57 pJ for the enable buffer and latch
      - ff, -55 C, 1.2 V
    * - largest count and fastest frequency
-     - 3821 counts, 1.233 GHz
+     - 2924 counts at 3.0 us, 3013 in the fastest mismatch sample, 0.975 GHz
      - ff, -55 C, 1.2 V
    * - op_low_sign_mc and op_high_sign_mc, 30 samples at tt
-     - every sample keeps its sign, smallest +0.0565 %/C and -0.0544 %/C
-     - 0.9 V at -55 to -35 C, 1.2 V at 105 to 125 C
+     - every sample keeps its sign, smallest +0.0430 %/C and -0.0556 %/C
+     - 0.9 V at 10 to 15 C, 1.2 V at 120 to 125 C
 
-T_EN lies in the window that the rows leave. The OP ring at ff and 0.9 V needs at least 2.893 us for 2 C per count, and the 12-bit counter allows at most 3.322 us at the OP ring's fastest point. The OP ring's 1.2 V resolution needs 1.295 us and the KTD ring's 0.940 us. The OP ring draws 29.8 uW at ff, -55 C and 1.2 V, and the KTD ring 24.3 uW, so at 3.1 us the OP ring leaves 57.6 pJ of the energy row for the enable buffer and latch on its supply pin, and the KTD ring draws 75.3 pJ. At 3.1 us the KTD ring counts at most 1739 and resolves 0.61 C per count at ss and 125 C. Both the OP resolution bound and the counter bound scale with the OP ring's frequency, so extraction moves the window without narrowing it. T_EN is fixed from the extracted OP ring's figures inside that window, and the energy row then bounds it from above.
+Each window lies inside the bounds that the rows leave. The study keeps 20 pJ of each ring pin's 150 pJ for the enable buffer and latch. The latch's input toggles every ring period, so that share grows with the window and the sensor's energy bench measures it with the rest of the pin. At 1.2 V the OP ring's resolution needs at least 1.57 us nominally and 1.72 us at the mismatch mean plus three sigma, the KTD ring's 0.94 us from measured frequencies (the plan's estimate is 0.975 us), and the OP ring pin reaches 130 pJ at 4.2 us. At 0.9 V the OP ring needs 4.82 us for 2 C per count at the mismatch mean plus three sigma at ff. Its own energy and count would allow more than 14 us, but the KTD ring shares the Enable pulse and reaches 130 pJ on its pin at 5.36 us. At 5.0 us the KTD ring draws 121 pJ at ff and -55 C, counts at most about 2,800, and resolves 0.38 C per count at ss and 125 C. The 13-bit counter holds every count with more than twice the headroom, so an extracted ring faster than the KTD ring's ratio predicts cannot overflow it. Both windows are fixed from the extracted OP ring's figures inside these bounds.
 
-The sign reference is the insensitive-supply table's entry for minimum-length devices at W 1 um, which predicts RD at 0.9 V and ND at 1.2 V at every corner. Rings of the kit's ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` cells, which stand for the island's logic, agree at both settings and have their own insensitive supply at 1.07 V to 1.11 V. The OP ring's own insensitive supply is 0.970 V at ff, 1.004 V at tt and 1.019 V at ss. Between the two the OP ring reads ND where the logic is RD, so the sensor reports the island's dependence at 0.9 V and 1.2 V and at no setting between 0.95 V and 1.15 V.
+Each setting holds its rows only over a narrow supply range. At ff the 0.9 V tempco falls in proportion to the distance from the ring's insensitive supply of 0.961 V, and at 5.0 us the resolution reaches 2 C at about 0.910 V nominally and about 0.902 V at the mismatch mean plus three sigma. At ss and 125 C the 1.2 V tempco reaches the 0.05 %/C row at about 1.186 V. Near its insensitive supply a ring's frequency moves far more with supply than with temperature. At ff, 0.9 V and 50 C the OP ring moves 0.266 % per mV and 0.026 % per C, so 1 mV of supply change between two compared samples reads as about 10 C, and one count equals about 0.16 mV. The datasheet states the supply range of each setting and, per corner, the temperature change that 1 mV between samples reads as. These figures come from the review of this change (section Review) and are measured again on the extracted cell.
+
+The sign reference is the insensitive-supply table's entry for minimum-length devices at W 1 um, which predicts RD at 0.9 V and ND at 1.2 V at every corner. Rings of the kit's ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` cells, which stand for the island's logic, agree at both settings and have their own insensitive supply at 1.07 V to 1.11 V. The OP ring's own insensitive supply is 0.961 V at ff, 0.995 V at tt and 1.007 V at ss. Between the two the OP ring reads ND where the logic is RD, so the sensor reports the island's dependence at 0.9 V and 1.2 V and at no setting between 0.95 V and 1.15 V.
 
 The change touches the rest of the plan as follows.
 
-- The first prescaler stage toggles at up to about 1.23 GHz, below the plan's 1.8 GHz, and the largest count of 3821 still fits 12 bits.
-- The latch of the enable correction acts on a loop of five stages, so a half period is five stage delays. The stopped-ring signal that closes the counter-input gate, with its margin of three stage delays from the last edge at ss and ff, -55 C (section Counter-input gate timing), is drawn for this loop, with the tap near its middle.
-- The tempco margin at ss and 1.2 V is 3 %. The tap buffer loads one node of five, and the extracted minimum-length layout may shift the ring more than the KTD ring's 15 to 18 %, so op_tempco and op_resolution_low are judged on the extracted cell with the tap buffer in place.
-- Benches that simulate a whole window run about three times as many periods as at 1.1 us. The energy bench still adds start-up energy to P T_EN from about 20 periods, and the step test keeps its aimed window of at most 15 periods.
-- The stacked rings' operating point fails at ss and -55 C from all nodes at 0 V, so every bench of the OP ring gives its ring nodes alternating first guesses.
+- The first prescaler stage toggles at up to 1.12 GHz at schematic level and about 0.98 GHz after the extraction ratio, below the plan's 1.8 GHz. It is sized for the schematic figure.
+- The counter, the counter model and the Verilog have 13 bits, and the model and the Verilog refuse a count above 8191.
+- The latch of the enable correction acts on a loop of five stages, so a half period is five stage delays. The tap and the stopped-ring signal keep the margin of three stage delays at both ends of the sample (section Counter-input gate timing).
+- The tap buffer and the stopped-ring logic are on the counter pin, so that the ring pin's energy is the ring's, the enable buffer's and the latch's.
+- The tempco margin at ss and 1.2 V is 9 % nominal and 1.6 % at the mismatch mean less three sigma, and the 0.9 V resolution margin at ff is 4 % at the mismatch mean plus three sigma. With the junction areas that the kit's PCells draw, in place of the model's default, the nominal 0.9 V figure moves from 1.67 C to 1.70 C per count. The extracted minimum-length layout may shift the ring more than the KTD ring's 15 to 18 %, so op_tempco and op_resolution_low are judged on the extracted cell with the tap buffer in place.
+- A bench over a whole window costs about 20 to 27 CPU minutes for the bare schematic ring. No bench in CI runs one. The energy bench adds start-up energy to P T_EN from about 20 periods, the step test keeps its aimed window of at most 15 periods, and the hold bench counts a short window of at least 16 periods before the longest read delay, because the hold does not depend on the window's length. A whole-window run at each setting is made once outside CI and compared with the short benches.
+- Every bench of the OP ring starts with Enable low and raises it after t = 0, because a ring held enabled from t = 0 can settle at its metastable operating point.
 
 Review
 ------
 
-The five changes above the section OP ring and Enable window were reviewed by one reader who had only the plan and this document, working concrete cases at the worst corners. Its seven findings are in the project's design review document, and the fixes are written into the sections above. The text as amended has not been reviewed a second time, so the amended rules are reviewed again before design work on the component sensor starts.
+The five changes above the section OP ring and Enable window were reviewed by one reader who had only the plan and this document, working concrete cases at the worst corners, and its seven findings are in the project's design review document. The section OP ring and Enable window was reviewed twice in the same way, first as a ring of 0.30 um PMOS at one window of 3.1 us and again as re-centred with the sensor's loads, with eleven and nine findings. The fixes are written into the sections above. The text as amended after the last review has not been reviewed again, so the amended rules are reviewed before design work on the component sensor starts.
