@@ -77,12 +77,9 @@ CI
    * - Run
      - Wall time
      - Verdict
-   * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``), Python packages already installed
-     - 34 s
-     - SIGNOFF OPEN, 55 unit tests passed
-   * - the same in a new Python venv, so that gdstk, pytest and setuptools come from PyPI
-     - 37 s
-     - SIGNOFF OPEN, 55 unit tests passed
+   * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``), in a Python venv whose packages an earlier run had installed
+     - 45 s
+     - SIGNOFF OPEN, 317 unit tests passed, rebuilt, lock, drc, lvs and pex passed
 
 Not verified
 ------------
