@@ -1,8 +1,8 @@
 PYTHON ?= python3
 
-.PHONY: all layouts tables install test clean
+.PHONY: all layouts schematics tables install test clean
 
-all: layouts tables
+all: layouts schematics tables
 
 install: build/.installed
 
@@ -13,6 +13,9 @@ build/.installed: pyproject.toml
 
 layouts: install
 	$(PYTHON) -m maads.build --out build
+
+schematics: install
+	$(PYTHON) netlist/generate.py --out build/netlist
 
 tables: install
 	$(PYTHON) -m maads.vins_table --out build/vins

@@ -6,7 +6,7 @@ This record gives the figures that sign-off and the project's own runs measured,
 Ring frequency of ring_ktd
 --------------------------
 
-The bench ``ring_frequency`` raises Enable at 1 ns, loads the tap with a minimum inverter (0.15/0.30 um, L 0.13 um) standing in for the tap buffer of the component sensor, which is not sized yet, and measures ten periods at the tap from the fifth rising edge at half the supply. Sign-off runs it on the netlist that Magic extracts, wiring capacitance only, through the stretch row ``ring_ktd_frequency``, which has no bound and feeds a goal with no bound.
+The bench ``ring_frequency`` raises Enable at 1 ns, loads the tap with a minimum inverter (0.15/0.30 um, L 0.13 um) standing in for the tap buffer of the component sensor, which is not sized yet, and measures ten periods at the tap from the fifth rising edge at half the supply. Sign-off runs it on the netlist that Magic extracts with wiring capacitance and resistance (``parasitics = "rc"``), through the stretch row ``ring_ktd_frequency``, which has no bound and feeds a goal with no bound.
 
 .. list-table::
    :header-rows: 1
@@ -20,12 +20,12 @@ The bench ``ring_frequency`` raises Enable at 1 ns, loads the tap with a minimum
      - tt
      - 27
      - 461.4
-     - 383.3
+     - 383.2
    * - ss_cold
      - ss
      - -55
      - 487.3
-     - 397.2
+     - 397.0
    * - ss_hot
      - ss
      - 125
@@ -35,14 +35,16 @@ The bench ``ring_frequency`` raises Enable at 1 ns, loads the tap with a minimum
      - ff
      - -55
      - 638.0
-     - 538.8
+     - 538.3
    * - ff_hot
      - ff
      - 125
      - 420.5
-     - 356.6
+     - 356.5
 
-The extracted column comes from ``signoff run signoff/dependence_sensor.toml``, check spec, and the schematic column from ``signoff sim signoff/dependence_sensor.toml ring_frequency --schematic``, both at 1.2 V. Extraction lowers the frequency by 15 to 18 %. The schematic already carries junction capacitance, because the kit's model computes source and drain areas for one finger (W times 0.34 um) when the netlist gives none. Extraction adds 6.36 fF of wiring, 1.04 fF of it between the tap and VSS along the loop-back wire, and the drawn diffusion, which the PCell widens to 0.30 um around the contact of a 0.15 um NMOS. How the shift divides between wiring and diffusion was not measured. The OP ring study (section "Extraction and junctions") found that removing the junctions of the model's rule raises a ring's frequency by about 7 %. The plan expected about 285 MHz at ss and 125 C after extraction, and 270.2 MHz was measured.
+The extracted column comes from ``signoff run signoff/dependence_sensor.toml``, check spec, on the present drawing, and the schematic column from ``signoff sim signoff/dependence_sensor.toml ring_frequency --schematic``, both at 1.2 V. Extraction lowers the frequency by 15 to 18 %. The schematic already carries junction capacitance, because the kit's model computes source and drain areas for one finger (W times 0.34 um) when the netlist gives none. Extraction adds 6.35 fF of wiring and 93 wire resistors, and the drawn diffusion, which the PCell widens to 0.30 um around the contact of a 0.15 um NMOS. How the shift divides between wiring and diffusion was not measured. The OP ring study (section "Extraction and junctions") found that removing the junctions of the model's rule raises a ring's frequency by about 7 %. The plan expected about 285 MHz at ss and 125 C after extraction, and 270.2 MHz was measured.
+
+Wire resistance moves the frequency by less than 0.2 % at every corner. The earlier run with capacitance only, on the drawing before the loop-back and output vias moved, gave 383.3, 397.2, 270.2, 538.8 and 356.6 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot. A run with resistance on that earlier drawing gave 382.7 MHz at tt. The via move lowered the wiring from 6.357 to 6.346 fF.
 
 Second measurement
 ~~~~~~~~~~~~~~~~~~
@@ -68,6 +70,55 @@ Run time
 
 Steps per period and CPU seconds are read from the extracted runs' logs (``Total analysis time``) of the sign-off run above, on a machine with 8 cores and one ngspice thread per run.
 
+Layout checks
+-------------
+
+Sign-off's logs show these tools. Each check runs on every cell that ``signoff/dependence_sensor.toml`` lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Tool
+   * - drc
+     - KLayout 0.30.8 with the kit's decks ``ihp-sg13g2.drc``, once flat for the back end and once deep for the front end, and ``sg13g2_maximal.drc``. Density and antenna rules are not run.
+   * - lvs
+     - Magic 8.3 revision 629 extracts the flattened layout with the kit's ``ihp-sg13g2.magicrc``, and Netgen 1.5.321 compares it with the schematic. The kit's KLayout LVS deck is not used.
+   * - pex
+     - Magic with ``extresist``, giving wiring capacitance and resistance, on every cell (``parasitics = "rc"``)
+
+The test cells of the document Layout primitives, section Test cells, all passed drc, lvs and pex in ``signoff run signoff/dependence_sensor.toml`` on two cores (41 cells with ``ring_ktd``, 30 s of drc, 26 s of lvs, 28 s of pex).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Cells
+     - Area (um2)
+     - Wiring (fF)
+   * - ring, two inverters
+     - 8
+     - 12.3 to 33.1
+     - 2.80 to 5.05
+   * - transmission gate
+     - 8
+     - 4.95 to 30.5
+     - 1.34 to 8.09
+   * - transmission gate in a ``both`` ring
+     - 2
+     - 59.3 and 116.1
+     - 3.38 and 11.32
+   * - device row
+     - 18
+     - 6.13 to 196.0
+     - 0.43 to 41.4
+   * - device row in a ring
+     - 4
+     - 16.3 to 382.8
+     - 0.45 to 28.1
+
+Before the test cells were chosen, the generators were run over wider sets of sizes in scratch configurations of sign-off (drc, lvs and pex only), with scripts that are not committed: rings at 149 random sizes with seed 7 and 80 with seed 1, transmission gates at 50 sizes including 35 random ones with seed 7, and every row and ring kind at the corners of the range. All passed. These runs are not part of CI and cannot be repeated from the repository.
+
 CI
 --
 
@@ -84,4 +135,4 @@ CI
 Not verified
 ------------
 
-Mismatch, the fs and sf corners, resistance extraction and supply other than 1.2 V were not simulated for ``ring_ktd``. Antenna rules are not run by sign-off.
+Mismatch, the fs and sf corners and supply other than 1.2 V were not simulated for ``ring_ktd``. The primitives have no bench of their own yet, so none of their electrical figures (on-resistance, leakage, matching) was simulated. Antenna rules are not run by sign-off.

@@ -1,11 +1,16 @@
 import argparse
+import tomllib
 from pathlib import Path
 
 import gdstk
 
 from maads.blocks.ring import ring, ring_devices
 from maads.devices import build_library
-from maads.draw import NM
+from maads.primitives.device_row import device_row, device_row_devices
+from maads.primitives.guard_ring import guarded
+from maads.primitives.transmission_gate import transmission_gate, transmission_gate_devices
+
+TEST_CELLS = Path(__file__).with_name("test_cells.toml")
 
 RINGS = {
     "ring_ktd": {"wn_nm": 150, "wp_nm": 300, "l_nm": 500, "inverters": 6},
@@ -23,15 +28,70 @@ def write_cell(cell, path):
     library.write_gds(str(path))
 
 
+def draw_ring(entry, library):
+    return ring(entry["name"], library, entry["wn"], entry["wp"], entry["l"], entry["inverters"])
+
+
+def draw_transmission_gate(entry, library):
+    return transmission_gate(entry["name"], library, entry["wn"], entry["wp"], entry["l"], entry["fingers"])
+
+
+def draw_guarded_transmission_gate(entry, library):
+    inner = transmission_gate(f"{entry['name']}_core", library, entry["wn"], entry["wp"], entry["l"], entry["fingers"])
+    return guarded(entry["name"], inner, "both")
+
+
+def draw_device_row(entry, library):
+    return device_row(entry["name"], library, entry["kind"], entry["w"], entry["l"], entry["fingers"], entry["count"])
+
+
+def draw_guarded_device_row(entry, library):
+    inner = device_row(f"{entry['name']}_core", library, entry["kind"], entry["w"], entry["l"], entry["fingers"],
+                       entry["count"])
+
+    # an NMOS row's rail is the substrate, which the p+ ring also taps
+    p_net = "VSS" if entry["kind"] == "nmos" else "VSUB"
+    return guarded(entry["name"], inner, entry["ring"], p_net=p_net)
+
+
+# each kind of test cell: the devices it needs and how it is drawn
+KINDS = {
+    "ring": (lambda e: ring_devices(e["wn"], e["wp"], e["l"]), draw_ring),
+    "transmission_gate": (lambda e: transmission_gate_devices(e["wn"], e["wp"], e["l"], e["fingers"]),
+                          draw_transmission_gate),
+    "guarded_transmission_gate": (lambda e: transmission_gate_devices(e["wn"], e["wp"], e["l"], e["fingers"]),
+                                  draw_guarded_transmission_gate),
+    "device_row": (lambda e: device_row_devices(e["kind"], e["w"], e["l"], e["fingers"]), draw_device_row),
+    "guarded_device_row": (lambda e: device_row_devices(e["kind"], e["w"], e["l"], e["fingers"]),
+                           draw_guarded_device_row),
+}
+
+
+def test_cells(path=TEST_CELLS):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    unknown = sorted(set(table) - set(KINDS))
+    if unknown:
+        raise ValueError(f"test cell kinds {unknown} are not among {sorted(KINDS)}")
+    return [(kind, entry) for kind, entries in table.items() for entry in entries]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="build the MAADS layouts")
     parser.add_argument("--out", default="build", type=Path)
+    parser.add_argument("--test-cells", default=TEST_CELLS, type=Path)
     args = parser.parse_args(argv)
 
+    cells = test_cells(args.test_cells)
     devices = [d for sizes in RINGS.values() for d in ring_devices(sizes["wn_nm"], sizes["wp_nm"], sizes["l_nm"])]
+    for kind, entry in cells:
+        devices += KINDS[kind][0](entry)
     library = load_devices(build_library(devices, args.out / "devices" / "devices.gds"))
+
     for name, sizes in RINGS.items():
         write_cell(ring(name, library, **sizes), args.out / "gds" / f"{name}.gds")
+    for kind, entry in cells:
+        write_cell(KINDS[kind][1](entry, library), args.out / "gds" / f"{entry['name']}.gds")
 
 
 if __name__ == "__main__":

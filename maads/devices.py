@@ -1,12 +1,16 @@
 import json
 import os
 import subprocess
+from collections.abc import Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
 from maads import KIT
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+WIDTH_RANGE_NM = (150, 1000)
+LENGTH_RANGE_NM = (130, 1000)
+FINGER_RANGE = (1, 4)
 PCELL_SCRIPT = Path(__file__).with_name("pcell_devices.py")
 
 
@@ -15,24 +19,38 @@ class Device:
     kind: str
     w_nm: int
     l_nm: int
+    fingers: int = 1
 
     def __post_init__(self):
         if self.kind not in MODELS:
             raise ValueError(f"device kind {self.kind!r} is not one of {sorted(MODELS)}")
         for name, value in (("width", self.w_nm), ("length", self.l_nm)):
-            if not isinstance(value, int) or value <= 0:
+            if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
                 raise ValueError(f"{self.kind} {name} {value!r} nm is not a positive whole number of nm")
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
+            raise ValueError(f"{self.kind} finger count {self.fingers!r} is not a whole number of one or more")
+        if self.fingers > FINGER_RANGE[1]:
+            raise ValueError(f"{self.kind} finger count {self.fingers} is above the library's {FINGER_RANGE[1]}")
         # the SG13_dev PCells draw a finger off the 10 nm grid with no contacts
         if self.w_nm % 10:
             raise ValueError(f"{self.kind} width {self.w_nm} nm is not a multiple of 10 nm")
         if self.l_nm % 10:
             raise ValueError(f"{self.kind} length {self.l_nm} nm is not a multiple of 10 nm")
-        if self.w_nm < 150 or self.l_nm < 130:
+        if self.w_nm < WIDTH_RANGE_NM[0] or self.l_nm < LENGTH_RANGE_NM[0]:
             raise ValueError(f"{self.kind} {self.w_nm}/{self.l_nm} nm is below the kit's 150/130 nm minimum")
+        # layouts are signed off up to these sizes only
+        if self.w_nm > WIDTH_RANGE_NM[1] or self.l_nm > LENGTH_RANGE_NM[1]:
+            raise ValueError(f"{self.kind} {self.w_nm}/{self.l_nm} nm is above the library's 1000/1000 nm maximum")
 
     @property
     def name(self):
-        return f"{self.kind}_w{self.w_nm}_l{self.l_nm}"
+        if self.fingers == 1:
+            return f"{self.kind}_w{self.w_nm}_l{self.l_nm}"
+        return f"{self.kind}_w{self.w_nm}_l{self.l_nm}_f{self.fingers}"
+
+    @property
+    def total_width_nm(self):
+        return self.w_nm * self.fingers
 
     @property
     def model(self):
@@ -57,10 +75,15 @@ def build_library(devices, out_path, kit=KIT):
     out_path.parent.mkdir(parents=True, exist_ok=True)
     request = out_path.with_suffix(".json")
     request.write_text(json.dumps([
-        {"name": d.name, "kind": d.kind, "w": f"{d.w_nm / 1000:g}u", "l": f"{d.l_nm / 1000:g}u"}
+        {"name": d.name, "kind": d.kind, "w": f"{d.total_width_nm / 1000:g}u", "l": f"{d.l_nm / 1000:g}u",
+         "fingers": d.fingers}
         for d in sorted(set(devices), key=lambda d: d.name)
     ], indent=1))
-    env = dict(os.environ, KLAYOUT_PATH=str(root / "libs.tech" / "klayout"), KLAYOUT_HOME=str(out_path.parent))
+    # the kit's PCell library writes a fixed file name under TMPDIR when it loads, so give each run its own
+    scratch = out_path.parent / "tmp"
+    scratch.mkdir(exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(root / "libs.tech" / "klayout"), KLAYOUT_HOME=str(out_path.parent),
+               TMPDIR=str(scratch))
     result = subprocess.run(
         ["klayout", "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"request={request}", "-rd", f"output={out_path}"],
         env=env, capture_output=True, text=True, timeout=600,
@@ -68,3 +91,11 @@ def build_library(devices, out_path, kit=KIT):
     if result.returncode != 0 or not out_path.exists():
         raise RuntimeError(f"klayout failed to build {out_path}:\n{result.stdout}\n{result.stderr}")
     return out_path
+
+
+def library_cell(device_library, device):
+    if not isinstance(device_library, Mapping):
+        raise ValueError(f"device library {device_library!r} is not a mapping of cell names to device cells")
+    if device.name not in device_library:
+        raise ValueError(f"device {device.name} is not in the device library; give it to build_library first")
+    return device_library[device.name]

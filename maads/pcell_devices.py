@@ -15,7 +15,7 @@ if library is None:
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 for item in request:
-    variant = layout.create_cell(item["kind"], "SG13_dev", {"w": item["w"], "l": item["l"], "ng": 1})
+    variant = layout.create_cell(item["kind"], "SG13_dev", {"w": item["w"], "l": item["l"], "ng": item["fingers"]})
     if variant is None:
         raise SystemExit(f"PCell {item['kind']} could not be made")
     device = layout.create_cell(item["name"])

@@ -27,10 +27,13 @@ RULES = {
     "Mn.b": 210,
     "Mn.c1": 50,
     "NW.a": 620,
+    "NW.b1": 1800,
     "NW.c": 310,
     "NW.d": 310,
     "NW.e": 240,
+    "NW.f": 240,
     "pSD.a": 310,
+    "pSD.b": 310,
     "pSD.c1": 30,
     "pSD.d": 180,
     "pSD.d1": 30,
@@ -47,3 +50,11 @@ def rule(name):
 
 def on_grid(value_nm):
     return int(value_nm) == value_nm and int(value_nm) % GRID == 0
+
+
+def up(value_nm):
+    return -(-value_nm // GRID) * GRID
+
+
+def down(value_nm):
+    return value_nm - value_nm % GRID

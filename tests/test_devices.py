@@ -25,10 +25,28 @@ def test_size_just_below_minimum_rejected(width, length):
         Device("nmos", width, length)
 
 
-@pytest.mark.parametrize("width", ["0.15u", 0.15, -150, None])
+@pytest.mark.parametrize("width", ["0.15u", 0.15, -150, None, True])
 def test_garbled_size_rejected(width):
     with pytest.raises(ValueError, match="positive whole number"):
         Device("nmos", width, 500)
+
+
+@pytest.mark.parametrize("width, length", [(1010, 500), (150, 1010)])
+def test_size_just_above_maximum_rejected(width, length):
+    with pytest.raises(ValueError, match="maximum"):
+        Device("nmos", width, length)
+
+
+def test_fingers_named_and_summed():
+    device = Device("pmos", 300, 130, 4)
+    assert device.name == "pmos_w300_l130_f4"
+    assert device.total_width_nm == 1200
+
+
+@pytest.mark.parametrize("fingers", [0, 5, 2.0, "2", True])
+def test_garbled_or_out_of_range_finger_count_rejected(fingers):
+    with pytest.raises(ValueError, match="finger count"):
+        Device("nmos", 150, 500, fingers)
 
 
 def test_unknown_device_kind_rejected():

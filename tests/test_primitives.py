@@ -1,7 +1,9 @@
+import gdstk
 import pytest
 
 from maads import layers
-from maads.blocks.ring import ring
+from maads.blocks.ring import ring, ring_devices
+from maads.devices import build_library
 from maads.draw import NM, Rect
 from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
@@ -74,12 +76,78 @@ def test_ring_ports_labelled_on_metal(device_library):
     assert labels == {"ENABLE", "OUT", "VRING", "VSS"}
 
 
-@pytest.mark.parametrize("inverters", [5, 0])
+@pytest.mark.parametrize("inverters", [5, 0, -2])
 def test_ring_with_odd_or_no_inverters_rejected(device_library, inverters):
     with pytest.raises(ValueError, match="even number"):
         ring("ring_test", device_library, 150, 300, 500, inverters)
 
 
-def test_ring_with_missing_device_rejected(device_library):
-    with pytest.raises(KeyError, match="nmos_w200_l500"):
-        ring("ring_test", device_library, 200, 300, 500, 6)
+@pytest.mark.parametrize("inverters", [6.5, "6", 6.0, True, None])
+def test_ring_with_garbled_inverter_count_rejected(device_library, inverters):
+    with pytest.raises(ValueError, match=f"inverter count {inverters!r} is not a whole number"):
+        ring("ring_test", device_library, 150, 300, 500, inverters)
+
+
+@pytest.mark.parametrize("sizes, missing", [((200, 300, 500), "nmos_w200_l500"), ((150, 400, 500), "pmos_w400_l500")])
+def test_ring_with_missing_device_rejected(device_library, sizes, missing):
+    with pytest.raises(ValueError, match=f"{missing} is not in the device library; give it to build_library"):
+        ring("ring_test", device_library, *sizes, 6)
+
+
+@pytest.mark.parametrize("sizes", [(True, 300, 500), (150, True, 500), (150, 300, True)])
+def test_ring_with_boolean_size_rejected(device_library, sizes):
+    with pytest.raises(ValueError, match="True nm"):
+        ring("ring_test", device_library, *sizes, 6)
+
+
+@pytest.mark.parametrize("sizes", [(140, 300, 500), (150, 1010, 500), (150, 300, 120), (150, 300, 1010)])
+def test_ring_just_outside_the_size_range_rejected(device_library, sizes):
+    with pytest.raises(ValueError, match="minimum|maximum"):
+        ring("ring_test", device_library, *sizes, 6)
+
+
+@pytest.mark.parametrize("library", [None, ["nmos_w150_l500", "pmos_w300_l500"]])
+def test_ring_with_garbled_library_rejected(library):
+    with pytest.raises(ValueError, match="not a mapping"):
+        ring("ring_test", library, 150, 300, 500, 6)
+
+
+SIZES = [(150, 300, 130), (1000, 150, 130), (150, 1000, 1000), (1000, 1000, 1000)]
+
+
+@pytest.fixture(scope="module")
+def sized_library(tmp_path_factory):
+    devices = [d for sizes in SIZES for d in ring_devices(*sizes)]
+    path = build_library(devices, tmp_path_factory.mktemp("sized") / "devices.gds")
+    return {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+
+
+@pytest.mark.parametrize("sizes", SIZES)
+def test_ring_ports_on_grid_at_short_and_long_gates(sized_library, sizes):
+    cell = ring("ring_sized", sized_library, *sizes, 2)
+    assert set(cell.ports) == {"ENABLE", "OUT", "VRING", "VSS"}
+    ports_on_grid(cell)
+
+
+@pytest.mark.parametrize("sizes", SIZES)
+def test_gate_contact_on_poly_and_clear_of_drain_strap(sized_library, sizes):
+    nmos, pmos = ring_devices(*sizes)
+    geometry = StageGeometry.of(sized_library[nmos.name], sized_library[pmos.name])
+    contact = geometry.gate_contact
+    line, head = geometry.gate_poly()
+    assert head.x0 <= contact.x0 - rule("Cnt.d") and contact.x1 + rule("Cnt.d") <= head.x1
+    assert head.y0 <= contact.y0 - rule("Cnt.d") and contact.y1 + rule("Cnt.d") <= head.y1
+    assert head.x1 > line.x0 and head.x0 < line.x1
+    via_x, _ = geometry.strap_via_center()
+    strap_metal_x0 = min(geometry.strap(geometry.gate_pad().y1).x0, via_x - rule("V1.a") // 2 - rule("V1.c"))
+    assert strap_metal_x0 - geometry.gate_pad().x1 >= rule("M1.b")
+
+
+def test_devices_of_unequal_gate_offsets_stay_in_their_column(sized_library):
+    # the nmos gate starts 30 nm left of the pmos gate at 1000/150, and 30 nm right at 150/1000
+    for sizes in [(1000, 150, 130), (150, 1000, 1000)]:
+        nmos, pmos = ring_devices(*sizes)
+        geometry = StageGeometry.of(sized_library[nmos.name], sized_library[pmos.name])
+        assert min(geometry.n_x + geometry.nmos.activ.x0, geometry.p_x + geometry.pmos.activ.x0) == 0
+        assert geometry.n_x + geometry.nmos.poly.x0 == geometry.p_x + geometry.pmos.poly.x0
+        assert geometry.pitch - geometry.width >= rule("Act.b")

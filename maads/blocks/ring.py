@@ -1,8 +1,8 @@
-from maads.devices import Device
+from maads.devices import Device, library_cell
 from maads.draw import Cell, Rect
 from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
-from maads.rules import GRID, rule
+from maads.rules import down, rule
 
 
 def ring_devices(wn_nm, wp_nm, l_nm):
@@ -10,10 +10,12 @@ def ring_devices(wn_nm, wp_nm, l_nm):
 
 
 def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
+    if isinstance(inverters, bool) or not isinstance(inverters, int):
+        raise ValueError(f"inverter count {inverters!r} is not a whole number")
     if inverters < 2 or inverters % 2:
         raise ValueError(f"a ring of one NAND2 needs an even number of inverters, not {inverters}")
     nmos, pmos = ring_devices(wn_nm, wp_nm, l_nm)
-    nmos_cell, pmos_cell = device_library[nmos.name], device_library[pmos.name]
+    nmos_cell, pmos_cell = library_cell(device_library, nmos), library_cell(device_library, pmos)
     geometry = StageGeometry.of(nmos_cell, pmos_cell)
     pitch = geometry.pitch
     cell = Cell(name)
@@ -28,7 +30,7 @@ def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
 
     # tap rows and well
     last = columns[-1] * pitch
-    length = last + max(geometry.nmos.activ.x1, geometry.p_x + geometry.pmos.activ.x1)
+    length = last + geometry.width
     bottom = ptap_row(length, "VSS", f"{name}_ptap")
     top = ntap_row(length, supply, f"{name}_ntap")
     cell.place(bottom, 0, 0)
@@ -45,19 +47,19 @@ def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
 
     # loop back on Metal2 along the ground rail
     tap = outputs[-1]
-    tap_via_y = geometry.n_pad("right").cy - geometry.n_pad("right").cy % GRID
-    tap_via = cell.via1(tap.cx - tap.cx % GRID, tap_via_y, vertical=True)
+    tap_via = cell.via1(down(tap.cx), down(geometry.n_pad("right").cy), vertical=True)
+    # Land at the source end of the B pad, clear of the output strap's via. Both pads run along x
+    # to stay inside the gate wire, clear of the series nmos wire below and the pmos drain wire above.
     loop_input = nand.ports["B"].rect
-    # the loop input's Metal1 pad runs along x so that it stays clear of the series nmos wire below
-    loop_via = cell.via1(loop_input.cx - loop_input.cx % GRID, loop_input.cy - loop_input.cy % GRID,
-                         vertical=True, metal1_vertical=False)
+    loop_x = loop_input.x0 + rule("V1.a") - rule("V1.a") // 2 + rule("V1.c1")
+    loop_via = cell.via1(loop_x, down(loop_input.cy), vertical=False)
     for pads in (tap_via, loop_via):
         cell.rect("Metal1", pads["Metal1"])
         cell.rect("Metal2", pads["Metal2"])
     wire = rule("Mn.a")
-    track = TAP_HEIGHT // 2 - (TAP_HEIGHT // 2) % GRID
-    cell.box("Metal2", loop_via["Metal2"].x0, track - wire // 2, tap_via["Metal2"].x1, track + wire // 2)
-    cell.box("Metal2", loop_via["Metal2"].x0, track - wire // 2, loop_via["Metal2"].x1, loop_via["Metal2"].y1)
+    track = down(TAP_HEIGHT // 2)
+    cell.box("Metal2", loop_x - wire // 2, track - wire // 2, tap_via["Metal2"].x1, track + wire // 2)
+    cell.box("Metal2", loop_x - wire // 2, track - wire // 2, loop_x + wire // 2, loop_via["Metal2"].y1)
     cell.box("Metal2", tap_via["Metal2"].x0, track - wire // 2, tap_via["Metal2"].x1, tap_via["Metal2"].y1)
 
     # ports

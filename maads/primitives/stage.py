@@ -3,11 +3,7 @@ from dataclasses import dataclass
 from maads import layers
 from maads.draw import Cell, Rect, bounding_rect, rects_on
 from maads.primitives.tap_row import TAP_HEIGHT
-from maads.rules import GRID, rule
-
-
-def up(value):
-    return -(-value // GRID) * GRID
+from maads.rules import down, rule, up
 
 
 @dataclass
@@ -38,12 +34,14 @@ class DeviceShape:
 class StageGeometry:
     nmos: DeviceShape
     pmos: DeviceShape
+    n_x: int
     n_y: int
-    gate_contact_y: int
     p_x: int
     p_y: int
+    gate_contact: Rect
     top_tap_y: int
     nwell: Rect
+    width: int
     pitch: int
 
     @classmethod
@@ -52,6 +50,11 @@ class StageGeometry:
         p = DeviceShape.of(pmos_cell, "pSD")
         tap_top = TAP_HEIGHT
         tap_implant_top = tap_top + rule("pSD.c1")
+
+        # both gates on one line, with neither device left of the column
+        p_offset = n.poly.x0 - p.poly.x0
+        n_x = -min(n.activ.x0, p_offset + p.activ.x0)
+        p_x = n_x + p_offset
 
         # nmos above the substrate tap row
         n_y = up(max(
@@ -70,8 +73,19 @@ class StageGeometry:
         ))
         gate_wire_top = contact_y + rule("Cnt.a") + rule("M1.c1")
 
+        # The contact sits on the middle of the gate unless its pad would come within M1.b of the drain
+        # strap or of a via on it. Then it moves towards the source, on a poly head wide enough for Cnt.d.
+        strap_x0 = min(n_x + n.right_pad.x0, p_x + p.right_pad.x0)
+        strap_x1 = max(n_x + n.right_pad.x1, p_x + p.right_pad.x1)
+        via_x = down((strap_x0 + strap_x1) // 2)
+        strap_edge = min(strap_x0, via_x - rule("V1.a") // 2 - rule("V1.c"))
+        contact_x = down(min(
+            n_x + n.poly.cx - rule("Cnt.a") // 2,
+            strap_edge - rule("M1.b") - rule("M1.c1") - rule("Cnt.a"),
+        ))
+        contact = Rect(contact_x, contact_y, contact_x + rule("Cnt.a"), contact_y + rule("Cnt.a"))
+
         # pmos above the gate contact, with its well clear of the nmos
-        p_x = n.poly.x0 - p.poly.x0
         p_y = up(max(
             contact_y + rule("Cnt.a") + rule("Cnt.e") - p.activ.y0,
             gate_wire_top + rule("M1.b") - min(p.left_pad.y0, p.right_pad.y0),
@@ -87,25 +101,29 @@ class StageGeometry:
             p_y + max(p.left_pad.y1, p.right_pad.y1) + rule("M1.b"),
             p_y + p.poly.y1 + rule("Gat.d"),
         ))
-        width = max(n.activ.x1, p_x + p.activ.x1)
+        width = max(n_x + n.activ.x1, p_x + p.activ.x1)
         pitch = up(width + rule("Act.b"))
         nwell = Rect(p_x + p.activ.x0 - rule("NW.c"), nwell_bottom,
                      p_x + p.activ.x1 + rule("NW.c"), top_tap_y + TAP_HEIGHT + rule("NW.e"))
-        return cls(n, p, n_y, contact_y, p_x, p_y, top_tap_y, nwell, pitch)
+        return cls(n, p, n_x, n_y, p_x, p_y, contact, top_tap_y, nwell, width, pitch)
 
     @property
     def height(self):
         return self.top_tap_y + TAP_HEIGHT
 
     def gate_pad(self):
-        center = self.nmos.poly.cx
-        half = rule("Cnt.a") // 2
-        return Rect(center - half - rule("M1.c1"), self.gate_contact_y - rule("M1.c1"),
-                    center - half + rule("Cnt.a") + rule("M1.c1"), self.gate_contact_y + rule("Cnt.a") + rule("M1.c1"))
+        return self.gate_contact.grown(rule("M1.c1"))
+
+    def gate_poly(self):
+        n, p = self.nmos, self.pmos
+        head = self.gate_contact.grown(rule("Cnt.d"))
+        line = Rect(self.n_x + n.poly.x0, min(self.n_y + n.poly.y1, head.y0),
+                    self.n_x + n.poly.x1, max(self.p_y + p.poly.y0, head.y1))
+        return line, head
 
     def n_pad(self, side):
         pad = self.nmos.left_pad if side == "left" else self.nmos.right_pad
-        return pad.moved(0, self.n_y)
+        return pad.moved(self.n_x, self.n_y)
 
     def p_pad(self, side):
         pad = self.pmos.left_pad if side == "left" else self.pmos.right_pad
@@ -115,21 +133,20 @@ class StageGeometry:
         n, p = self.n_pad("right"), self.p_pad("right")
         return Rect(min(n.x0, p.x0), n.y0, max(n.x1, p.x1), top)
 
+    def strap_via_center(self):
+        # keep the via's Metal1 inside the gate wire's top edge, where the pmos pads stand M1.b above
+        strap = self.strap(self.gate_pad().y1)
+        top_end = rule("V1.a") - rule("V1.a") // 2 + rule("V1.c1")
+        return down(strap.cx), self.gate_pad().y1 - top_end
+
 
 def column(cell, geometry, nmos_cell, pmos_cell, x):
-    cell.place(nmos_cell, x, geometry.n_y)
+    cell.place(nmos_cell, x + geometry.n_x, geometry.n_y)
     cell.place(pmos_cell, x + geometry.p_x, geometry.p_y)
-    n, p = geometry.nmos, geometry.pmos
-    bottom = geometry.n_y + n.poly.y1
-    top = geometry.p_y + p.poly.y0
-    pad = geometry.gate_pad()
-    half = rule("Cnt.a") // 2
-    cx = n.poly.cx
-    contact = Rect(cx - half, geometry.gate_contact_y, cx - half + rule("Cnt.a"), geometry.gate_contact_y + rule("Cnt.a"))
-    poly = Rect(n.poly.x0, min(bottom, contact.y0 - rule("Cnt.d")), n.poly.x1, max(top, contact.y1 + rule("Cnt.d")))
-    cell.rect("GatPoly", poly.moved(x, 0))
-    cell.rect("Cont", contact.moved(x, 0))
-    return cell.rect("Metal1", pad.moved(x, 0))
+    for poly in geometry.gate_poly():
+        cell.rect("GatPoly", poly.moved(x, 0))
+    cell.rect("Cont", geometry.gate_contact.moved(x, 0))
+    return cell.rect("Metal1", geometry.gate_pad().moved(x, 0))
 
 
 def to_rail(cell, pad, rail_y0, rail_y1, x):
@@ -166,24 +183,24 @@ def nand2_stage(name, geometry, nmos_cell, pmos_cell):
 
     # output strap from the B nmos drain up to the gate wire level
     strap = cell.rect("Metal1", geometry.strap(geometry.gate_pad().y1).moved(pitch, 0))
-    join_x = drains.cx - drains.cx % GRID
-    drains_via = cell.via1(join_x, drains.cy - drains.cy % GRID, vertical=False)
-    strap_via = cell.via1(strap.cx - strap.cx % GRID, geometry.gate_pad().cy, vertical=True)
+    strap_x, strap_y = geometry.strap_via_center()
+    drains_x, drains_y = down(drains.cx), down(drains.cy)
+    drains_via = cell.via1(drains_x, drains_y, vertical=False)
+    strap_via = cell.via1(strap_x + pitch, strap_y, vertical=True)
     cell.rect("Metal1", strap_via["Metal1"])
     cell.rect("Metal2", drains_via["Metal2"])
     cell.rect("Metal2", strap_via["Metal2"])
     wire = rule("Mn.a")
-    cell.box("Metal2", drains_via["Metal2"].x0, drains.cy - wire // 2 - drains.cy % GRID,
-             strap_via["Metal2"].x1, drains.cy - drains.cy % GRID + wire // 2)
-    cell.box("Metal2", strap_via["Metal2"].x0, strap_via["Metal2"].y0,
-             strap_via["Metal2"].x1, drains.cy - drains.cy % GRID + wire // 2)
+    cell.box("Metal2", drains_via["Metal2"].x0, drains_y - wire // 2, strap_via["Metal2"].x1, drains_y + wire // 2)
+    cell.box("Metal2", strap_via["Metal2"].x0, strap_via["Metal2"].y0, strap_via["Metal2"].x1, drains_y + wire // 2)
 
-    # both gate pads stand alone, so widen them to the Metal1 area rule
+    # both gate pads stand alone, so widen them towards the source to the Metal1 area rule
+    pads = []
     for gate in (gate_a, gate_b):
         width = up(-(-rule("M1.d") // gate.height))
-        cell.box("Metal1", gate.x1 - width, gate.y0, gate.x1, gate.y1)
+        pads.append(cell.box("Metal1", min(gate.x0, gate.x1 - width), gate.y0, gate.x1, gate.y1))
 
-    cell.port("A", "Metal1", gate_a, label=False)
-    cell.port("B", "Metal1", gate_b, label=False)
+    cell.port("A", "Metal1", pads[0], label=False)
+    cell.port("B", "Metal1", pads[1], label=False)
     cell.port("Y", "Metal1", strap, label=False)
     return cell

@@ -1,0 +1,178 @@
+import gdstk
+
+from maads import layers
+from maads.draw import NM, Cell, Rect
+from maads.rules import GRID, rule
+
+KINDS = ("p", "n", "both")
+RING_WIDTH = rule("Cnt.a") + 2 * rule("Cnt.c")
+CONTACT_PITCH = rule("Cnt.a") + rule("Cnt.b")
+MIN_BOX_SIDE = rule("Act.a")
+
+
+# The box bounds everything the caller draws inside the ring, on every layer, wells and implants
+# included. Each clearance runs from the box to the ring's Activ, so that every ring layer keeps
+# the rule distance to any layer the box may hold.
+def p_ring_clearance():
+    return max(
+        rule("Act.b"),
+        rule("Gat.d"),
+        rule("NW.f"),
+        rule("M1.e"),
+        rule("pSD.c1") + max(rule("pSD.b"), rule("pSD.d"), rule("pSD.j")),
+    )
+
+
+def n_ring_clearance():
+    return max(
+        rule("Act.b"),
+        rule("Gat.d"),
+        rule("pSD.d1"),
+        rule("M1.e"),
+        rule("NW.e") + max(rule("NW.b1"), rule("NW.d"), rule("NW.f")),
+    )
+
+
+def ring_gap():
+    return max(
+        rule("Act.b"),
+        rule("M1.e"),
+        rule("pSD.c1") + rule("pSD.d1"),
+        rule("NW.e") + rule("NW.f"),
+    )
+
+
+def check_box(box):
+    if not isinstance(box, Rect):
+        raise ValueError(f"guard ring box {box!r} is not a Rect")
+    for value in (box.x0, box.y0, box.x1, box.y1):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise ValueError(f"guard ring box coordinate {value!r} is not a whole number of nm")
+        if value % GRID:
+            raise ValueError(f"guard ring box coordinate {value} nm is off the {GRID} nm grid")
+    if box.width < MIN_BOX_SIDE or box.height < MIN_BOX_SIDE:
+        raise ValueError(
+            f"guard ring box {box.width} x {box.height} nm is smaller than {MIN_BOX_SIDE} nm a side")
+
+
+def check_net(net):
+    if not isinstance(net, str) or not net.strip() or net != net.strip():
+        raise ValueError(f"guard ring net {net!r} is not a plain name")
+
+
+def outline(inner, clearance):
+    # stretch the centre line to whole contact pitches, so that every contact sits at the rule pitch
+    half = RING_WIDTH // 2
+    sides = []
+    for low, high in ((inner.x0, inner.x1), (inner.y0, inner.y1)):
+        least = high - low + 2 * (clearance + half)
+        length = -(-least // CONTACT_PITCH) * CONTACT_PITCH
+        slack = length - least
+        before = slack // 2 - (slack // 2) % GRID
+        start = low - clearance - half - before
+        sides.append((start, start + length))
+    (x0, x1), (y0, y1) = sides
+    return Rect(x0 - half, y0 - half, x1 + half, y1 + half)
+
+
+def frame(outer, width):
+    return [
+        Rect(outer.x0, outer.y0, outer.x1, outer.y0 + width),
+        Rect(outer.x0, outer.y1 - width, outer.x1, outer.y1),
+        Rect(outer.x0, outer.y0 + width, outer.x0 + width, outer.y1 - width),
+        Rect(outer.x1 - width, outer.y0 + width, outer.x1, outer.y1 - width),
+    ]
+
+
+def draw_ring(cell, outer, kind, net):
+    for piece in frame(outer, RING_WIDTH):
+        cell.rect("Activ", piece)
+        cell.rect("Metal1", piece)
+
+    # contacts on the centre line, corners included
+    half = RING_WIDTH // 2
+    size = rule("Cnt.a")
+    x0, y0, x1, y1 = outer.x0 + half, outer.y0 + half, outer.x1 - half, outer.y1 - half
+    centres = set()
+    for index in range((x1 - x0) // CONTACT_PITCH + 1):
+        centres.update({(x0 + index * CONTACT_PITCH, y0), (x0 + index * CONTACT_PITCH, y1)})
+    for index in range((y1 - y0) // CONTACT_PITCH + 1):
+        centres.update({(x0, y0 + index * CONTACT_PITCH), (x1, y0 + index * CONTACT_PITCH)})
+    for x, y in sorted(centres):
+        cell.box("Cont", x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+
+    # implant or well round the diffusion
+    if kind == "p":
+        margin, layer = rule("pSD.c1"), "pSD"
+    else:
+        margin, layer = rule("NW.e"), "NWell"
+    for piece in frame(outer.grown(margin), RING_WIDTH + 2 * margin):
+        cell.rect(layer, piece)
+
+    cell.port(net, "Metal1", frame(outer, RING_WIDTH)[0])
+
+
+def guard_ring(name, box, kind, p_net="VSUB", n_net="VGUARD"):
+    if kind not in KINDS:
+        raise ValueError(f"guard ring kind {kind!r} is not one of {', '.join(KINDS)}")
+    check_box(box)
+    check_net(p_net)
+    check_net(n_net)
+    if kind == "both" and p_net == n_net:
+        raise ValueError(f"guard ring nets are both {p_net!r}; the p+ ring and the n-well ring need two nets")
+    cell = Cell(name)
+
+    if kind == "p":
+        draw_ring(cell, outline(box, p_ring_clearance()), "p", p_net)
+    elif kind == "n":
+        draw_ring(cell, outline(box, n_ring_clearance()), "n", n_net)
+    else:
+        inner = outline(box, p_ring_clearance())
+        draw_ring(cell, inner, "p", p_net)
+
+        # the n-well ring clears both the box and the p+ ring
+        clearance = max(n_ring_clearance(), inner.x1 - box.x1 + ring_gap(), box.x0 - inner.x0 + ring_gap(),
+                        inner.y1 - box.y1 + ring_gap(), box.y0 - inner.y0 + ring_gap())
+        draw_ring(cell, outline(box, clearance), "n", n_net)
+    return cell
+
+
+def extent(gds_cell):
+    corners = gds_cell.bounding_box()
+    if corners is None:
+        raise ValueError(f"cell {gds_cell.name} is empty and has nothing to guard")
+    (x0, y0), (x1, y1) = corners
+    low = [int(round(v / NM)) for v in (x0, y0)]
+    high = [int(round(v / NM)) for v in (x1, y1)]
+    return Rect(*(v - v % GRID for v in low), *(-(-v // GRID) * GRID for v in high))
+
+
+def label(cell, name, layer, rect):
+    number, datatype = layers.pin(layer)
+    cell.gds.add(gdstk.rectangle(
+        (rect.x0 * NM, rect.y0 * NM), (rect.x1 * NM, rect.y1 * NM), layer=number, datatype=datatype))
+    cell.gds.add(gdstk.Label(name, (rect.cx * NM, rect.cy * NM), layer=number, texttype=datatype))
+
+
+def guarded(name, inner_cell, kind, p_net="VSUB", n_net="VGUARD"):
+    if not isinstance(inner_cell, Cell):
+        raise ValueError(f"inner cell {inner_cell!r} is not a maads Cell")
+    ring = guard_ring(f"{name}_ring", extent(inner_cell.gds), kind, p_net, n_net)
+    ring_nets = {p_net} if kind == "p" else {n_net} if kind == "n" else {p_net, n_net}
+
+    # An inner port may share the p+ ring's net only, because they meet through the substrate.
+    for port in inner_cell.ports.values():
+        if port.name in ring_nets and (kind == "n" or port.name != p_net):
+            raise ValueError(f"inner port {port.name} of {inner_cell.name} clashes with the n-well ring's net")
+
+    cell = Cell(name)
+    cell.place(inner_cell)
+    cell.place(ring)
+    for port in ring.ports.values():
+        cell.port(port.name, port.layer, port.rect)
+    for port in inner_cell.ports.values():
+        if port.name in cell.ports:
+            label(cell, port.name, port.layer, port.rect)
+        else:
+            cell.port(port.name, port.layer, port.rect)
+    return cell

@@ -1,0 +1,103 @@
+import importlib.util
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("generate", ROOT / "netlist" / "generate.py")
+generate = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(generate)
+
+RING = {"name": "ring_test", "wn": 150, "wp": 300, "l": 130, "inverters": 2}
+ROW = {"name": "row_test", "kind": "pmos", "w": 1000, "l": 1000, "fingers": 4, "count": 2}
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_ring_closes_its_loop_through_out():
+    text = generate.schematics({"ring": [RING]})["ring_test"]
+    lines = devices(text)
+    assert len(lines) == 4 + 2 * 2
+    assert ".subckt ring_test ENABLE OUT VRING VSS" in text
+    drains = {line[1] for line in lines}
+    gates = {line[2] for line in lines}
+    assert {"n1", "n2", "OUT"} <= drains
+    assert {"ENABLE", "OUT", "n1", "n2"} == gates
+
+
+def test_fingers_multiply_the_width():
+    text = generate.schematics({"device_row": [ROW]})["row_test"]
+    lines = devices(text)
+    assert all("w=4u" in line and "ng=4" in line for line in lines)
+    assert [line[0] for line in lines] == ["XM1", "XM2", "XDUMMY_LEFT", "XDUMMY_RIGHT"]
+    assert lines[-1][1:5] == ["VDD"] * 4
+    assert ".subckt row_test D1 G1 S1 D2 G2 S2 VDD" in text
+
+
+def test_transmission_gate_bulks_are_ports():
+    entry = {"name": "tgate_test", "wn": 150, "wp": 300, "l": 130, "fingers": 2}
+    lines = devices(generate.schematics({"transmission_gate": [entry]})["tgate_test"])
+    assert lines[0][1:5] == ["A", "EN", "B", "VSUB"]
+    assert lines[1][1:5] == ["A", "ENB", "B", "VNW"]
+    assert "w=0.3u" in lines[0] and "w=0.6u" in lines[1]
+
+
+@pytest.mark.parametrize("key, value", [
+    ("wn", "150"), ("wn", True), ("wn", 149), ("l", 0.13), ("inverters", 3), ("inverters", 0), ("wp", None)])
+def test_garbled_ring_entry_rejected(key, value):
+    with pytest.raises(ValueError, match="ring_test"):
+        generate.schematics({"ring": [dict(RING, **{key: value})]})
+
+
+@pytest.mark.parametrize("key, value", [("kind", "nfet"), ("count", 0), ("fingers", 0), ("fingers", False)])
+def test_garbled_row_entry_rejected(key, value):
+    with pytest.raises(ValueError, match="row_test"):
+        generate.schematics({"device_row": [dict(ROW, **{key: value})]})
+
+
+def test_missing_field_rejected():
+    entry = dict(RING)
+    del entry["l"]
+    with pytest.raises(ValueError, match="l None"):
+        generate.schematics({"ring": [entry]})
+
+
+def test_unknown_kind_and_repeated_name_rejected():
+    with pytest.raises(ValueError, match="inverter_chain"):
+        generate.schematics({"inverter_chain": [RING]})
+    with pytest.raises(ValueError, match="twice"):
+        generate.schematics({"ring": [RING, RING]})
+    with pytest.raises(ValueError, match="plain name"):
+        generate.schematics({"ring": [dict(RING, name="ring test")]})
+
+
+def test_committed_schematics_match_the_table():
+    with open(generate.TABLE, "rb") as handle:
+        names = set(generate.schematics(tomllib.load(handle)))
+    committed = {path.stem for path in (ROOT / "netlist" / "test_cells").glob("*.spice")}
+    assert committed == names
+
+
+def test_every_test_cell_is_signed_off():
+    with open(generate.TABLE, "rb") as handle:
+        names = set(generate.schematics(tomllib.load(handle)))
+    with open(ROOT / "signoff" / "dependence_sensor.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    assert set(configuration["library"]["cells"]) == names
+
+
+@pytest.mark.parametrize("kind, ring, nets", [
+    ("nmos", "both", "VSS VGUARD"), ("pmos", "both", "VDD VSUB VGUARD"), ("nmos", "p", "VSS"), ("pmos", "n", "VDD VGUARD")])
+def test_guarded_row_ports_join_the_substrate_once(kind, ring, nets):
+    entry = dict(ROW, name="guarded_test", kind=kind, ring=ring)
+    text = generate.schematics({"guarded_device_row": [entry]})["guarded_test"]
+    assert f".subckt guarded_test D1 G1 S1 D2 G2 S2 {nets}\n" in text
+
+
+@pytest.mark.parametrize("ring", ["pn", None, "P"])
+def test_guarded_row_with_garbled_ring_rejected(ring):
+    with pytest.raises(ValueError, match="guarded_test"):
+        generate.schematics({"guarded_device_row": [dict(ROW, name="guarded_test", ring=ring)]})

@@ -9,7 +9,15 @@ make
 make test
 ```
 
-`make` installs the Python dependencies (gdstk) and builds every layout, netlist and view into `build/`, and regenerates the insensitive-supply table from device sweeps into `build/vins/`. Sign-off compares that table with the committed copy in `doc/`. `make test` runs the unit tests.
+`make` installs the Python dependencies (gdstk) and builds into `build/`:
+
+| Target | Builds |
+|---|---|
+| `make layouts` | the kit's single devices in `build/devices/devices.gds`, and `build/gds/CELL.gds` for `ring_ktd` and for each test cell in `maads/test_cells.toml` |
+| `make schematics` | the test cells' schematics in `build/netlist/`, from the same table by `netlist/generate.py` |
+| `make tables` | the insensitive-supply table from device sweeps in `build/vins/` |
+
+Sign-off compares the built schematics and table with the committed copies in `netlist/test_cells/` and `doc/`. `make test` runs the unit tests. The primitives, their ports and the test cells are described in the document Layout primitives.
 
 ## Tools
 
@@ -21,12 +29,30 @@ signoff run signoff/dependence_sensor.toml
 
 Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which CI prints.
 
+## Working on a cell
+
+Open a built cell in KLayout with the kit's layer colours:
+
+```
+klayout -nn $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyt \
+        -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/tgate_wn150_wp150_l130_f1.gds
+```
+
+Run one part of sign-off while working, for example the layout checks of every cell (about a minute on two cores), and print the passed items too:
+
+```
+make layouts schematics
+signoff run signoff/dependence_sensor.toml --only drc,lvs,pex -v
+```
+
+`signoff extract signoff/dependence_sensor.toml CELL` matches one cell against its schematic in seconds and writes its extracted netlist to `build/extracted/CELL.spice`. A run with `--only` ends with SIGNOFF PARTIAL and is not a sign-off.
+
 ## Layout
 
 | Folder | Holds |
 |---|---|
 | `maads/` | layer map, rules, device generation, the ngspice runner, device sweeps and the insensitive-supply table, primitives and blocks |
-| `netlist/` | schematics of the cells as SPICE subcircuits, written apart from the layouts |
+| `netlist/` | schematics of the cells as SPICE subcircuits, written apart from the layouts, and `generate.py`, which writes the test cells' schematics into `netlist/test_cells/` |
 | `benches/` | ngspice benches run by sign-off |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, plan changes, insensitive-supply table and verification record |
