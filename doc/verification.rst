@@ -66,9 +66,9 @@ Run time
      - 5 (one per corner)
      - 10 measured of 21 to 43 simulated
      - 186 (ff_cold) to 370 (ss_hot), at a 10 ps step limit
-     - 18.6 in all, 2.9 to 4.4 per run
+     - 20.0 in all, 3.5 to 5.8 per run
 
-Steps per period and CPU seconds are read from the extracted runs' logs (``Total analysis time``) of the sign-off run above, on a machine with 8 cores and one ngspice thread per run.
+CPU seconds are read from the extracted runs' logs (``Total analysis time``) of the clean-clone CI run below, on two cores with one ngspice thread per run. Steps per period were read from the earlier run with wiring capacitance only and were not read again.
 
 Layout checks
 -------------
@@ -87,7 +87,7 @@ Sign-off's logs show these tools. Each check runs on every cell that ``signoff/d
    * - pex
      - Magic with ``extresist``, giving wiring capacitance and resistance, on every cell (``parasitics = "rc"``)
 
-The test cells of the document Layout primitives, section Test cells, all passed drc, lvs and pex in ``signoff run signoff/dependence_sensor.toml`` on two cores (41 cells with ``ring_ktd``, 30 s of drc, 26 s of lvs, 28 s of pex).
+The test cells of the document Layout primitives, section Test cells, all passed drc, lvs and pex in the clean-clone CI run below (41 cells with ``ring_ktd``, 29 s of drc, 26 s of lvs, 28 s of pex on two cores).
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +129,8 @@ CI
      - Wall time
      - Verdict
    * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``), in a Python venv whose packages an earlier run had installed
-     - 45 s
-     - SIGNOFF OPEN, 317 unit tests passed, rebuilt, lock, drc, lvs and pex passed
+     - 63 s
+     - SIGNOFF OPEN, 481 unit tests passed, rebuilt, lock, drc, lvs and pex passed on 41 cells
 
 Not verified
 ------------
