@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all layouts schematics tables install test clean
+.PHONY: all layouts schematics tables install test check-guard-rings clean
 
 all: layouts schematics tables
 
@@ -20,8 +20,14 @@ schematics: install
 tables: install
 	$(PYTHON) -m maads.vins_table --out build/vins
 
-test: install
+test: install check-guard-rings
 	$(PYTHON) -m pytest -q
+
+check-guard-rings: layouts
+	@[ -n "$(PYTHON_EXE)" ] || { echo "PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
+	@cells="$$($(PYTHON) -m maads.build --guarded)"; \
+	[ -n "$$cells" ] || { echo "no guarded test cell is listed"; exit 1; }; \
+	for cell in $$cells; do "$(PYTHON_EXE)" checks/guard_ring.py build/gds/$$cell.gds $$cell || exit 1; done
 
 clean:
 	rm -rf build

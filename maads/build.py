@@ -80,9 +80,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="build the MAADS layouts")
     parser.add_argument("--out", default="build", type=Path)
     parser.add_argument("--test-cells", default=TEST_CELLS, type=Path)
+    parser.add_argument("--guarded", action="store_true", help="list the test cells inside a guard ring and stop")
     args = parser.parse_args(argv)
 
     cells = test_cells(args.test_cells)
+    if args.guarded:
+        print("\n".join(entry["name"] for kind, entry in cells if kind.startswith("guarded_")))
+        return
     devices = [d for sizes in RINGS.values() for d in ring_devices(sizes["wn_nm"], sizes["wp_nm"], sizes["l_nm"])]
     for kind, entry in cells:
         devices += KINDS[kind][0](entry)

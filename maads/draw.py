@@ -73,6 +73,11 @@ class Cell:
     def box(self, layer, x0, y0, x1, y1):
         return self.rect(layer, Rect(x0, y0, x1, y1))
 
+    def text(self, layer, string, x, y):
+        check_grid(x, y)
+        number, datatype = layers.drawing(layer)
+        self.gds.add(gdstk.Label(string, (x * NM, y * NM), layer=number, texttype=datatype))
+
     def place(self, other, x=0, y=0):
         check_grid(x, y)
         target = other.gds if isinstance(other, Cell) else other

@@ -9,6 +9,7 @@ DRAWING = {
     "Via1": (19, 0),
     "NWell": (31, 0),
     "Substrate": (40, 0),
+    "TEXT": (63, 0),
     "prBoundary": (189, 0),
 }
 

@@ -56,7 +56,7 @@ def check_box(box):
 
 
 def check_net(net):
-    if not isinstance(net, str) or not net.strip() or net != net.strip():
+    if not isinstance(net, str) or not net.isidentifier():
         raise ValueError(f"guard ring net {net!r} is not a plain name")
 
 
@@ -121,6 +121,12 @@ def guard_ring(name, box, kind, p_net="VSUB", n_net="VGUARD"):
     if kind == "both" and p_net == n_net:
         raise ValueError(f"guard ring nets are both {p_net!r}; the p+ ring and the n-well ring need two nets")
     cell = Cell(name)
+
+    # region marker that the guard-ring check reads
+    nets = {"p": f"p={p_net}", "n": f"n={n_net}", "both": f"p={p_net} n={n_net}"}[kind]
+    cell.rect("TEXT", box)
+    cell.text("TEXT", f"guard_ring {nets}", box.x0 + box.width // 2 - (box.width // 2) % GRID,
+              box.y0 + box.height // 2 - (box.height // 2) % GRID)
 
     if kind == "p":
         draw_ring(cell, outline(box, p_ring_clearance()), "p", p_net)
