@@ -151,7 +151,7 @@ def ring_loop(kind, layout, cell, box):
     gap = longest_gap(pieces, box, limit)
     if gap is None:
         raise Fault(f"{name} is broken, with a {what} that does not close within {um(limit)} um, "
-                    f"pieces within {pieces.bbox()}")
+                    f"pieces round {place(pieces.bbox())}")
     length, where = gap
     raise Fault(f"{name} is broken, {what} of {on_grid(length)} nm at {place(where)}")
 

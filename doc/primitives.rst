@@ -106,6 +106,8 @@ Guard ring
      - n ring only, the Activ frame grown by NW.e on both edges
    * - Port
      - a pin and label on the bottom side's Metal1, named by ``p_net`` or ``n_net``
+   * - TEXT (63/0)
+     - the box as one rectangle, with the label ``guard_ring p=NET n=NET`` (the rings drawn) at its centre, which the guard-ring check reads as the marked region
 
 The frame is stretched outward so that its centre line is a whole number of contact pitches on both axes. The p ring's Activ keeps 340 nm from the box (pSD.c1 with the largest of pSD.b, pSD.d and pSD.j). The n ring's Activ keeps 2040 nm from the box (NW.e with NW.b1), because the box may hold a well on another net. In a ``both`` ring the n ring sits at whichever is further of 2040 nm from the box and 480 nm (NW.e with NW.f) outside the p ring. An inner port may share the p ring's net, since both reach the substrate. Any other clash with a ring's net is refused.
 

@@ -119,6 +119,49 @@ The test cells of the document Layout primitives, section Test cells, all passed
 
 Before the test cells were chosen, the generators were run over wider sets of sizes in scratch configurations of sign-off (drc, lvs and pex only), with scripts that are not committed: rings at 149 random sizes with seed 7 and 80 with seed 1, transmission gates at 50 sizes including 35 random ones with seed 7, and every row and ring kind at the corners of the range. All passed. These runs are not part of CI and cannot be repeated from the repository.
 
+Guard-ring check
+----------------
+
+``checks/guard_ring.py`` is the project's own check of a guard ring, in KLayout Python. ``make check-guard-rings`` runs it on every test cell inside a ring, and ``make test`` runs that target before the unit tests. It needs ``$PYTHON_EXE``, a Python with the klayout module, and fails when that is not set.
+
+::
+
+    $PYTHON_EXE checks/guard_ring.py build/gds/CELL.gds CELL [--max-gap NM]
+
+It reads the marked region and the rings that its label names (section Guard ring of the document Layout primitives) and for each ring, in this order, requires
+
+- tap diffusion of the ring's kind outside the region (Activ with pSD outside NWell for the p+ ring, Activ in NWell without pSD for the n-well ring),
+- exactly one closed loop of it round the region,
+- contacts along the loop with no gap between two neighbours longer than ``--max-gap``, 180 nm by default, which is Cnt.b at the primitive's 340 nm pitch,
+- a closed loop of Metal1 over the diffusion loop,
+- a Metal1 pin or text label of the ring's net on that Metal1.
+
+It prints what it found for each ring and ``guard_ring PASS CELL``, or ``guard_ring FAIL CELL`` with the first fault and its place in um and exits with 1. A broken loop is reported as a diffusion gap or an implant gap with the length of the longest gap, found as twice the least distance by which the pieces must grow and shrink back to close the loop. The unit tests compare that length with the drawn gap for gaps of 400, 415 and 1000 nm, and with two gaps of 400 and 600 nm in both orders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch to the guard ring generator
+     - The check prints
+   * - ``guard_ring_missing``
+     - no ring is drawn
+     - ``n-well ring is missing around the region`` on the first guarded cell
+   * - ``guard_ring_broken``
+     - the bottom side of each ring's diffusion is cut for 340 nm in its middle
+     - ``n-well ring is broken, diffusion gap of 340 nm``
+
+Sign-off's faults check plants each patch in a copy of the project, runs ``make check-guard-rings`` there and requires it to fail with that text. Both were caught in the clean-clone CI run below.
+
+The check does not catch these, and two of them stand as expected failures in the unit tests:
+
+- A gap too long for the ring's hole to survive the closing, such as a whole missing side, is reported as a gap that does not close, without its length (expected failure).
+- The check trusts the marker. A device drawn inside the ring but outside a marker that is too small is not reported (expected failure).
+- A ring whose diffusion, Metal1 and contacts are whole but which sits too close to or too far from the guarded devices. The kit's DRC judges spacing, and nothing judges how far a ring is.
+- A second loop of the same kind round the region is reported as a fault, although two rings could be meant.
+- Contact gaps are measured along a rectangular centre line, as the primitive draws. A ring of another shape would be measured wrongly.
+- A ring that is whole but on the wrong net in the circuit. LVS compares the net with the schematic.
+
 CI
 --
 

@@ -217,3 +217,25 @@ def test_garbled_gap_limit_fails(tmp_path, value):
     code, output = run_check(drawn(tmp_path), max_gap=value)
     assert code == 1
     assert "max gap" in output
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a gap longer than the ring's hole can close is reported without "
+                                        "its length")
+def test_whole_missing_side_reported_with_its_length(tmp_path):
+    code, output = run_check(edit(drawn(tmp_path), cut("Activ", -1000, 20000)))
+    assert code == 1
+    assert reported(output, "diffusion gap")[0] >= 6000
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the check trusts the region marker and does not look for "
+                                        "devices between the marker and the ring")
+def test_device_outside_a_shrunken_marker_fails(tmp_path):
+    def shrink_and_add_device(cell):
+        cell.remove(*polygons(cell, "TEXT"))
+        number, datatype = layers.drawing("TEXT")
+        cell.add(gdstk.rectangle((0, 0), (3 * 1000 * NM, 2 * 1000 * NM), layer=number, datatype=datatype))
+        activ, poly = layers.drawing("Activ"), layers.drawing("GatPoly")
+        cell.add(gdstk.rectangle((4.0, 0.5), (5.0, 0.65), layer=activ[0], datatype=activ[1]))
+        cell.add(gdstk.rectangle((4.4, 0.3), (4.53, 0.85), layer=poly[0], datatype=poly[1]))
+    code, output = run_check(edit(drawn(tmp_path), shrink_and_add_device))
+    assert code == 1

@@ -16,8 +16,9 @@ make test
 | `make layouts` | the kit's single devices in `build/devices/devices.gds`, and `build/gds/CELL.gds` for `ring_ktd` and for each test cell in `maads/test_cells.toml` |
 | `make schematics` | the test cells' schematics in `build/netlist/`, from the same table by `netlist/generate.py` |
 | `make tables` | the insensitive-supply table from device sweeps in `build/vins/` |
+| `make check-guard-rings` | the layouts, then the project's guard-ring check on every test cell inside a ring |
 
-Sign-off compares the built schematics and table with the committed copies in `netlist/test_cells/` and `doc/`. `make test` runs the unit tests. The primitives, their ports and the test cells are described in the document Layout primitives.
+Sign-off compares the built schematics and table with the committed copies in `netlist/test_cells/` and `doc/`. `make test` runs the guard-ring check and the unit tests. The check needs `$PYTHON_EXE`, a Python with the klayout module. The primitives, their ports and the test cells are described in the document Layout primitives.
 
 ## Tools
 
