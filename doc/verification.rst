@@ -66,9 +66,9 @@ Run time
      - 5 (one per corner)
      - 10 measured of 21 to 43 simulated
      - 186 (ff_cold) to 370 (ss_hot), at a 10 ps step limit
-     - 20.0 in all, 3.5 to 5.8 per run
+     - 27.5 in all, 3.8 to 11.9 per run
 
-CPU seconds are read from the extracted runs' logs (``Total analysis time``) of the clean-clone CI run below, on two cores with one ngspice thread per run. Steps per period were read from the earlier run with wiring capacitance only and were not read again.
+CPU seconds are read from the extracted runs' logs (``Total analysis time``) of the clean-clone CI run below, on two cores with one ngspice thread per run. The tt run took 11.9 s while sign-off's other checks shared its two cores, and 3.6 s in the run before the guard-ring faults were added. Steps per period were read from the earlier run with wiring capacitance only and were not read again.
 
 Layout checks
 -------------
@@ -87,7 +87,7 @@ Sign-off's logs show these tools. Each check runs on every cell that ``signoff/d
    * - pex
      - Magic with ``extresist``, giving wiring capacitance and resistance, on every cell (``parasitics = "rc"``)
 
-The test cells of the document Layout primitives, section Test cells, all passed drc, lvs and pex in the clean-clone CI run below (41 cells with ``ring_ktd``, 29 s of drc, 26 s of lvs, 28 s of pex on two cores).
+The test cells of the document Layout primitives, section Test cells, all passed drc, lvs and pex in the clean-clone CI run below (41 cells with ``ring_ktd``, 41 s of drc, 28 s of lvs, 30 s of pex on two cores).
 
 .. list-table::
    :header-rows: 1
@@ -172,8 +172,8 @@ CI
      - Wall time
      - Verdict
    * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``), in a Python venv whose packages an earlier run had installed
-     - 63 s
-     - SIGNOFF OPEN, 481 unit tests passed, rebuilt, lock, drc, lvs and pex passed on 41 cells
+     - 101 s
+     - SIGNOFF OPEN, guard-ring check passed on 6 cells, 509 unit tests passed and 2 expected failures, rebuilt, lock, drc, lvs and pex passed on 41 cells, faults caught 2 of 2
 
 Not verified
 ------------
