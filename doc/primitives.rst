@@ -147,8 +147,8 @@ Test cells
      - 8
      - Wn, Wp 150 and 1000 nm, L 130 and 1000 nm, two inverters
    * - transmission gate
-     - 8
-     - W 150 and 1000 nm, L 130 and 1000 nm, 1 and 4 fingers
+     - 16
+     - Wn, Wp 150 and 1000 nm, L 130 and 1000 nm, 1 and 4 fingers
    * - transmission gate in a ``both`` ring
      - 2
      - the smallest and the largest transmission gate

@@ -87,7 +87,7 @@ Sign-off's logs show these tools. Each check runs on every cell that ``signoff/d
    * - pex
      - Magic with ``extresist``, giving wiring capacitance and resistance, on every cell (``parasitics = "rc"``)
 
-The test cells of the document Layout primitives, section Test cells, all passed drc, lvs and pex in the clean-clone CI run below (41 cells with ``ring_ktd``, 41 s of drc, 28 s of lvs, 30 s of pex on two cores).
+The test cells of the document Layout primitives, section Test cells, all passed drc, lvs and pex in the clean-clone CI run below (49 cells with ``ring_ktd``).
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The test cells of the document Layout primitives, section Test cells, all passed
      - 12.3 to 33.1
      - 2.80 to 5.05
    * - transmission gate
-     - 8
+     - 16
      - 4.95 to 30.5
      - 1.34 to 8.09
    * - transmission gate in a ``both`` ring
@@ -173,7 +173,7 @@ CI
      - Verdict
    * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``), in a Python venv whose packages an earlier run had installed
      - 101 s
-     - SIGNOFF OPEN, guard-ring check passed on 6 cells, 509 unit tests passed and 2 expected failures, rebuilt, lock, drc, lvs and pex passed on 41 cells, faults caught 2 of 2
+     - SIGNOFF OPEN, guard-ring check passed on 6 cells, 509 unit tests passed and 2 expected failures, rebuilt, lock, drc, lvs and pex passed on 49 cells, faults caught 2 of 2
 
 Not verified
 ------------

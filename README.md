@@ -55,7 +55,8 @@ signoff run signoff/dependence_sensor.toml --only drc,lvs,pex -v
 | `maads/` | layer map, rules, device generation, the ngspice runner, device sweeps and the insensitive-supply table, primitives and blocks |
 | `netlist/` | schematics of the cells as SPICE subcircuits, written apart from the layouts, and `generate.py`, which writes the test cells' schematics into `netlist/test_cells/` |
 | `benches/` | ngspice benches run by sign-off |
+| `checks/` | the project's own layout checks, run by `make` targets |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, plan changes, insensitive-supply table and verification record |
 | `study/` | schematic studies that chose a size, a length or a topology |
-| `tests/` | unit tests, with project-written inputs in `tests/cases/` |
+| `tests/` | unit tests, with project-written inputs in `tests/cases/` and the planted faults' patches in `tests/cases/faults/` |
