@@ -66,9 +66,9 @@ Run time
      - 5 (one per corner)
      - 10 measured of 21 to 43 simulated
      - 186 (ff_cold) to 370 (ss_hot), at a 10 ps step limit
-     - 27.5 in all, 3.8 to 11.9 per run
+     - 33.8 in all, 4.4 to 12.8 per run
 
-CPU seconds are read from the extracted runs' logs (``Total analysis time``) of the clean-clone CI run below, on two cores with one ngspice thread per run. The tt run took 11.9 s while sign-off's other checks shared its two cores, and 3.6 s in the run before the guard-ring faults were added. Steps per period were read from the earlier run with wiring capacitance only and were not read again.
+CPU seconds are read from the extracted runs' logs (``Total analysis time``) of the clean-clone CI run below, on two cores with one ngspice thread per run. The tt run took 12.8 s while sign-off's other checks shared its two cores, and 3.6 s in a run before the guard-ring faults were added. Steps per period were read from the earlier run with wiring capacitance only and were not read again.
 
 Layout checks
 -------------
@@ -172,7 +172,7 @@ CI
      - Wall time
      - Verdict
    * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``), in a Python venv whose packages an earlier run had installed
-     - 101 s
+     - 98 s
      - SIGNOFF OPEN, guard-ring check passed on 6 cells, 509 unit tests passed and 2 expected failures, rebuilt, lock, drc, lvs and pex passed on 49 cells, faults caught 2 of 2
 
 Not verified
