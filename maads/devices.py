@@ -37,10 +37,12 @@ class Device:
         if self.l_nm % 10:
             raise ValueError(f"{self.kind} length {self.l_nm} nm is not a multiple of 10 nm")
         if self.w_nm < WIDTH_RANGE_NM[0] or self.l_nm < LENGTH_RANGE_NM[0]:
-            raise ValueError(f"{self.kind} {self.w_nm}/{self.l_nm} nm is below the kit's 150/130 nm minimum")
+            raise ValueError(f"{self.kind} {self.w_nm}/{self.l_nm} nm is below the kit's "
+                             f"{WIDTH_RANGE_NM[0]}/{LENGTH_RANGE_NM[0]} nm minimum")
         # layouts are signed off up to these sizes only
         if self.w_nm > WIDTH_RANGE_NM[1] or self.l_nm > LENGTH_RANGE_NM[1]:
-            raise ValueError(f"{self.kind} {self.w_nm}/{self.l_nm} nm is above the library's 1000/1000 nm maximum")
+            raise ValueError(f"{self.kind} {self.w_nm}/{self.l_nm} nm is above the library's "
+                             f"{WIDTH_RANGE_NM[1]}/{LENGTH_RANGE_NM[1]} nm maximum")
 
     @property
     def name(self):

@@ -88,10 +88,13 @@ class Cell:
             raise ValueError(f"port {name} is defined twice in {self.name}")
         self.ports[name] = Port(name, layer, rect)
         if label:
-            number, datatype = layers.pin(layer)
-            self.gds.add(gdstk.rectangle(
-                (rect.x0 * NM, rect.y0 * NM), (rect.x1 * NM, rect.y1 * NM), layer=number, datatype=datatype))
-            self.gds.add(gdstk.Label(name, (rect.cx * NM, rect.cy * NM), layer=number, texttype=datatype))
+            self.pin(name, layer, rect)
+
+    def pin(self, name, layer, rect):
+        number, datatype = layers.pin(layer)
+        self.gds.add(gdstk.rectangle(
+            (rect.x0 * NM, rect.y0 * NM), (rect.x1 * NM, rect.y1 * NM), layer=number, datatype=datatype))
+        self.gds.add(gdstk.Label(name, (rect.cx * NM, rect.cy * NM), layer=number, texttype=datatype))
 
     def contact_row(self, x0, x1, y0):
         size, space = rule("Cnt.a"), rule("Cnt.b")

@@ -1,10 +1,10 @@
 from dataclasses import dataclass
 
-from maads import layers
 from maads.devices import Device, library_cell
-from maads.draw import Cell, Rect, bounding_rect, rects_on
+from maads.draw import Cell, Rect
+from maads.primitives.fingers import FingeredShape
 from maads.primitives.tap_row import TAP_HEIGHT, tap_row
-from maads.rules import GRID, rule, up
+from maads.rules import down, rule, up
 
 COUNT_RANGE = (1, 8)
 RAILS = {"nmos": ("ptap", "VSS"), "pmos": ("ntap", "VDD")}
@@ -13,54 +13,13 @@ BAR = rule("M1.a")
 
 def widened(x0, x1, width):
     extra = max(0, width - (x1 - x0))
-    before = extra // 2 - (extra // 2) % GRID
+    before = down(extra // 2)
     return x0 - before, x1 + extra - before
-
-
-def distinct(gds_cell, layer):
-    return sorted({(r.x0, r.y0, r.x1, r.y1): r for r in rects_on(gds_cell, layers.drawing(layer))}.values(),
-                  key=lambda r: (r.x0, r.y0))
-
-
-@dataclass
-class FingerShape:
-    activ: Rect
-    pads: list
-    gates: list
-    implant: Rect | None
-    well: Rect | None
-    pitch: int
-
-    @classmethod
-    def of(cls, gds_cell, device):
-        activ = bounding_rect(gds_cell, layers.drawing("Activ"))
-        pads = distinct(gds_cell, "Metal1")
-        gates = distinct(gds_cell, "GatPoly")
-        if len(pads) != device.fingers + 1 or len(gates) != device.fingers:
-            raise ValueError(
-                f"{gds_cell.name} has {len(gates)} gates and {len(pads)} pads, not the {device.fingers} fingers "
-                f"of {device.name}")
-        steps = {b.x0 - a.x0 for a, b in zip(pads, pads[1:])} | {b.x0 - a.x0 for a, b in zip(gates, gates[1:])}
-        if len(steps) != 1:
-            raise ValueError(f"{gds_cell.name} has its fingers on more than one pitch {sorted(steps)}")
-        implant = well = None
-        if device.kind == "pmos":
-            implant = bounding_rect(gds_cell, layers.drawing("pSD"))
-            well = bounding_rect(gds_cell, layers.drawing("NWell"))
-        return cls(activ, pads, gates, implant, well, steps.pop())
-
-    @property
-    def sources(self):
-        return self.pads[0::2]
-
-    @property
-    def drains(self):
-        return self.pads[1::2]
 
 
 @dataclass
 class RowGeometry:
-    shape: FingerShape
+    shape: FingeredShape
     device_y: int
     source_bar: tuple
     drain_bar: tuple
@@ -157,7 +116,7 @@ def device_row(name, device_library, kind, w_nm, l_nm, fingers, count):
     (device,) = device_row_devices(kind, w_nm, l_nm, fingers)
     check_count(count)
     device_cell = library_cell(device_library, device)
-    shape = FingerShape.of(device_cell, device)
+    shape = FingeredShape.of(device_cell, device)
     geometry = RowGeometry.of(shape, kind)
     cell = Cell(name)
 

@@ -1,8 +1,5 @@
-import gdstk
-
-from maads import layers
 from maads.draw import NM, Cell, Rect
-from maads.rules import GRID, rule
+from maads.rules import GRID, down, rule, up
 
 KINDS = ("p", "n", "both")
 RING_WIDTH = rule("Cnt.a") + 2 * rule("Cnt.c")
@@ -68,7 +65,7 @@ def outline(inner, clearance):
         least = high - low + 2 * (clearance + half)
         length = -(-least // CONTACT_PITCH) * CONTACT_PITCH
         slack = length - least
-        before = slack // 2 - (slack // 2) % GRID
+        before = down(slack // 2)
         start = low - clearance - half - before
         sides.append((start, start + length))
     (x0, x1), (y0, y1) = sides
@@ -125,8 +122,7 @@ def guard_ring(name, box, kind, p_net="VSUB", n_net="VGUARD"):
     # region marker that the guard-ring check reads
     nets = {"p": f"p={p_net}", "n": f"n={n_net}", "both": f"p={p_net} n={n_net}"}[kind]
     cell.rect("TEXT", box)
-    cell.text("TEXT", f"guard_ring {nets}", box.x0 + box.width // 2 - (box.width // 2) % GRID,
-              box.y0 + box.height // 2 - (box.height // 2) % GRID)
+    cell.text("TEXT", f"guard_ring {nets}", box.x0 + down(box.width // 2), box.y0 + down(box.height // 2))
 
     if kind == "p":
         draw_ring(cell, outline(box, p_ring_clearance()), "p", p_net)
@@ -148,16 +144,9 @@ def extent(gds_cell):
     if corners is None:
         raise ValueError(f"cell {gds_cell.name} is empty and has nothing to guard")
     (x0, y0), (x1, y1) = corners
-    low = [int(round(v / NM)) for v in (x0, y0)]
-    high = [int(round(v / NM)) for v in (x1, y1)]
-    return Rect(*(v - v % GRID for v in low), *(-(-v // GRID) * GRID for v in high))
-
-
-def label(cell, name, layer, rect):
-    number, datatype = layers.pin(layer)
-    cell.gds.add(gdstk.rectangle(
-        (rect.x0 * NM, rect.y0 * NM), (rect.x1 * NM, rect.y1 * NM), layer=number, datatype=datatype))
-    cell.gds.add(gdstk.Label(name, (rect.cx * NM, rect.cy * NM), layer=number, texttype=datatype))
+    low = [down(int(round(v / NM))) for v in (x0, y0)]
+    high = [up(int(round(v / NM))) for v in (x1, y1)]
+    return Rect(*low, *high)
 
 
 def guarded(name, inner_cell, kind, p_net="VSUB", n_net="VGUARD"):
@@ -178,7 +167,7 @@ def guarded(name, inner_cell, kind, p_net="VSUB", n_net="VGUARD"):
         cell.port(port.name, port.layer, port.rect)
     for port in inner_cell.ports.values():
         if port.name in cell.ports:
-            label(cell, port.name, port.layer, port.rect)
+            cell.pin(port.name, port.layer, port.rect)
         else:
             cell.port(port.name, port.layer, port.rect)
     return cell

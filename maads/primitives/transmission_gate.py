@@ -1,65 +1,18 @@
-from dataclasses import dataclass
-
-from maads import layers
 from maads.devices import Device, library_cell
-from maads.draw import Cell, Rect, bounding_rect, rects_on
+from maads.draw import Cell, Rect
+from maads.primitives.fingers import FingeredShape
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
 from maads.rules import down, rule, up
 
 BUS_WIDTH = rule("Mn.a")
 
 
-def distinct(rects):
-    unique = {(r.x0, r.y0, r.x1, r.y1): r for r in rects}
-    return sorted(unique.values(), key=lambda r: (r.x0, r.y0))
-
-
-@dataclass
-class FingeredShape:
-    activ: Rect
-    channel: Rect
-    gates: list
-    pads: list
-    implant: Rect | None
-    well: Rect | None
-
-    @classmethod
-    def of(cls, gds_cell, fingers, implant_layer=None, well_layer=None):
-        activ = bounding_rect(gds_cell, layers.drawing("Activ"))
-        gates = distinct(rects_on(gds_cell, layers.drawing("GatPoly")))
-        pads = distinct(rects_on(gds_cell, layers.drawing("Metal1")))
-        if len(gates) != fingers or len(pads) != fingers + 1:
-            raise ValueError(f"{gds_cell.name} has {len(gates)} gates and {len(pads)} pads, "
-                             f"not {fingers} and {fingers + 1}")
-        strips = [r for r in rects_on(gds_cell, layers.drawing("Activ")) if r.x0 <= gates[0].cx <= r.x1]
-        if not strips:
-            raise ValueError(f"{gds_cell.name} has no channel under its first gate")
-        channel = Rect(gates[0].x0, min(r.y0 for r in strips), gates[-1].x1, max(r.y1 for r in strips))
-        implant = bounding_rect(gds_cell, layers.drawing(implant_layer)) if implant_layer else None
-        well = bounding_rect(gds_cell, layers.drawing(well_layer)) if well_layer else None
-        return cls(activ, channel, gates, pads, implant, well)
-
-    @property
-    def x0(self):
-        return min(self.activ.x0, self.gates[0].x0)
-
-    @property
-    def x1(self):
-        return max(self.activ.x1, self.gates[-1].x1)
-
-    @property
-    def source_pads(self):
-        return self.pads[0::2]
-
-    @property
-    def drain_pads(self):
-        return self.pads[1::2]
-
+class GateShape(FingeredShape):
     @property
     def drain_metals(self):
-        metals = [drain_metal(pad) for pad in self.drain_pads]
+        metals = [drain_metal(pad) for pad in self.drains]
         for metal in metals:
-            for pad in self.source_pads:
+            for pad in self.sources:
                 if pad.x1 + rule("M1.b") > metal.x0 and metal.x1 + rule("M1.b") > pad.x0:
                     raise ValueError(f"drain Metal1 {metal} comes within {rule('M1.b')} nm of source pad {pad}")
         return metals
@@ -117,8 +70,8 @@ def transmission_gate(name, device_library, wn_nm, wp_nm, l_nm, fingers):
         raise ValueError(f"cell name {name!r} is not a non-empty string")
     nmos, pmos = transmission_gate_devices(wn_nm, wp_nm, l_nm, fingers)
     nmos_cell, pmos_cell = library_cell(device_library, nmos), library_cell(device_library, pmos)
-    n = FingeredShape.of(nmos_cell, fingers)
-    p = FingeredShape.of(pmos_cell, fingers, "pSD", "NWell")
+    n = GateShape.of(nmos_cell, nmos)
+    p = GateShape.of(pmos_cell, pmos)
     n_bar, n_contact_y, n_gate = n.gate_bar("below")
     p_bar, p_contact_y, p_gate = p.gate_bar("above")
     tap_top = TAP_HEIGHT
@@ -170,7 +123,7 @@ def transmission_gate(name, device_library, wn_nm, wp_nm, l_nm, fingers):
         cell.rect("Metal1", metal.moved(0, y))
 
     # sources to the bus
-    sources = [pad.moved(0, n_y) for pad in n.source_pads] + [pad.moved(0, p_y) for pad in p.source_pads]
+    sources = [pad.moved(0, n_y) for pad in n.sources] + [pad.moved(0, p_y) for pad in p.sources]
     bus = cell.box("Metal1", min(s.x0 for s in sources), bus_y0, max(s.x1 for s in sources), bus_y1)
     for source in sources:
         cell.box("Metal1", source.x0, min(source.y0, bus_y0), source.x1, max(source.y1, bus_y1))
@@ -178,8 +131,8 @@ def transmission_gate(name, device_library, wn_nm, wp_nm, l_nm, fingers):
     # drains to the Metal2 bar along the nmos via row
     for metal in [m.moved(0, n_y) for m in n.drain_metals] + [m.moved(0, p_y) for m in p.drain_metals]:
         cell.rect("Metal1", metal)
-    n_drains = [via_center(pad.moved(0, n_y)) for pad in n.drain_pads]
-    p_drains = [via_center(pad.moved(0, p_y)) for pad in p.drain_pads]
+    n_drains = [via_center(pad.moved(0, n_y)) for pad in n.drains]
+    p_drains = [via_center(pad.moved(0, p_y)) for pad in p.drains]
     for cx, cy in n_drains + p_drains:
         cell.rect("Metal2", cell.via1(cx, cy, vertical=True)["Metal2"])
     half = BUS_WIDTH // 2
