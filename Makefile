@@ -1,14 +1,18 @@
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
 .PHONY: all layouts schematics tables install test check-guard-rings clean
 
 all: layouts schematics tables
 
-install: build/.installed
+install: $(VENV)/.installed
 
-build/.installed: pyproject.toml
+# the project runs in its own environment, so that it never installs into the system's Python
+$(VENV)/.installed: pyproject.toml
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --editable ".[test]"
-	mkdir -p build
 	touch $@
 
 layouts: install
