@@ -1,12 +1,12 @@
 Layout primitives
 =================
 
-The layout library draws every cell with gdstk from single devices that the kit's SG13_dev PCells make (``maads.devices.build_library`` runs KLayout on ``maads/pcell_devices.py``). Lengths are whole nanometres on the 5 nm grid, and each spacing is a rule of ``maads/rules.py`` named as in the SG13G2 layout rules. Every port is labelled on Metal1 or Metal2 in the cell that owns it.
+The layout library draws every cell with gdstk from single devices that the kit's SG13_dev PCells make (``maads.devices.build_library`` runs KLayout on ``maads/pcell_devices.py``). Lengths are whole nanometres on the 5 nm grid, and each spacing is a rule of ``maads/rules.py`` named as in the SG13G2 layout rules. Every port is labelled on Metal1 or Metal2 in the cell that owns it, on both the pin and the text purpose, because the kit's KLayout LVS deck takes net names from the text purpose only.
 
-Sizes
------
+Sizes and names
+---------------
 
-Each generator accepts the sizes below and refuses any other with a ``ValueError`` that names the bad value. Sign-off runs each generator at the corners of this range (section Test cells).
+Each generator accepts the sizes and names below and refuses any other with a ``ValueError`` that names the argument and the bad value. Sign-off runs each generator at the corners of this range (section Test cells).
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +23,15 @@ Each generator accepts the sizes below and refuses any other with a ``ValueError
      - 1 to 8
    * - Inverters in a ring
      - an even whole number, 2 or more
+   * - Cell, port and net names
+     - ASCII letters, digits and underscores, starting with a letter or underscore
 
-A width or length off the 10 nm grid is refused because the PCells then draw a finger with no contacts. A boolean, a string or a float is refused as a size, a finger count or an inverter count. A device that the library passed to a generator does not hold is refused with its name, since ``build_library`` must be given every size first.
+A width or length off the 10 nm grid is refused because the PCells then draw a finger with no contacts. A boolean, a string or a float is refused as a size, a finger count or an inverter count. A device that the library passed to a generator does not hold is refused with its name, since ``build_library`` must be given every size first. A name of any other form is refused because GDS, LVS and SPICE do not all read it alike. ``Cell`` applies the same rule to every cell and port it makes.
 
 Ring stages and ring
 --------------------
 
-``ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING")`` draws a NAND2 with Enable followed by the inverters, each stage a column with the NMOS over a substrate tap row and the PMOS under a well tap row. The forward chain runs on Metal1 at the gate contacts and the loop returns on Metal2 along the ground rail.
+``ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING")`` draws a NAND2 with Enable followed by the inverters, each stage a column with the NMOS over a substrate tap row and the PMOS under a well tap row. The forward chain runs on Metal1 at the gate contacts and the loop returns on Metal2 along the ground rail. ``supply`` names the VRING port. It is refused where it is ENABLE, OUT or VSS in any case of letters, since SPICE reads names without case.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +89,9 @@ The B bar runs over the NMOS source pads and the PMOS drain drops cross the A bu
 Guard ring
 ----------
 
-``guard_ring(name, box, kind, p_net="VSUB", n_net="VGUARD")`` draws a closed ring round ``box``, which must bound everything the caller draws inside on every layer, wells and implants included. Kind ``p`` is a p+ substrate ring, kind ``n`` an n-well ring with an n+ tap, and kind ``both`` puts the p+ ring inside and the n-well ring outside. ``guarded(name, inner_cell, kind, ...)`` places a cell inside a ring round its bounding box and keeps its ports.
+``guard_ring(name, box, kind, p_net="VSUB", n_net="VGUARD", contents=None)`` draws a closed ring round ``box``, which must bound everything the caller draws inside on every layer, wells and implants included. Kind ``p`` is a p+ substrate ring, kind ``n`` an n-well ring with an n+ tap, and kind ``both`` puts the p+ ring inside and the n-well ring outside. ``guarded(name, inner_cell, kind, ...)`` places a cell inside a ring round its bounding box and keeps its ports.
+
+A caller that draws its own contents gives them as ``contents``, a cell or a list of cells in the box's coordinates, and a box that does not hold them is refused. A box given without ``contents`` is drawn as it stands, so a box too small for what the caller places inside puts the ring on those shapes (an expected failure in the unit tests).
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +113,9 @@ Guard ring
    * - TEXT (63/0)
      - the box as one rectangle, with the label ``guard_ring p=NET n=NET`` (the rings drawn) at its centre, which the guard-ring check reads as the marked region
 
-The frame is stretched outward so that its centre line is a whole number of contact pitches on both axes. The p ring's Activ keeps 340 nm from the box (pSD.c1 with the largest of pSD.b, pSD.d and pSD.j). The n ring's Activ keeps 2040 nm from the box (NW.e with NW.b1), because the box may hold a well on another net. In a ``both`` ring the n ring sits at whichever is further of 2040 nm from the box and 480 nm (NW.e with NW.f) outside the p ring. An inner port may share the p ring's net, since both reach the substrate. Any other clash with a ring's net is refused.
+The frame is stretched outward so that its centre line is a whole number of contact pitches on both axes. The p ring's Activ keeps 340 nm from the box (pSD.c1 with the largest of pSD.b, pSD.d and pSD.j). The n ring's Activ keeps 2040 nm from the box (NW.e with NW.b1), because the box may hold a well on another net. In a ``both`` ring the n ring sits at whichever is further of 2040 nm from the box and 480 nm (NW.e with NW.f) outside the p ring.
+
+A port that taps the substrate is marked as such by the generator that draws it. These are the NMOS row's VSS, the transmission gate's VSUB, the ring's VSS and the p ring's own port. In ``guarded`` the p ring's net may be that of an inner substrate port of the same name, since both reach the substrate. Any other inner port on a ring's net is refused, names compared without case, so that no signal or well is tied to a ring.
 
 Dummy-flanked device row
 ------------------------
@@ -135,7 +141,7 @@ Dummy-flanked device row
 Test cells
 ----------
 
-``maads/test_cells.toml`` lists the cells that sign-off judges for the library, at the corners of the size range. ``make layouts`` draws them into ``build/gds/`` and ``netlist/generate.py`` writes their schematics from the same table into ``build/netlist/``, apart from the layout code. The committed schematics in ``netlist/test_cells/`` must equal the built ones (sign-off's rebuilt check). After a change to the table, run ``python3 netlist/generate.py --out netlist/test_cells`` and add the cell to ``[library]`` in the sign-off configuration.
+``maads/test_cells.toml`` lists the cells that sign-off judges for the library, at the corners of the size range. ``make layouts`` draws them into ``build/gds/`` and ``netlist/generate.py`` writes their schematics from the same table into ``build/netlist/``, apart from the layout code. It checks each size, count and name with the layout's own checks, so that it writes no schematic for a cell that the layout refuses. The committed schematics in ``netlist/test_cells/`` must equal the built ones (sign-off's rebuilt check). After a change to the table, run ``build/venv/bin/python netlist/generate.py --out netlist/test_cells`` and add the cell to ``[library]`` in the sign-off configuration.
 
 .. list-table::
    :header-rows: 1

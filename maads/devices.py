@@ -5,6 +5,8 @@ from collections.abc import Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
+import gdstk
+
 from maads import KIT
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -22,7 +24,7 @@ class Device:
     fingers: int = 1
 
     def __post_init__(self):
-        if self.kind not in MODELS:
+        if not isinstance(self.kind, str) or self.kind not in MODELS:
             raise ValueError(f"device kind {self.kind!r} is not one of {sorted(MODELS)}")
         for name, value in (("width", self.w_nm), ("length", self.l_nm)):
             if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
@@ -100,4 +102,7 @@ def library_cell(device_library, device):
         raise ValueError(f"device library {device_library!r} is not a mapping of cell names to device cells")
     if device.name not in device_library:
         raise ValueError(f"device {device.name} is not in the device library; give it to build_library first")
-    return device_library[device.name]
+    cell = device_library[device.name]
+    if not isinstance(cell, gdstk.Cell):
+        raise ValueError(f"device library entry {device.name} is {cell!r}, not a gdstk Cell")
+    return cell

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass, field
 
 import gdstk
@@ -6,12 +7,20 @@ from maads import layers
 from maads.rules import GRID, rule
 
 NM = 1e-3
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def check_grid(*values):
     for value in values:
         if not isinstance(value, int) or value % GRID:
             raise ValueError(f"coordinate {value!r} nm is off the {GRID} nm grid")
+
+
+# a name that GDS, LVS and SPICE all read alike
+def check_name(argument, value):
+    if not isinstance(value, str) or not NAME.fullmatch(value):
+        raise ValueError(f"{argument} {value!r} is not a plain name of letters, digits and underscores "
+                         f"that starts with a letter or underscore")
 
 
 @dataclass
@@ -54,6 +63,7 @@ class Port:
     name: str
     layer: str
     rect: Rect
+    substrate: bool = False
 
 
 @dataclass
@@ -62,6 +72,7 @@ class Cell:
     ports: dict = field(default_factory=dict)
 
     def __post_init__(self):
+        check_name("cell name", self.name)
         self.gds = gdstk.Cell(self.name)
 
     def rect(self, layer, rect):
@@ -83,10 +94,11 @@ class Cell:
         target = other.gds if isinstance(other, Cell) else other
         self.gds.add(gdstk.Reference(target, (x * NM, y * NM)))
 
-    def port(self, name, layer, rect, label=True):
+    def port(self, name, layer, rect, label=True, substrate=False):
+        check_name("port name", name)
         if name in self.ports:
             raise ValueError(f"port {name} is defined twice in {self.name}")
-        self.ports[name] = Port(name, layer, rect)
+        self.ports[name] = Port(name, layer, rect, substrate)
         if label:
             self.pin(name, layer, rect)
 
@@ -94,6 +106,10 @@ class Cell:
         number, datatype = layers.pin(layer)
         self.gds.add(gdstk.rectangle(
             (rect.x0 * NM, rect.y0 * NM), (rect.x1 * NM, rect.y1 * NM), layer=number, datatype=datatype))
+        self.gds.add(gdstk.Label(name, (rect.cx * NM, rect.cy * NM), layer=number, texttype=datatype))
+
+        # the kit's KLayout LVS deck takes net names from the text purpose only
+        number, datatype = layers.text(layer)
         self.gds.add(gdstk.Label(name, (rect.cx * NM, rect.cy * NM), layer=number, texttype=datatype))
 
     def contact_row(self, x0, x1, y0):

@@ -36,3 +36,10 @@ def pin(name):
         return PIN[name]
     except KeyError:
         raise KeyError(f"layer {name!r} has no pin purpose in the map") from None
+
+
+def text(name):
+    try:
+        return TEXT[name]
+    except KeyError:
+        raise KeyError(f"layer {name!r} has no text purpose in the map") from None

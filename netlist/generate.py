@@ -2,9 +2,14 @@ import argparse
 import tomllib
 from pathlib import Path
 
+from maads.blocks.ring import check_inverters, ring_devices
+from maads.devices import MODELS
+from maads.draw import check_name
+from maads.primitives.device_row import check_count, device_row_devices
+from maads.primitives.transmission_gate import transmission_gate_devices
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "maads" / "test_cells.toml"
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 RING_NETS = {"p": ["VSUB"], "n": ["VGUARD"], "both": ["VSUB", "VGUARD"]}
 
@@ -13,11 +18,13 @@ def um(nm):
     return f"{nm / 1000:g}u"
 
 
-def whole(entry, key, least):
-    value = entry.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise ValueError(f"test cell {entry.get('name')!r}: {key} {value!r} is not a whole number of {least} or more")
-    return value
+# the layout's own checks, so that no schematic is written for a size the layout refuses
+def checked(entry, check, *keys):
+    try:
+        return check(*(entry.get(key) for key in keys))
+    except ValueError as error:
+        fields = ", ".join(f"{key} {entry.get(key)!r}" for key in keys)
+        raise ValueError(f"test cell {entry.get('name')!r}, {fields}: {error}") from None
 
 
 def device(name, kind, drain, gate, source, bulk, width_nm, length_nm, fingers=1):
@@ -26,10 +33,9 @@ def device(name, kind, drain, gate, source, bulk, width_nm, length_nm, fingers=1
 
 
 def ring(entry):
-    wn, wp, l = whole(entry, "wn", 150), whole(entry, "wp", 150), whole(entry, "l", 130)
-    inverters = whole(entry, "inverters", 2)
-    if inverters % 2:
-        raise ValueError(f"test cell {entry['name']!r}: a ring needs an even number of inverters, not {inverters}")
+    nmos, pmos = checked(entry, ring_devices, "wn", "wp", "l")
+    checked(entry, check_inverters, "inverters")
+    wn, wp, l, inverters = nmos.w_nm, pmos.w_nm, nmos.l_nm, entry["inverters"]
     lines = [
         device("PA", "pmos", "n1", "ENABLE", "VRING", "VRING", wp, l),
         device("PB", "pmos", "n1", "OUT", "VRING", "VRING", wp, l),
@@ -44,8 +50,8 @@ def ring(entry):
 
 
 def transmission_gate(entry, ports="A B EN ENB VNW VSUB"):
-    wn, wp, l = whole(entry, "wn", 150), whole(entry, "wp", 150), whole(entry, "l", 130)
-    fingers = whole(entry, "fingers", 1)
+    nmos, pmos = checked(entry, transmission_gate_devices, "wn", "wp", "l", "fingers")
+    wn, wp, l, fingers = nmos.w_nm, pmos.w_nm, nmos.l_nm, nmos.fingers
     return ports, [
         device("N", "nmos", "A", "EN", "B", "VSUB", wn, l, fingers),
         device("P", "pmos", "A", "ENB", "B", "VNW", wp, l, fingers),
@@ -73,11 +79,9 @@ def guarded_device_row(entry):
 
 
 def row_ports_and_devices(entry):
-    kind = entry.get("kind")
-    if kind not in MODELS:
-        raise ValueError(f"test cell {entry.get('name')!r}: device kind {kind!r} is not one of {sorted(MODELS)}")
-    w, l, fingers = whole(entry, "w", 150), whole(entry, "l", 130), whole(entry, "fingers", 1)
-    count = whole(entry, "count", 1)
+    (row,) = checked(entry, device_row_devices, "kind", "w", "l", "fingers")
+    checked(entry, check_count, "count")
+    kind, w, l, fingers, count = row.kind, row.w_nm, row.l_nm, row.fingers, entry["count"]
     rail = RAILS[kind]
     ports, lines = [], []
     for index in range(1, count + 1):
@@ -106,8 +110,7 @@ def schematics(table):
             raise ValueError(f"test cell kind {kind!r} is not one of {sorted(KINDS)}")
         for entry in entries:
             name = entry.get("name")
-            if not isinstance(name, str) or not name.isidentifier():
-                raise ValueError(f"test cell name {name!r} is not a plain name")
+            check_name("test cell name", name)
             if name in written:
                 raise ValueError(f"test cell {name} is listed twice")
             ports, lines = KINDS[kind](entry)

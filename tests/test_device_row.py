@@ -1,3 +1,5 @@
+import re
+
 import gdstk
 import pytest
 
@@ -138,3 +140,17 @@ def test_library_cell_with_wrong_fingers_rejected(library):
     wrong = dict(library, nmos_w150_l130_f2=library["nmos_w150_l130_f4"])
     with pytest.raises(ValueError, match="not the 2 fingers"):
         device_row("row", wrong, "nmos", 150, 130, 2, 4)
+
+
+@pytest.mark.parametrize("entry", ["nmos_w150_l130_f4", None, 3])
+def test_library_entry_that_is_not_a_cell_refused(library, entry):
+    wrong = dict(library, nmos_w150_l130_f4=entry)
+    with pytest.raises(ValueError, match=re.escape(f"device library entry nmos_w150_l130_f4 is {entry!r}, not a gdstk")):
+        device_row("row", wrong, "nmos", 150, 130, 4, 4)
+
+
+@pytest.mark.parametrize("kind, rail, substrate", [("nmos", "VSS", True), ("pmos", "VDD", False)])
+def test_only_an_nmos_row_rail_is_a_substrate_tap(library, kind, rail, substrate):
+    w, l, f = (150, 130, 4) if kind == "nmos" else (1000, 1000, 1)
+    cell = device_row("row", library, kind, w, l, f, 2)
+    assert {port.name for port in cell.ports.values() if port.substrate} == ({rail} if substrate else set())

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from maads.devices import Device, build_library, kit_root
@@ -66,3 +68,9 @@ def test_library_holds_each_device(device_library):
     assert {"nmos_w150_l500", "pmos_w300_l500"} <= set(device_library)
     for cell in device_library.values():
         assert cell.get_polygons(layer=40, datatype=0) == []
+
+
+@pytest.mark.parametrize("kind", [["nmos"], ("nmos",), {"kind": "nmos"}, None])
+def test_device_kind_that_is_not_a_string_refused(kind):
+    with pytest.raises(ValueError, match=re.escape(f"device kind {kind!r} is not one of")):
+        Device(kind, 150, 500)

@@ -1,8 +1,11 @@
 import importlib.util
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from maads.primitives.device_row import check_count, device_row_devices
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("generate", ROOT / "netlist" / "generate.py")
@@ -101,3 +104,74 @@ def test_guarded_row_ports_join_the_substrate_once(kind, ring, nets):
 def test_guarded_row_with_garbled_ring_rejected(ring):
     with pytest.raises(ValueError, match="guarded_test"):
         generate.schematics({"guarded_device_row": [dict(ROW, name="guarded_test", ring=ring)]})
+
+
+TGATE = {"name": "tgate_test", "wn": 150, "wp": 1000, "l": 130, "fingers": 1}
+ENTRIES = {"ring": RING, "transmission_gate": TGATE, "device_row": ROW}
+
+
+@pytest.mark.parametrize("kind, key, value", [
+    ("device_row", "w", 150), ("device_row", "w", 160), ("device_row", "w", 1000), ("device_row", "l", 130),
+    ("device_row", "l", 1000), ("device_row", "fingers", 1), ("device_row", "fingers", 4),
+    ("device_row", "count", 1), ("device_row", "count", 8), ("ring", "wn", 1000), ("ring", "wp", 150),
+    ("ring", "inverters", 2), ("transmission_gate", "wn", 1000), ("transmission_gate", "fingers", 4),
+])
+def test_size_just_inside_the_layout_range_written(kind, key, value):
+    entry = dict(ENTRIES[kind], **{key: value})
+    assert devices(generate.schematics({kind: [entry]})[entry["name"]])
+
+
+@pytest.mark.parametrize("kind, key, value, reason", [
+    ("device_row", "w", 145, "pmos width 145 nm is not a multiple of 10 nm"),
+    ("device_row", "w", 155, "pmos width 155 nm is not a multiple of 10 nm"),
+    ("device_row", "w", 1010, "pmos 1010/1000 nm is above the library's 1000/1000 nm maximum"),
+    ("device_row", "l", 120, "pmos 1000/120 nm is below the kit's 150/130 nm minimum"),
+    ("device_row", "l", 1010, "pmos 1000/1010 nm is above the library's 1000/1000 nm maximum"),
+    ("device_row", "fingers", 5, "pmos finger count 5 is above the library's 4"),
+    ("device_row", "fingers", 0, "pmos finger count 0 is not a whole number of one or more"),
+    ("device_row", "count", 9, "device row count 9 is not a whole number from 1 to 8"),
+    ("device_row", "count", 0, "device row count 0 is not a whole number from 1 to 8"),
+    ("ring", "wn", 155, "nmos width 155 nm is not a multiple of 10 nm"),
+    ("ring", "wp", 1010, "pmos 1010/130 nm is above the library's 1000/1000 nm maximum"),
+    ("ring", "l", 1010, "nmos 150/1010 nm is above the library's 1000/1000 nm maximum"),
+    ("ring", "inverters", 3, "a ring of one NAND2 needs an even number of inverters, not 3"),
+    ("transmission_gate", "wn", 155, "nmos width 155 nm is not a multiple of 10 nm"),
+    ("transmission_gate", "wp", 1010, "pmos 1010/130 nm is above the library's 1000/1000 nm maximum"),
+    ("transmission_gate", "fingers", 5, "nmos finger count 5 is above the library's 4"),
+])
+def test_size_just_past_the_layout_range_refused_with_key_and_value(kind, key, value, reason):
+    entry = dict(ENTRIES[kind], **{key: value})
+    with pytest.raises(ValueError) as refused:
+        generate.schematics({kind: [entry]})
+    message = str(refused.value)
+    assert message.startswith(f"test cell {entry['name']!r}, ")
+    assert f"{key} {value!r}" in message
+    assert message.endswith(reason)
+
+
+def refuses(action):
+    try:
+        action()
+    except ValueError:
+        return True
+    return False
+
+
+@pytest.mark.parametrize("value", [140, 145, 150, 155, 160, 995, 1000, 1005, 1010, "150", 150.0, True, None, -150])
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_schematic_refuses_a_size_exactly_when_the_layout_does(key, value):
+    entry = dict(dict(ROW, kind="nmos", w=150, l=130, fingers=1), **{key: value})
+    layout = refuses(lambda: device_row_devices(entry["kind"], entry["w"], entry["l"], entry["fingers"]))
+    assert refuses(lambda: generate.schematics({"device_row": [entry]})) == layout
+
+
+@pytest.mark.parametrize("count", [-1, 0, 1, 8, 9, True, 2.0, "4", None])
+def test_schematic_refuses_a_row_count_exactly_when_the_layout_does(count):
+    entry = dict(ROW, count=count)
+    assert refuses(lambda: generate.schematics({"device_row": [entry]})) == refuses(lambda: check_count(count))
+
+
+@pytest.mark.parametrize("name", ["", "1row", "row test", "row/1", "r\u00f6w", None])
+def test_test_cell_name_refused_by_the_layout_rule(name):
+    with pytest.raises(ValueError, match=re.escape(f"test cell name {name!r} is not a plain name")):
+        generate.schematics({"ring": [dict(RING, name=name)]})

@@ -1,9 +1,15 @@
+import re
+
 import pytest
 
 from maads import layers
+from maads.build import draw_guarded_device_row
 from maads.draw import Cell, Rect, rects_on
+from maads.primitives.device_row import device_row
 from maads.primitives.guard_ring import (
-    CONTACT_PITCH, MIN_BOX_SIDE, RING_WIDTH, guard_ring, guarded, n_ring_clearance, p_ring_clearance, ring_gap)
+    CONTACT_PITCH, MIN_BOX_SIDE, RING_WIDTH, extent, guard_ring, guarded, n_ring_clearance, p_ring_clearance,
+    ring_gap)
+from maads.primitives.transmission_gate import transmission_gate
 from maads.rules import on_grid, rule
 
 BOX = Rect(0, 0, 2000, 1000)
@@ -132,13 +138,13 @@ def test_garbled_box_coordinate_rejected(value):
 
 @pytest.mark.parametrize("kind", ["P", "pn", "", None, 1])
 def test_garbled_kind_rejected(kind):
-    with pytest.raises(ValueError, match="guard ring kind"):
+    with pytest.raises(ValueError, match="guard_ring kind"):
         guard_ring("ring", BOX, kind)
 
 
 @pytest.mark.parametrize("net", ["", " VSS", None, 3])
 def test_garbled_net_rejected(net):
-    with pytest.raises(ValueError, match="guard ring net"):
+    with pytest.raises(ValueError, match="guard_ring p_net"):
         guard_ring("ring", BOX, "p", p_net=net)
 
 
@@ -151,7 +157,7 @@ def inner_cell():
     cell = Cell("inner")
     cell.box("NWell", -300, -200, 1700, 900)
     cell.port("A", "Metal1", cell.box("Metal1", 0, 0, 400, 200))
-    cell.port("VSS", "Metal1", cell.box("Metal1", 0, 500, 400, 700), label=False)
+    cell.port("VSS", "Metal1", cell.box("Metal1", 0, 500, 400, 700), label=False, substrate=True)
     return cell
 
 
@@ -188,3 +194,130 @@ def test_guarded_garbled_inner_cell_rejected(inner):
 def test_guarded_empty_inner_cell_rejected():
     with pytest.raises(ValueError, match="empty"):
         guarded("guarded", Cell("empty"), "p")
+
+
+@pytest.mark.parametrize("p_net, n_net", [("VSS", "vss"), ("VSUB", "VSUB")])
+def test_both_rings_on_one_net_named_with_both_arguments(p_net, n_net):
+    with pytest.raises(ValueError, match=re.escape(f"guard_ring p_net {p_net!r} and n_net {n_net!r} are one net")):
+        guard_ring("ring", BOX, "both", p_net=p_net, n_net=n_net)
+
+
+def test_both_rings_on_nets_one_letter_apart_drawn():
+    assert sorted(guard_ring("ring", BOX, "both", p_net="VSS", n_net="VSS1").ports) == ["VSS", "VSS1"]
+
+
+def test_only_the_p_ring_port_is_a_substrate_tap():
+    cell = guard_ring("ring", BOX, "both")
+    assert cell.ports["VSUB"].substrate and not cell.ports["VGUARD"].substrate
+
+
+def nmos_row(library):
+    return device_row("inner", library, "nmos", 150, 500, 1, 1)
+
+
+def pmos_row(library):
+    return device_row("inner", library, "pmos", 300, 500, 1, 1)
+
+
+def gate(library):
+    return transmission_gate("inner", library, 150, 300, 500, 1)
+
+
+INNER = {"nmos_row": nmos_row, "pmos_row": pmos_row, "transmission_gate": gate}
+
+
+@pytest.mark.parametrize("inner, kind, p_net, port", [
+    ("nmos_row", "p", "D1", "D1"),
+    ("nmos_row", "p", "G1", "G1"),
+    ("nmos_row", "both", "S1", "S1"),
+    ("nmos_row", "p", "d1", "D1"),
+    ("nmos_row", "p", "vss", "VSS"),
+    ("pmos_row", "p", "VDD", "VDD"),
+    ("transmission_gate", "both", "A", "A"),
+    ("transmission_gate", "p", "VNW", "VNW"),
+])
+def test_guarded_p_net_on_an_inner_signal_port_refused(device_library, inner, kind, p_net, port):
+    with pytest.raises(ValueError, match=re.escape(f"guarded p_net {p_net!r} clashes with port {port} of inner")):
+        guarded("guarded", INNER[inner](device_library), kind, p_net=p_net)
+
+
+@pytest.mark.parametrize("inner, kind, p_net", [
+    ("nmos_row", "p", "VSS"),
+    ("nmos_row", "both", "VSS"),
+    ("nmos_row", "p", "D2"),
+    ("nmos_row", "n", "D1"),
+    ("pmos_row", "both", "VSUB"),
+    ("transmission_gate", "both", "VSUB"),
+])
+def test_guarded_p_net_on_a_substrate_tap_or_a_new_net_drawn(device_library, inner, kind, p_net):
+    cell = guarded("guarded", INNER[inner](device_library), kind, p_net=p_net)
+    assert set(INNER[inner](device_library).ports) <= set(cell.ports)
+    if kind != "n":
+        assert p_net in cell.ports
+
+
+@pytest.mark.parametrize("inner, kind, n_net, port", [
+    ("nmos_row", "both", "VSS", "VSS"),
+    ("pmos_row", "n", "VDD", "VDD"),
+    ("pmos_row", "n", "g1", "G1"),
+    ("transmission_gate", "both", "VNW", "VNW"),
+])
+def test_guarded_n_net_on_any_inner_port_refused(device_library, inner, kind, n_net, port):
+    with pytest.raises(ValueError, match=re.escape(f"guarded n_net {n_net!r} clashes with port {port} of inner")):
+        guarded("guarded", INNER[inner](device_library), kind, n_net=n_net)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("ring", ["p", "n", "both"])
+def test_guarded_test_cells_still_drawn(device_library, kind, ring):
+    w = 150 if kind == "nmos" else 300
+    entry = {"name": "guarded", "kind": kind, "w": w, "l": 500, "fingers": 1, "count": 2, "ring": ring}
+    cell = draw_guarded_device_row(entry, device_library)
+    rail = "VSS" if kind == "nmos" else "VDD"
+    assert {"D1", "D2", rail} <= set(cell.ports)
+
+
+def contents_box(library):
+    row = nmos_row(library)
+    return row, extent(row.gds)
+
+
+def test_box_that_just_holds_its_contents_drawn(device_library):
+    row, box = contents_box(device_library)
+    for contents in (row, row.gds, [row], []):
+        assert "VSUB" in guard_ring("ring", box, "both", contents=contents).ports
+
+
+@pytest.mark.parametrize("side", ["x0", "y0", "x1", "y1"])
+def test_box_just_smaller_than_its_contents_refused(device_library, side):
+    row, box = contents_box(device_library)
+    small = Rect(box.x0, box.y0, box.x1, box.y1)
+    setattr(small, side, getattr(box, side) + (5 if side.endswith("0") else -5))
+    bad = (f"guard_ring box ({small.x0}, {small.y0}) to ({small.x1}, {small.y1}) nm does not hold its contents "
+           f"inner, which reach ({box.x0}, {box.y0}) to ({box.x1}, {box.y1}) nm")
+    with pytest.raises(ValueError, match=re.escape(bad)):
+        guard_ring("ring", small, "p", contents=row)
+
+
+def test_box_checked_against_every_cell_of_its_contents(device_library):
+    row, box = contents_box(device_library)
+    wide = Cell("wide")
+    wide.box("Metal1", box.x0, box.y0, box.x1 + 5, box.y0 + 200)
+    with pytest.raises(ValueError, match="does not hold its contents wide"):
+        guard_ring("ring", box, "p", contents=[row, wide])
+
+
+@pytest.mark.parametrize("contents", ["inner", 3, Rect(0, 0, 100, 100)])
+def test_garbled_contents_refused(contents):
+    with pytest.raises(ValueError, match=re.escape(f"guard_ring contents {contents!r} is not a maads Cell")):
+        guard_ring("ring", BOX, "p", contents=contents)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: without contents, guard_ring cannot see what the caller "
+                                        "places inside the box, so a box too small for them is still drawn")
+def test_box_too_small_for_contents_placed_beside_it_refused(device_library):
+    row, box = contents_box(device_library)
+    top = Cell("top")
+    top.place(row)
+    with pytest.raises(ValueError, match="guard_ring box"):
+        top.place(guard_ring("ring", box.grown(-5), "p"))

@@ -40,3 +40,5 @@ def test_unknown_layer_rejected():
         layers.drawing("Metal9")
     with pytest.raises(KeyError, match="GatPoly"):
         layers.pin("GatPoly")
+    with pytest.raises(KeyError, match="GatPoly"):
+        layers.text("GatPoly")

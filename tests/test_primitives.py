@@ -1,12 +1,14 @@
+import re
+
 import gdstk
 import pytest
 
 from maads import layers
 from maads.blocks.ring import ring, ring_devices
 from maads.devices import build_library
-from maads.draw import NM, Rect
+from maads.draw import NM, Cell, Rect
 from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
-from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
+from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row, tap_row
 from maads.rules import GRID, on_grid, rule
 
 
@@ -67,12 +69,25 @@ def test_rect_without_area_rejected():
         Rect(0, 0, 0, 300)
 
 
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+def test_port_labelled_on_pin_and_text_purposes(layer):
+    cell = Cell("labelled")
+    cell.port("A", layer, Rect(0, 0, 400, 200))
+    labels = sorted(((label.layer, label.texttype), label.text, tuple(label.origin)) for label in cell.gds.labels)
+    assert labels == sorted([(layers.pin(layer), "A", (0.2, 0.1)), (layers.text(layer), "A", (0.2, 0.1))])
+    pins = [p for p in cell.gds.polygons if (p.layer, p.datatype) == layers.pin(layer)]
+    assert len(pins) == 1
+
+
 def test_ring_ports_labelled_on_metal(device_library):
     cell = ring("ring_test", device_library, 150, 300, 500, 6)
     assert set(cell.ports) == {"ENABLE", "OUT", "VRING", "VSS"}
     ports_on_grid(cell)
     pin_layer = layers.pin("Metal1")
     labels = {label.text for label in cell.gds.labels if (label.layer, label.texttype) == pin_layer}
+    assert labels == {"ENABLE", "OUT", "VRING", "VSS"}
+    text_layer = layers.text("Metal1")
+    labels = {label.text for label in cell.gds.labels if (label.layer, label.texttype) == text_layer}
     assert labels == {"ENABLE", "OUT", "VRING", "VSS"}
 
 
@@ -151,3 +166,48 @@ def test_devices_of_unequal_gate_offsets_stay_in_their_column(sized_library):
         assert min(geometry.n_x + geometry.nmos.activ.x0, geometry.p_x + geometry.pmos.activ.x0) == 0
         assert geometry.n_x + geometry.nmos.poly.x0 == geometry.p_x + geometry.pmos.poly.x0
         assert geometry.pitch - geometry.width >= rule("Act.b")
+
+
+@pytest.mark.parametrize("supply, role", [("VSS", "ground"), ("vss", "ground"), ("OUT", "output"),
+                                          ("ENABLE", "enable input")])
+def test_ring_supply_on_a_fixed_port_refused(device_library, supply, role):
+    with pytest.raises(ValueError, match=re.escape(f"ring supply {supply!r} is the name of the ring's {role} port")):
+        ring("ring_test", device_library, 150, 300, 500, 2, supply=supply)
+
+
+@pytest.mark.parametrize("supply", ["VSS1", "VSSA", "OUT_", "VDD"])
+def test_ring_supply_next_to_a_fixed_port_drawn(device_library, supply):
+    cell = ring("ring_test", device_library, 150, 300, 500, 2, supply=supply)
+    assert set(cell.ports) == {"ENABLE", "OUT", "VSS", supply}
+
+
+def test_ring_marks_only_its_ground_as_substrate(device_library):
+    cell = ring("ring_test", device_library, 150, 300, 500, 2)
+    assert {port.name for port in cell.ports.values() if port.substrate} == {"VSS"}
+
+
+@pytest.mark.parametrize("length", [300, 305])
+def test_tap_row_at_its_shortest_drawn(length):
+    assert ptap_row(length).ports["VSS"].rect.width == length
+
+
+@pytest.mark.parametrize("length, bad", [
+    (295, "tap_row length 295 nm is too short for one contact"),
+    (2003, "tap_row length 2003 nm is off the 5 nm grid"),
+    (True, "tap_row length True is not a whole number of nm"),
+    (2000.0, "tap_row length 2000.0 is not a whole number of nm"),
+])
+def test_tap_row_length_refused_with_its_value(length, bad):
+    with pytest.raises(ValueError, match=re.escape(bad)):
+        ptap_row(length)
+
+
+@pytest.mark.parametrize("kind", ["PTAP", "ptap ", None])
+def test_tap_row_garbled_kind_refused(kind):
+    with pytest.raises(ValueError, match=re.escape(f"tap_row kind {kind!r} is not ptap or ntap")):
+        tap_row("tap", kind, 2000, "VSS")
+
+
+@pytest.mark.parametrize("kind, substrate", [("ptap", True), ("ntap", False)])
+def test_tap_row_marks_a_substrate_tap(kind, substrate):
+    assert tap_row("tap", kind, 2000, "RAIL").ports["RAIL"].substrate is substrate

@@ -88,5 +88,10 @@ def test_size_not_built_rejected(library):
 
 @pytest.mark.parametrize("name", ["", None])
 def test_garbled_name_rejected(library, name):
-    with pytest.raises(ValueError, match="cell name"):
+    with pytest.raises(ValueError, match="transmission_gate name"):
         transmission_gate(name, library, *SMALL)
+
+
+def test_only_vsub_is_a_substrate_tap(library):
+    cell = transmission_gate("tgate", library, *SMALL)
+    assert {port.name for port in cell.ports.values() if port.substrate} == {"VSUB"}

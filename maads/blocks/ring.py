@@ -1,19 +1,32 @@
 from maads.devices import Device, library_cell
-from maads.draw import Cell, Rect
+from maads.draw import Cell, Rect, check_name
 from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
 from maads.rules import down, rule
+
+FIXED_PORTS = {"ENABLE": "enable input", "OUT": "output", "VSS": "ground"}
 
 
 def ring_devices(wn_nm, wp_nm, l_nm):
     return Device("nmos", wn_nm, l_nm), Device("pmos", wp_nm, l_nm)
 
 
-def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
+def check_inverters(inverters):
     if isinstance(inverters, bool) or not isinstance(inverters, int):
         raise ValueError(f"inverter count {inverters!r} is not a whole number")
     if inverters < 2 or inverters % 2:
         raise ValueError(f"a ring of one NAND2 needs an even number of inverters, not {inverters}")
+
+
+def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
+    check_name("ring name", name)
+    check_name("ring supply", supply)
+
+    # compare without case, because SPICE reads vss as VSS
+    if supply.upper() in FIXED_PORTS:
+        raise ValueError(f"ring supply {supply!r} is the name of the ring's {FIXED_PORTS[supply.upper()]} port; "
+                         f"give the supply a name of its own")
+    check_inverters(inverters)
     nmos, pmos = ring_devices(wn_nm, wp_nm, l_nm)
     nmos_cell, pmos_cell = library_cell(device_library, nmos), library_cell(device_library, pmos)
     geometry = StageGeometry.of(nmos_cell, pmos_cell)
@@ -65,7 +78,7 @@ def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
     # ports
     cell.port("ENABLE", "Metal1", nand.ports["A"].rect)
     cell.port("OUT", "Metal1", Rect(tap.x0, tap.y1 - rule("M1.a"), tap.x1, tap.y1))
-    cell.port("VSS", "Metal1", Rect(0, 0, length, TAP_HEIGHT))
+    cell.port("VSS", "Metal1", Rect(0, 0, length, TAP_HEIGHT), substrate=True)
     cell.port(supply, "Metal1", Rect(0, geometry.top_tap_y, length, geometry.height))
     cell.box("prBoundary", min(well.x0, -rule("NW.e")), -rule("pSD.c1"), last + well.x1, well.y1)
     return cell

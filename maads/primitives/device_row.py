@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from maads.devices import Device, library_cell
-from maads.draw import Cell, Rect
+from maads.draw import Cell, Rect, check_name
 from maads.primitives.fingers import FingeredShape
 from maads.primitives.tap_row import TAP_HEIGHT, tap_row
 from maads.rules import down, rule, up
@@ -113,6 +113,7 @@ def dummy(cell, geometry, x):
 
 
 def device_row(name, device_library, kind, w_nm, l_nm, fingers, count):
+    check_name("device_row name", name)
     (device,) = device_row_devices(kind, w_nm, l_nm, fingers)
     check_count(count)
     device_cell = library_cell(device_library, device)
@@ -142,5 +143,5 @@ def device_row(name, device_library, kind, w_nm, l_nm, fingers, count):
         cell.port(f"G{number}", "Metal1", gate_bar)
         cell.port(f"S{number}", "Metal1", source_bar)
         cell.port(f"D{number}", "Metal1", drain_bar)
-    cell.port(rail, "Metal1", Rect(0, 0, length, TAP_HEIGHT))
+    cell.port(rail, "Metal1", Rect(0, 0, length, TAP_HEIGHT), substrate=tap_kind == "ptap")
     return cell

@@ -1,4 +1,6 @@
-from maads.draw import NM, Cell, Rect
+import gdstk
+
+from maads.draw import NM, Cell, Rect, check_name
 from maads.rules import GRID, down, rule, up
 
 KINDS = ("p", "n", "both")
@@ -39,22 +41,43 @@ def ring_gap():
     )
 
 
+def check_arguments(function, name, kind, p_net, n_net):
+    check_name(f"{function} name", name)
+    if kind not in KINDS:
+        raise ValueError(f"{function} kind {kind!r} is not one of {', '.join(KINDS)}")
+    check_name(f"{function} p_net", p_net)
+    check_name(f"{function} n_net", n_net)
+    if kind == "both" and p_net.upper() == n_net.upper():
+        raise ValueError(f"{function} p_net {p_net!r} and n_net {n_net!r} are one net, but the p+ ring and the "
+                         f"n-well ring need two nets")
+
+
 def check_box(box):
     if not isinstance(box, Rect):
-        raise ValueError(f"guard ring box {box!r} is not a Rect")
+        raise ValueError(f"guard_ring box {box!r} is not a Rect")
     for value in (box.x0, box.y0, box.x1, box.y1):
         if isinstance(value, bool) or not isinstance(value, int):
-            raise ValueError(f"guard ring box coordinate {value!r} is not a whole number of nm")
+            raise ValueError(f"guard_ring box coordinate {value!r} is not a whole number of nm")
         if value % GRID:
-            raise ValueError(f"guard ring box coordinate {value} nm is off the {GRID} nm grid")
+            raise ValueError(f"guard_ring box coordinate {value} nm is off the {GRID} nm grid")
     if box.width < MIN_BOX_SIDE or box.height < MIN_BOX_SIDE:
         raise ValueError(
-            f"guard ring box {box.width} x {box.height} nm is smaller than {MIN_BOX_SIDE} nm a side")
+            f"guard_ring box {box.width} x {box.height} nm is smaller than {MIN_BOX_SIDE} nm a side")
 
 
-def check_net(net):
-    if not isinstance(net, str) or not net.isidentifier():
-        raise ValueError(f"guard ring net {net!r} is not a plain name")
+def corners(rect):
+    return f"({rect.x0}, {rect.y0}) to ({rect.x1}, {rect.y1}) nm"
+
+
+def check_contents(box, contents):
+    for content in contents if isinstance(contents, (list, tuple)) else [contents]:
+        if not isinstance(content, (Cell, gdstk.Cell)):
+            raise ValueError(f"guard_ring contents {content!r} is not a maads Cell, a gdstk Cell or a list of them")
+        gds_cell = content.gds if isinstance(content, Cell) else content
+        reach = extent(gds_cell)
+        if reach.x0 < box.x0 or reach.y0 < box.y0 or reach.x1 > box.x1 or reach.y1 > box.y1:
+            raise ValueError(f"guard_ring box {corners(box)} does not hold its contents {gds_cell.name}, "
+                             f"which reach {corners(reach)}")
 
 
 def outline(inner, clearance):
@@ -106,17 +129,14 @@ def draw_ring(cell, outer, kind, net):
     for piece in frame(outer.grown(margin), RING_WIDTH + 2 * margin):
         cell.rect(layer, piece)
 
-    cell.port(net, "Metal1", frame(outer, RING_WIDTH)[0])
+    cell.port(net, "Metal1", frame(outer, RING_WIDTH)[0], substrate=kind == "p")
 
 
-def guard_ring(name, box, kind, p_net="VSUB", n_net="VGUARD"):
-    if kind not in KINDS:
-        raise ValueError(f"guard ring kind {kind!r} is not one of {', '.join(KINDS)}")
+def guard_ring(name, box, kind, p_net="VSUB", n_net="VGUARD", contents=None):
+    check_arguments("guard_ring", name, kind, p_net, n_net)
     check_box(box)
-    check_net(p_net)
-    check_net(n_net)
-    if kind == "both" and p_net == n_net:
-        raise ValueError(f"guard ring nets are both {p_net!r}; the p+ ring and the n-well ring need two nets")
+    if contents is not None:
+        check_contents(box, contents)
     cell = Cell(name)
 
     # region marker that the guard-ring check reads
@@ -150,24 +170,30 @@ def extent(gds_cell):
 
 
 def guarded(name, inner_cell, kind, p_net="VSUB", n_net="VGUARD"):
+    check_arguments("guarded", name, kind, p_net, n_net)
     if not isinstance(inner_cell, Cell):
-        raise ValueError(f"inner cell {inner_cell!r} is not a maads Cell")
-    ring = guard_ring(f"{name}_ring", extent(inner_cell.gds), kind, p_net, n_net)
-    ring_nets = {p_net} if kind == "p" else {n_net} if kind == "n" else {p_net, n_net}
+        raise ValueError(f"guarded inner_cell {inner_cell!r} is not a maads Cell")
 
-    # An inner port may share the p+ ring's net only, because they meet through the substrate.
+    # Let the p+ ring share a net only with an inner substrate tap, since both reach the substrate.
+    # Compare names without case, because SPICE reads them without it.
     for port in inner_cell.ports.values():
-        if port.name in ring_nets and (kind == "n" or port.name != p_net):
-            raise ValueError(f"inner port {port.name} of {inner_cell.name} clashes with the n-well ring's net")
+        shared = port.name.upper()
+        if kind != "n" and shared == p_net.upper() and not (port.name == p_net and port.substrate):
+            raise ValueError(f"guarded p_net {p_net!r} clashes with port {port.name} of {inner_cell.name}, and the "
+                             f"p+ ring may share a net only with a substrate tap of the same name")
+        if kind != "p" and shared == n_net.upper():
+            raise ValueError(f"guarded n_net {n_net!r} clashes with port {port.name} of {inner_cell.name}, and the "
+                             f"n-well ring needs a net of its own")
 
+    ring = guard_ring(f"{name}_ring", extent(inner_cell.gds), kind, p_net, n_net)
     cell = Cell(name)
     cell.place(inner_cell)
     cell.place(ring)
     for port in ring.ports.values():
-        cell.port(port.name, port.layer, port.rect)
+        cell.port(port.name, port.layer, port.rect, substrate=port.substrate)
     for port in inner_cell.ports.values():
         if port.name in cell.ports:
             cell.pin(port.name, port.layer, port.rect)
         else:
-            cell.port(port.name, port.layer, port.rect)
+            cell.port(port.name, port.layer, port.rect, substrate=port.substrate)
     return cell

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from maads import layers
-from maads.draw import Cell, Rect, bounding_rect, rects_on
+from maads.draw import Cell, Rect, bounding_rect, check_name, rects_on
 from maads.primitives.tap_row import TAP_HEIGHT
 from maads.rules import down, rule, up
 
@@ -154,6 +154,7 @@ def to_rail(cell, pad, rail_y0, rail_y1, x):
 
 
 def inverter_stage(name, geometry, nmos_cell, pmos_cell):
+    check_name("inverter_stage name", name)
     cell = Cell(name)
     gate = column(cell, geometry, nmos_cell, pmos_cell, 0)
     strap = cell.rect("Metal1", geometry.strap(geometry.p_pad("right").y1))
@@ -165,6 +166,7 @@ def inverter_stage(name, geometry, nmos_cell, pmos_cell):
 
 
 def nand2_stage(name, geometry, nmos_cell, pmos_cell):
+    check_name("nand2_stage name", name)
     cell = Cell(name)
     pitch = geometry.pitch
     gate_a = column(cell, geometry, nmos_cell, pmos_cell, 0)

@@ -1,5 +1,5 @@
 from maads.devices import Device, library_cell
-from maads.draw import Cell, Rect
+from maads.draw import Cell, Rect, check_name
 from maads.primitives.fingers import FingeredShape
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
 from maads.rules import down, rule, up
@@ -66,8 +66,7 @@ def transmission_gate_devices(wn_nm, wp_nm, l_nm, fingers):
 
 
 def transmission_gate(name, device_library, wn_nm, wp_nm, l_nm, fingers):
-    if not isinstance(name, str) or not name:
-        raise ValueError(f"cell name {name!r} is not a non-empty string")
+    check_name("transmission_gate name", name)
     nmos, pmos = transmission_gate_devices(wn_nm, wp_nm, l_nm, fingers)
     nmos_cell, pmos_cell = library_cell(device_library, nmos), library_cell(device_library, pmos)
     n = GateShape.of(nmos_cell, nmos)
@@ -156,7 +155,7 @@ def transmission_gate(name, device_library, wn_nm, wp_nm, l_nm, fingers):
     cell.port("B", "Metal2", drain_bar)
     cell.port("EN", "Metal1", n_gate.moved(0, n_y))
     cell.port("ENB", "Metal1", p_gate.moved(0, p_y))
-    cell.port("VSUB", "Metal1", Rect(left, 0, right, TAP_HEIGHT))
+    cell.port("VSUB", "Metal1", Rect(left, 0, right, TAP_HEIGHT), substrate=True)
     cell.port("VNW", "Metal1", Rect(left, top_tap_y, right, top_tap_y + TAP_HEIGHT))
     cell.box("prBoundary", min(well.x0, left - rule("pSD.c1")), -rule("pSD.c1"),
              max(well.x1, right + rule("pSD.c1")), well.y1)
