@@ -2,7 +2,7 @@ SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all layouts schematics tables install test check-guard-rings clean
+.PHONY: all layouts schematics tables install test check-guard-rings lvs-klayout clean
 
 all: layouts schematics tables
 
@@ -24,7 +24,7 @@ schematics: install
 tables: install
 	$(PYTHON) -m maads.vins_table --out build/vins
 
-test: install check-guard-rings
+test: install check-guard-rings lvs-klayout
 	$(PYTHON) -m pytest -q
 
 check-guard-rings: layouts
@@ -32,6 +32,12 @@ check-guard-rings: layouts
 	@cells="$$($(PYTHON) -m maads.build --guarded)"; \
 	[ -n "$$cells" ] || { echo "no guarded test cell is listed"; exit 1; }; \
 	for cell in $$cells; do "$(PYTHON_EXE)" checks/guard_ring.py build/gds/$$cell.gds $$cell || exit 1; done
+
+# cells run at once, by default the cores this process may use
+LVS_WORKERS ?=
+
+lvs-klayout: layouts
+	$(PYTHON) checks/lvs_klayout.py signoff/dependence_sensor.toml $(if $(LVS_WORKERS),--workers $(LVS_WORKERS))
 
 clean:
 	rm -rf build
