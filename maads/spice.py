@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -41,6 +42,25 @@ class Result:
 
 def default_workers():
     return len(os.sched_getaffinity(0))
+
+
+def check_workers(count):
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"workers must be a whole number of 1 or more, not {count!r}")
+    return count
+
+
+def worker_count(text):
+    try:
+        return check_workers(int(text))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"must be a whole number of 1 or more, not {text!r}") from None
+
+
+def add_workers_option(parser):
+    parser.add_argument("--workers", type=worker_count, default=default_workers(), metavar="N",
+                        help="ngspice runs at once, one thread each (default: the cores this process may use, "
+                             f"{default_workers()} here)")
 
 
 def prepare(job, kit=KIT):
@@ -111,9 +131,10 @@ def run_all(jobs, workers=None, kit=KIT):
     folders = [Path(job.folder) for job in jobs]
     if len(set(folders)) != len(folders):
         raise ValueError("two jobs share a run folder")
+    workers = default_workers() if workers is None else check_workers(workers)
     kit_root(kit)
 
-    with ThreadPoolExecutor(max_workers=workers or default_workers()) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, job, kit) for job in jobs]
     results, failures = [], []
     for future in futures:

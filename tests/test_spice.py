@@ -91,6 +91,14 @@ def test_run_all_keeps_order_and_reports_each_failure(tmp_path):
         run_all(good + [bad], workers=2)
 
 
+@pytest.mark.parametrize("workers", [0, -1, 1.5])
+def test_run_all_refuses_no_workers(tmp_path, workers):
+    job = Job(tmp_path / "run", PULSE.format(second="second", rise=1))
+    with pytest.raises(ValueError, match="workers must be a whole number of 1 or more"):
+        run_all([job], workers=workers)
+    assert not (tmp_path / "run").exists()
+
+
 def test_shared_folder_rejected(tmp_path):
     job = Job(tmp_path / "run", PULSE.format(second="second", rise=1))
     with pytest.raises(ValueError, match="share"):

@@ -1,9 +1,11 @@
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
 
 from maads.spice import Result
+from maads.subset import committed_row
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "study" / "logic_ring" / "run_study.py"
@@ -234,6 +236,67 @@ def test_sweep_holds_both_settings(study):
     assert 0.9 in study.SWEEP_SUPPLIES and 1.2 in study.SWEEP_SUPPLIES
 
 
+def test_workers_default_to_the_cores_of_the_process(study):
+    assert study.parse([]).workers == len(os.sched_getaffinity(0))
+    assert study.parse(["--workers", "3"]).workers == 3
+
+
+@pytest.mark.parametrize("count", ["0", "-2"])
+def test_no_workers_refused(study, capsys, count):
+    with pytest.raises(SystemExit) as error:
+        study.parse(["--workers", count])
+    assert error.value.code == 2
+    assert "--workers: must be a whole number of 1 or more" in capsys.readouterr().err
+
+
+def test_subset_takes_no_selection(study):
+    with pytest.raises(SystemExit):
+        study.parse(["--subset", "--corners", "ss"])
+
+
+# the subset's row against the committed one
+
+def made_row(study):
+    _, row = committed_row(study.STUDY / "summary.csv", study.subset_key())
+    return dict(row, cpu_s="61.2", run_folder="build/study/logic_ring/subset/inv_tt/0.900v")
+
+
+def test_subset_row_equal_to_the_committed_row_passes(study):
+    passed, lines = study.subset_verdict(made_row(study))
+    assert passed
+    assert lines == ["row equals the committed row in all 11 compared fields, cpu_s and run_folder not compared"]
+
+
+@pytest.mark.parametrize("field, value", [("frequency_25c_hz", "6.1309e+08"), ("tempco_weakest_pct_per_c", "+0.0889"),
+                                          ("sign", "turns over"), ("runs", "10")])
+def test_subset_row_with_a_changed_field_fails(study, field, value):
+    passed, lines = study.subset_verdict(dict(made_row(study), **{field: value}))
+    assert not passed
+    assert lines[0].startswith(f"{field}: made {value!r}, committed ")
+
+
+def test_subset_row_missing_from_the_table_fails(study, tmp_path):
+    table = tmp_path / "summary.csv"
+    lines = (study.STUDY / "summary.csv").read_text().splitlines(keepends=True)
+    table.write_text("".join(line for line in lines if not line.startswith("inv,sg13g2_inv_1,tt,0.900,")))
+    passed, report = study.subset_verdict(made_row(study), table)
+    assert not passed
+    assert "0 rows with ring inv, corner tt, supply_v 0.900, not 1" in report[0]
+
+
+@pytest.mark.parametrize("garble", ["cut", "empty", "binary", "missing"])
+def test_subset_against_a_garbled_table_fails(study, tmp_path, garble):
+    table = tmp_path / "summary.csv"
+    text = (study.STUDY / "summary.csv").read_text()
+    start = text.index("inv,sg13g2_inv_1,tt,0.900,")
+    texts = {"cut": text[:start + 40] + "\n", "empty": "", "binary": "\x00\x9f\x12\n"}
+    if garble in texts:
+        table.write_text(texts[garble], encoding="latin-1")
+    passed, report = study.subset_verdict(made_row(study), table)
+    assert not passed
+    assert report[0].startswith(f"no committed row to compare with: {table}")
+
+
 @pytest.fixture(scope="module")
 def check():
     spec = importlib.util.spec_from_file_location("check_logic_ring", SCRIPT.parent / "check_measurement.py")
@@ -252,3 +315,10 @@ def test_chain_has_fanout_of_one(check):
 @pytest.mark.parametrize("figure, passed", [(1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False)])
 def test_check_limit_on_both_sides(check, figure, passed):
     assert check.agrees(figure, 1.0, 0.03) is passed
+
+
+def test_check_workers_default_and_refusal(check, capsys):
+    assert check.parse([]).workers == len(os.sched_getaffinity(0))
+    with pytest.raises(SystemExit):
+        check.parse(["--workers", "0"])
+    assert "--workers: must be a whole number of 1 or more" in capsys.readouterr().err

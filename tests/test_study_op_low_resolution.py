@@ -1,10 +1,13 @@
 import importlib.util
 import math
+import os
+import sys
 from pathlib import Path
 
 import pytest
 
 from maads.spice import Result
+from maads.subset import committed_row
 
 SCRIPT = Path(__file__).resolve().parents[1] / "study" / "op_low_resolution" / "run_study.py"
 
@@ -76,3 +79,89 @@ def test_edges_out_of_order_rejected(study):
 
 def test_run_folders_under_build(study):
     assert study.RUNS.relative_to(Path(__file__).resolve().parents[1]) == Path("build/study/op_low_resolution")
+
+
+def test_workers_default_to_the_cores_of_the_process(study):
+    assert study.parse([]).workers == len(os.sched_getaffinity(0))
+    assert study.parse(["--workers", "3"]).workers == 3
+
+
+@pytest.mark.parametrize("count", ["0", "-2"])
+def test_no_workers_refused(study, capsys, count):
+    with pytest.raises(SystemExit) as error:
+        study.parse(["--workers", count])
+    assert error.value.code == 2
+    assert "--workers: must be a whole number of 1 or more" in capsys.readouterr().err
+
+
+def test_subset_takes_no_selection(study):
+    with pytest.raises(SystemExit):
+        study.parse(["--subset", "--lengths", "0.13"])
+
+
+@pytest.fixture(scope="module")
+def check(study):
+    # The check imports the study script by its own module name, so lend it this one while it loads.
+    saved = sys.modules.get("run_study")
+    sys.modules["run_study"] = study
+    try:
+        spec = importlib.util.spec_from_file_location("op_low_resolution_check",
+                                                      SCRIPT.with_name("check_measurement.py"))
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    finally:
+        if saved is None:
+            del sys.modules["run_study"]
+        else:
+            sys.modules["run_study"] = saved
+    return module
+
+
+def test_check_workers_default_and_refusal(check, capsys):
+    assert check.parse([]).workers == len(os.sched_getaffinity(0))
+    with pytest.raises(SystemExit):
+        check.parse(["--workers", "0"])
+    assert "--workers: must be a whole number of 1 or more" in capsys.readouterr().err
+
+
+# the subset's row against the committed one
+
+def made_row(study):
+    _, row = committed_row(study.STUDY / "summary.csv", study.subset_key())
+    return dict(row, cpu_s="52.3", run_folder="build/study/op_low_resolution/subset/l0.16_tt_0.9v")
+
+
+def test_subset_row_equal_to_the_committed_row_passes(study):
+    passed, lines = study.subset_verdict(made_row(study))
+    assert passed
+    assert lines == ["row equals the committed row in all 12 compared fields, cpu_s and run_folder not compared"]
+
+
+@pytest.mark.parametrize("field, value", [("frequency_25c_hz", "6.0195e+08"), ("resolution_max_c", "6.962"),
+                                          ("monotonic", "0"), ("runs", "10")])
+def test_subset_row_with_a_changed_field_fails(study, field, value):
+    passed, lines = study.subset_verdict(dict(made_row(study), **{field: value}))
+    assert not passed
+    assert lines[0].startswith(f"{field}: made {value!r}, committed ")
+
+
+def test_subset_row_missing_from_the_table_fails(study, tmp_path):
+    table = tmp_path / "summary.csv"
+    lines = (study.STUDY / "summary.csv").read_text().splitlines(keepends=True)
+    table.write_text("".join(line for line in lines if not line.startswith("0.16,tt,0.9,")))
+    passed, report = study.subset_verdict(made_row(study), table)
+    assert not passed
+    assert "0 rows with length_um 0.16, corner tt, supply_v 0.9, not 1" in report[0]
+
+
+@pytest.mark.parametrize("garble", ["cut", "empty", "binary", "missing"])
+def test_subset_against_a_garbled_table_fails(study, tmp_path, garble):
+    table = tmp_path / "summary.csv"
+    text = (study.STUDY / "summary.csv").read_text()
+    start = text.index("0.16,tt,0.9,")
+    texts = {"cut": text[:start + 30] + "\n", "empty": "", "binary": "\x00\x9f\x12\n"}
+    if garble in texts:
+        table.write_text(texts[garble], encoding="latin-1")
+    passed, report = study.subset_verdict(made_row(study), table)
+    assert not passed
+    assert report[0].startswith(f"no committed row to compare with: {table}")

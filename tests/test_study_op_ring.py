@@ -1,9 +1,12 @@
 import importlib.util
 import math
+import os
 import sys
 from pathlib import Path
 
 import pytest
+
+from maads.subset import committed_row
 
 SCRIPT = Path(__file__).resolve().parents[1] / "study" / "op_ring" / "run_study.py"
 ENABLE_TIME = 3.1e-6
@@ -926,3 +929,77 @@ def test_repeat_decks_carry_their_seeds(check, study):
     assert ".temp 120" in jobs[0].deck and "option temp=125" in jobs[0].deck
     assert jobs[0].expect == ("cold_frequency", "cold_power", "cold_count_power",
                               "hot_frequency", "hot_power", "hot_count_power")
+
+
+
+# workers
+
+def test_workers_default_to_the_cores_of_the_process(study):
+    assert study.parse([]).workers == len(os.sched_getaffinity(0))
+    assert study.parse(["--workers", "3"]).workers == 3
+
+
+@pytest.mark.parametrize("count", ["0", "-2"])
+def test_no_workers_refused(study, capsys, count):
+    with pytest.raises(SystemExit) as error:
+        study.parse(["--workers", count])
+    assert error.value.code == 2
+    assert "--workers: must be a whole number of 1 or more" in capsys.readouterr().err
+
+
+def test_check_workers_default_and_refusal(check, capsys):
+    assert check.parse([]).workers == len(os.sched_getaffinity(0))
+    with pytest.raises(SystemExit):
+        check.parse(["--workers", "0"])
+    assert "--workers: must be a whole number of 1 or more" in capsys.readouterr().err
+
+
+# the subset's row against the committed one
+
+def test_subset_takes_no_selection(study):
+    with pytest.raises(SystemExit):
+        study.parse(["--subset", "--parts", "sweep"])
+
+
+def made_row(study):
+    _, row = committed_row(study.STUDY / "summary.csv", study.subset_key())
+    return dict(row)
+
+
+def test_subset_row_equal_to_the_committed_row_passes(study):
+    passed, lines = study.subset_verdict(made_row(study))
+    assert passed
+    assert lines == ["row equals the committed row in all 7 compared fields"]
+
+
+@pytest.mark.parametrize("field, value", [("figure", "-0.05407"), ("unit", "%"),
+                                          ("where", "sign -, weakest step at 95 C, resolution 0.847 C, "
+                                                    "f 859.5 to 970.8 MHz")])
+def test_subset_row_with_a_changed_field_fails(study, field, value):
+    passed, lines = study.subset_verdict(dict(made_row(study), **{field: value}))
+    assert not passed
+    assert lines[0].startswith(f"{field}: made {value!r}, committed ")
+
+
+def test_subset_row_missing_from_the_table_fails(study, tmp_path):
+    table = tmp_path / "summary.csv"
+    name, corner, supply = study.SUBSET
+    lines = (study.STUDY / "summary.csv").read_text().splitlines(keepends=True)
+    table.write_text("".join(line for line in lines if not line.startswith(f"{name},group_{corner}_")))
+    passed, report = study.subset_verdict(made_row(study), table)
+    assert not passed
+    assert f"0 rows with ring {name}, row group_ss_1.2v, not 1" in report[0]
+
+
+@pytest.mark.parametrize("garble", ["cut", "empty", "binary", "missing"])
+def test_subset_against_a_garbled_table_fails(study, tmp_path, garble):
+    table = tmp_path / "summary.csv"
+    name = study.SUBSET[0]
+    text = (study.STUDY / "summary.csv").read_text()
+    start = text.index(f"{name},group_ss_1.2v,")
+    texts = {"cut": text[:start + 60] + "\n", "empty": "", "binary": "\x00\x9f\x12\n"}
+    if garble in texts:
+        table.write_text(texts[garble], encoding="latin-1")
+    passed, report = study.subset_verdict(made_row(study), table)
+    assert not passed
+    assert report[0].startswith(f"no committed row to compare with: {table}")

@@ -1,3 +1,4 @@
+import argparse
 import csv
 import importlib.util
 import string
@@ -9,7 +10,7 @@ spec = importlib.util.spec_from_file_location("run_study_logic_ring", STUDY / "r
 run_study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run_study)
 
-from maads.spice import Job, run_all  # noqa: E402
+from maads.spice import Job, add_workers_option, run_all  # noqa: E402
 
 CHECKS = run_study.RUNS / "check"
 CORNER = "tt"
@@ -101,7 +102,14 @@ def ring_jobs(ring, corner, supply, temperatures, ring_text, step, stop, folder)
             for temperature in temperatures]
 
 
+def parse(argv=None):
+    parser = argparse.ArgumentParser()
+    add_workers_option(parser)
+    return parser.parse_args(argv)
+
+
 def main():
+    arguments = parse()
     results = read("results.csv")
     summaries = read("summary.csv")
     crossings = read("crossing.csv")
@@ -119,7 +127,7 @@ def main():
                    and float(row["supply_v"]) == SUPPLY and int(row["temperature_c"]) == TEMPERATURE)
         periods[ring] = 1.0 / float(row["frequency_hz"])
     jobs = stage_delay_jobs(library_text, periods)
-    done = run_all(jobs, workers=run_study.WORKERS)
+    done = run_all(jobs, workers=arguments.workers)
     spent += done
     for job, result in zip(jobs, done):
         ring = job.folder.name.removeprefix("chain_")
@@ -149,7 +157,7 @@ def main():
                                              run_study.PILOT_STOP, run_study.PILOT_RISES),
                               ("edge_first", "edge_last")))
     jobs, job_keys = [], []
-    done = run_all(pilots, workers=run_study.WORKERS)
+    done = run_all(pilots, workers=arguments.workers)
     spent += done
     for (ring, supply, folder), result in zip(pilot_keys, done):
         period = 1.0 / run_study.frequency_of(result, run_study.PILOT_RISES)
@@ -158,7 +166,7 @@ def main():
                              step, stop, folder):
             jobs.append(job)
             job_keys.append((ring, supply, int(job.folder.name[1:])))
-    done = run_all(jobs, workers=run_study.WORKERS)
+    done = run_all(jobs, workers=arguments.workers)
     spent += done
     for (ring, supply, temperature), result in zip(job_keys, done):
         hand.setdefault(ring, []).append({
@@ -190,7 +198,7 @@ def main():
     jobs = ring_jobs(weakest["ring"], weakest["corner"], float(weakest["supply_v"]), temperatures,
                      ring_texts[weakest["ring"]], float(rows[temperatures[0]]["step_s"]) / 2,
                      float(rows[temperatures[0]]["stop_s"]), folder)
-    done = run_all(jobs, workers=run_study.WORKERS)
+    done = run_all(jobs, workers=arguments.workers)
     spent += done
     halved = [(temperature, run_study.frequency_of(result, run_study.RISES))
               for temperature, result in zip(temperatures, done)]

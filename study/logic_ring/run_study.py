@@ -5,12 +5,14 @@ import sys
 from pathlib import Path
 
 from maads.devices import kit_root
-from maads.spice import Job, run_all
+from maads.spice import Job, add_workers_option, run_all
+from maads.subset import compare_row
 
 ROOT = Path(__file__).resolve().parents[2]
 
 STUDY = ROOT / "study" / "logic_ring"
 RUNS = ROOT / "build" / "study" / "logic_ring"
+SUBSET_RUNS = RUNS / "subset"
 TEMPLATE = STUDY / "ring.sp.template"
 CELL_LIBRARY = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
@@ -28,11 +30,14 @@ PILOT_STOP = 160e-9
 PILOT_RISES = (2, 5)
 STEPS_PER_PERIOD = 300
 RISES = (6, 16)
-WORKERS = 2
 
 # Stop after 28 pilot periods, not 24, because at 0.7 V and -55 C a ring runs at 0.69 of
 # its 25 C frequency and would not reach its 16th rising edge in 24.
 STOP_PERIODS = 28
+
+# the summary row that the subset makes again, and the fields that say how long and where it ran
+SUBSET = ("inv", "tt", 0.9)
+SUBSET_IGNORED = ("cpu_s", "run_folder")
 
 
 def pin_order(cell, library_text):
@@ -67,8 +72,8 @@ def supply_name(supply):
     return f"{supply:.3f}v"
 
 
-def run_folder(ring, corner, supply, temperature=None):
-    group = RUNS / f"{ring}_{corner}" / supply_name(supply)
+def run_folder(ring, corner, supply, temperature=None, runs=RUNS):
+    group = runs / f"{ring}_{corner}" / supply_name(supply)
     return group / ("pilot" if temperature is None else f"t{temperature}")
 
 
@@ -119,7 +124,7 @@ def result_row(ring, corner, supply, temperature, kind, frequency, step, stop, r
     }
 
 
-def simulate(rings, corners, supplies, sweep_supplies):
+def simulate(rings, corners, supplies, sweep_supplies, workers, runs=RUNS):
     library_text = (kit_root() / CELL_LIBRARY).read_text()
     ring_texts = {ring: ring_lines(CELLS[ring], pin_order(CELLS[ring], library_text))
                   for ring in rings}
@@ -134,14 +139,14 @@ def simulate(rings, corners, supplies, sweep_supplies):
               for supply in sorted(temperatures)]
 
     # size step and stop time of each group from a coarse pilot at 25 C
-    pilots = [Job(run_folder(*group),
+    pilots = [Job(run_folder(*group, runs=runs),
                   deck(ring_texts[group[0]], CELLS[group[0]], group[1], group[2], PILOT_TEMPERATURE,
                        PILOT_STEP, PILOT_STOP, PILOT_RISES),
                   ("edge_first", "edge_last"))
               for group in groups]
     rows = []
     sizes = {}
-    for group, result in zip(groups, run_all(pilots, workers=WORKERS)):
+    for group, result in zip(groups, run_all(pilots, workers=workers)):
         period = 1.0 / frequency_of(result, PILOT_RISES)
         sizes[group] = (period / STEPS_PER_PERIOD, period * STOP_PERIODS)
         rows.append(result_row(*group, PILOT_TEMPERATURE, "pilot", 1.0 / period,
@@ -150,12 +155,12 @@ def simulate(rings, corners, supplies, sweep_supplies):
     # one step size for every temperature of a group
     points = [(*group, temperature) for group in groups
               for temperature in sorted(temperatures[group[2]])]
-    jobs = [Job(run_folder(*point),
+    jobs = [Job(run_folder(*point, runs=runs),
                 deck(ring_texts[point[0]], CELLS[point[0]], point[1], point[2], point[3],
                      *sizes[point[:3]], RISES),
                 ("edge_first", "edge_last"))
             for point in points]
-    for point, result in zip(points, run_all(jobs, workers=WORKERS)):
+    for point, result in zip(points, run_all(jobs, workers=workers)):
         rows.append(result_row(*point, "run", frequency_of(result, RISES), *sizes[point[:3]], result))
     return rows
 
@@ -276,6 +281,14 @@ def crossing(rows, cold=COLD, hot=HOT):
     }
 
 
+def summary_row(group, pilot):
+    summary = summarize(group)
+    summary["runs"] = len(group) + 1
+    summary["cpu_s"] = f"{cpu_of(group) + cpu_of([pilot]):.1f}"
+    summary["run_folder"] = str(Path(pilot["run"]).parent)
+    return summary
+
+
 def write_csv(path, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
@@ -295,15 +308,55 @@ def cpu_of(rows):
     return sum(float(row["cpu_s"]) for row in rows)
 
 
-def main():
+def parse(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--rings", nargs="+", choices=list(CELLS), default=list(CELLS))
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--supplies", type=float, nargs="+", default=SUPPLIES)
     parser.add_argument("--sweep-supplies", type=float, nargs="+", default=SWEEP_SUPPLIES)
-    arguments = parser.parse_args()
+    add_workers_option(parser)
+    parser.add_argument("--subset", action="store_true",
+                        help=f"run the group of one committed summary row under {relative(SUBSET_RUNS)} "
+                             "and compare the row it makes")
+    arguments = parser.parse_args(argv)
+    selection = (arguments.rings, arguments.corners, arguments.supplies, arguments.sweep_supplies)
+    if arguments.subset and selection != (list(CELLS), CORNERS, SUPPLIES, SWEEP_SUPPLIES):
+        parser.error("--subset runs its own group and takes no --rings, --corners, --supplies or --sweep-supplies")
+    return arguments
 
-    rows = simulate(arguments.rings, arguments.corners, arguments.supplies, arguments.sweep_supplies)
+
+def subset_key():
+    ring, corner, supply = SUBSET
+    return {"ring": ring, "corner": corner, "supply_v": f"{supply:.3f}"}
+
+
+def subset_verdict(made, table=STUDY / "summary.csv"):
+    return compare_row(made, table, subset_key(), SUBSET_IGNORED)
+
+
+def run_subset(workers):
+    ring, corner, supply = SUBSET
+    rows = simulate([ring], [corner], [supply], [], workers, SUBSET_RUNS)
+    pilot = next(row for row in rows if row["kind"] == "pilot")
+    made = summary_row([row for row in rows if row["kind"] == "run"], pilot)
+    write_csv(SUBSET_RUNS / "results.csv", rows)
+    write_csv(SUBSET_RUNS / "summary.csv", [made])
+
+    matched, lines = subset_verdict(made)
+    print(f"subset {ring} {corner} {supply_name(supply)} against {relative(STUDY / 'summary.csv')}")
+    for line in lines:
+        print(line)
+    print(f"runs {len(rows)}, CPU {cpu_of(rows):.1f} s, written to {relative(SUBSET_RUNS)}")
+    return 0 if matched else 1
+
+
+def main():
+    arguments = parse()
+    if arguments.subset:
+        return run_subset(arguments.workers)
+
+    rows = simulate(arguments.rings, arguments.corners, arguments.supplies, arguments.sweep_supplies,
+                    arguments.workers)
 
     # keep every run's figure under build before any summary can refuse it
     write_csv(RUNS / "results.csv", rows)
@@ -317,11 +370,7 @@ def main():
             for supply in arguments.supplies:
                 key = (ring, corner, supply)
                 group = [row for row in groups[key] if int(row["temperature_c"]) in TEMPERATURES]
-                summary = summarize(group)
-                summary["runs"] = len(group) + 1
-                summary["cpu_s"] = f"{cpu_of(group) + cpu_of([pilots[key]]):.1f}"
-                summary["run_folder"] = relative(run_folder(ring, corner, supply).parent)
-                summaries.append(summary)
+                summaries.append(summary_row(group, pilots[key]))
 
     crossings = []
     for ring in arguments.rings:

@@ -1,9 +1,10 @@
+import argparse
 import csv
 import string
 import sys
 
 import run_study
-from maads.spice import Job, run, run_all
+from maads.spice import Job, add_workers_option, run, run_all
 
 CHECKS = run_study.RUNS / "check"
 LENGTH_UM = 0.16
@@ -80,14 +81,14 @@ def window_count(frequency, step):
     return sum(1 for crossing in crossings if start < crossing <= start + run_study.ENABLE_TIME)
 
 
-def halved_step(rows):
+def halved_step(rows, workers):
     jobs = [run_study.edge_job(CHECKS / f"halved_t{temperature}",
                                run_study.deck(LENGTH_UM, CORNER, SUPPLY, temperature,
                                               float(rows[temperature]["step_s"]) / 2,
                                               float(rows[temperature]["stop_s"]),
                                               run_study.RISE_FIRST, run_study.RISE_LAST))
             for temperature in HALVED_TEMPERATURES]
-    results = run_all(jobs, workers=len(jobs))
+    results = run_all(jobs, workers=workers)
     return {temperature: run_study.frequency(result, run_study.RISE_LAST - run_study.RISE_FIRST)
             for temperature, result in zip(HALVED_TEMPERATURES, results)}
 
@@ -98,7 +99,14 @@ def tempco(frequencies):
     return (frequencies[hot] - frequencies[cold]) / (middle * (hot - cold))
 
 
+def parse(argv=None):
+    parser = argparse.ArgumentParser()
+    add_workers_option(parser)
+    return parser.parse_args(argv)
+
+
 def main():
+    arguments = parse()
     with open(run_study.STUDY / "results.csv") as handle:
         rows = {int(row["temperature_c"]): row for row in csv.DictReader(handle)
                 if float(row["length_um"]) == LENGTH_UM and row["corner"] == CORNER
@@ -117,7 +125,7 @@ def main():
 
     study = {temperature: float(rows[temperature]["frequency_hz"])
              for temperature in HALVED_TEMPERATURES}
-    halved = halved_step(rows)
+    halved = halved_step(rows, arguments.workers)
     for temperature in HALVED_TEMPERATURES:
         print(f"halved step at {temperature} C: {halved[temperature]:.7e} Hz, "
               f"study {study[temperature]:.7e} Hz")

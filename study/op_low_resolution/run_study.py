@@ -4,10 +4,13 @@ import string
 import sys
 from pathlib import Path
 
-from maads.spice import Job, run_all
+from maads.spice import Job, add_workers_option, run_all
+from maads.subset import compare_row
 
 STUDY = Path(__file__).resolve().parent
-RUNS = STUDY.parents[1] / "build" / "study" / "op_low_resolution"
+ROOT = STUDY.parents[1]
+RUNS = ROOT / "build" / "study" / "op_low_resolution"
+SUBSET_RUNS = RUNS / "subset"
 TEMPLATE = STUDY / "ring.sp.template"
 
 LENGTHS_UM = [0.13, 0.15, 0.16, 0.20]
@@ -24,6 +27,10 @@ STEPS_PER_PERIOD = 300
 STOP_PERIODS = 24
 RISE_FIRST = 6
 RISE_LAST = 16
+
+# the summary row that the subset makes again, and the fields that say how long and where it ran
+SUBSET = (0.16, "tt", 0.9)
+SUBSET_IGNORED = ("cpu_s", "run_folder")
 
 
 def group_name(length, corner, supply):
@@ -88,7 +95,7 @@ def run_groups(groups, runs, workers):
             "step_s": f"{step:.4g}",
             "stop_s": f"{stop:.4g}",
             "cpu_s": f"{result.cpu_seconds:.2f}",
-            "run": str(result.folder.relative_to(runs.parents[2])),
+            "run": str(result.folder.relative_to(ROOT)),
         })
     return results
 
@@ -136,13 +143,50 @@ def write_csv(path, rows):
         writer.writerows(rows)
 
 
-def main():
+def parse(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--lengths", type=float, nargs="+", default=LENGTHS_UM)
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--supplies", type=float, nargs="+", default=SUPPLIES)
-    parser.add_argument("--workers", type=int, default=None)
-    arguments = parser.parse_args()
+    add_workers_option(parser)
+    parser.add_argument("--subset", action="store_true",
+                        help="run the group of one committed summary row under build/study/op_low_resolution/subset "
+                             "and compare the row it makes")
+    arguments = parser.parse_args(argv)
+    selection = (arguments.lengths, arguments.corners, arguments.supplies)
+    if arguments.subset and selection != (LENGTHS_UM, CORNERS, SUPPLIES):
+        parser.error("--subset runs its own group and takes no --lengths, --corners or --supplies")
+    return arguments
+
+
+def subset_key():
+    length, corner, supply = SUBSET
+    return {"length_um": f"{length:.2f}", "corner": corner, "supply_v": f"{supply:.1f}"}
+
+
+def subset_verdict(made, table=STUDY / "summary.csv"):
+    return compare_row(made, table, subset_key(), SUBSET_IGNORED)
+
+
+def run_subset(workers):
+    results = run_groups([SUBSET], SUBSET_RUNS, workers)
+    rows, pilot_seconds = results[SUBSET]
+    made = summarize(rows, pilot_seconds)
+    write_csv(SUBSET_RUNS / "results.csv", rows)
+    write_csv(SUBSET_RUNS / "summary.csv", [made])
+
+    matched, lines = subset_verdict(made)
+    print(f"subset {group_name(*SUBSET)} against {(STUDY / 'summary.csv').relative_to(ROOT)}")
+    for line in lines:
+        print(line)
+    print(f"runs {made['runs']}, CPU {made['cpu_s']} s, written to {SUBSET_RUNS.relative_to(ROOT)}")
+    return 0 if matched else 1
+
+
+def main():
+    arguments = parse()
+    if arguments.subset:
+        return run_subset(arguments.workers)
 
     groups = [(length, corner, supply) for length in arguments.lengths
               for corner in arguments.corners for supply in arguments.supplies]

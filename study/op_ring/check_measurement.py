@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 import run_study
-from maads.spice import Job, run_all
+from maads.spice import Job, add_workers_option, run_all
 
 CHECKS = run_study.RUNS / "check"
 WINDOW_TEMPLATE = run_study.STUDY / "window.sp.template"
@@ -142,10 +142,15 @@ def repeat_difference(samples, frequencies):
     return largest
 
 
-def main():
+def parse(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--results", type=Path, default=run_study.STUDY / "results.csv")
-    arguments = parser.parse_args()
+    add_workers_option(parser)
+    return parser.parse_args(argv)
+
+
+def main():
+    arguments = parse()
     ring = run_study.RINGS[run_study.RECOMMENDED]
     rows = study_rows(arguments.results)
     corner, supply, temperature = WINDOW_POINT
@@ -154,7 +159,7 @@ def main():
     samples = repeated_samples(rows)
     halved_runs = halved_jobs(rows, points)
     jobs = [window_job(point, corner, supply, temperature)] + halved_runs + repeat_jobs(samples)
-    results = run_all(jobs, workers=run_study.WORKERS)
+    results = run_all(jobs, workers=arguments.workers)
 
     # count and energy over one Enable window, against f T_EN and P T_EN of the sweep
     window = results[0]

@@ -7,11 +7,13 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from maads.spice import Job, run_all
+from maads.spice import Job, add_workers_option, run_all
+from maads.subset import compare_row
 
 STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
 RUNS = ROOT / "build" / "study" / "op_ring"
+SUBSET_RUNS = RUNS / "subset"
 RING_TEMPLATE = STUDY / "ring.sp.template"
 MEASURE_TEMPLATE = STUDY / "measure.sp.template"
 COUNT_TEMPLATE = STUDY / "count.sp.template"
@@ -28,12 +30,12 @@ MISMATCH_CORNER = "tt_mismatch"
 MISMATCH_SEEDS = tuple(range(1, 31))
 MISMATCH_POINTS = ((LOW, TEMPERATURES[0], TEMPERATURES[1]), (HIGH, TEMPERATURES[-2], TEMPERATURES[-1]))
 PARTS = ("sweep", "mismatch", "extras", "ktd")
-WORKERS = 6
 
 PILOT_TEMPERATURE = 25
 PILOT_STEP = 10e-12
 PILOT_STOP = 80e-9
 PILOT_RISES = (3, 8)
+PILOT_BLOCKS = (("pilot", PILOT_TEMPERATURE, PILOT_STEP, PILOT_STOP, PILOT_RISES),)
 STEPS_PER_PERIOD = 300
 STOP_PERIODS = 24
 RISES = (6, 16)
@@ -272,6 +274,8 @@ LOADED_MISMATCH = (("ss", HIGH, "tempco_nd_min_step_c"), ("ff", LOW, "resolution
 MISMATCH_RESOLUTION = {("ss", HIGH): ("op_resolution_mc", "mc_resolution", "enable_time_min_resolution_mc"),
                        ("ff", LOW): ("op_resolution_low_mc", "mc_resolution_low", "enable_time_min_resolution_low_mc")}
 FASTEST_POINT = ("ff", HIGH, TEMPERATURES[0])
+# the summary row that the subset makes again, the group that gives this bare ring's op_tempco
+SUBSET = ("stack22_wn025_wp030_ln013_lp015_n5", "ss", HIGH)
 # The bounds of each setting's window, lower and upper. The KTD ring runs in both windows at its own 1.2 V, so
 # its resolution bounds the 1.2 V window and its energy and counter bound the longer 0.9 V window.
 WINDOW_BOUNDS = {
@@ -670,7 +674,8 @@ def point(ring, kind, corner, supply, temperature, values, label, block, result,
 
 
 class Batch:
-    def __init__(self):
+    def __init__(self, workers):
+        self.workers = workers
         self.jobs, self.keys = [], []
 
     def add(self, key, folder, deck, blocks, seed=1, loaded=False):
@@ -682,25 +687,32 @@ class Batch:
                  ring.loads is not None)
 
     def run(self):
-        results = run_all(self.jobs, workers=WORKERS) if self.jobs else []
+        results = run_all(self.jobs, workers=self.workers) if self.jobs else []
         return list(zip(self.keys, results))
 
 
-def pilots(rings, extended, ktd):
-    batch = Batch()
-    block = [("pilot", PILOT_TEMPERATURE, PILOT_STEP, PILOT_STOP, PILOT_RISES)]
+def add_pilot(batch, ring, corner, supply, runs=RUNS):
+    batch.add_ring((ring.name, corner, supply), runs / ring.name / "pilot" / label_of(corner, supply),
+                   ring, corner, supply, PILOT_BLOCKS)
+
+
+def pilots(rings, extended, ktd, workers):
+    batch = Batch(workers)
     for ring in rings:
         supplies = SUPPLIES + (CROSSING_SUPPLIES if ring.name in extended else ())
         for corner in CORNERS:
             for supply in supplies:
-                batch.add_ring((ring.name, corner, supply), RUNS / ring.name / "pilot" / label_of(corner, supply),
-                               ring, corner, supply, block)
+                add_pilot(batch, ring, corner, supply)
     if ktd:
         for corner in CORNERS:
             batch.add(("ktd", corner, HIGH), RUNS / "ktd" / "pilot" / label_of(corner, HIGH),
-                      ktd_deck(corner, HIGH, block), block)
+                      ktd_deck(corner, HIGH, PILOT_BLOCKS), PILOT_BLOCKS)
+    return pilot_rows(batch.run())
+
+
+def pilot_rows(outcomes):
     periods, rows = {}, []
-    for ((key, blocks), result) in batch.run():
+    for ((key, blocks), result) in outcomes:
         periods[key] = 1.0 / result.values["pilot_frequency"]
         rows.append(point(key[0], "pilot", key[1], key[2], PILOT_TEMPERATURE, result.values, "pilot",
                           blocks[0], result))
@@ -718,17 +730,20 @@ def load_check_rings():
             "inverters": replace(loaded, loads=replace(loaded.loads, tied=False))}
 
 
-def main_batch(rings, extended, parts, periods, junctions):
-    batch = Batch()
+def add_sweep(batch, ring, corner, supply, period, runs=RUNS):
+    for temperature in TEMPERATURES:
+        blocks = [sweep_block("ring", temperature, period)]
+        folder = runs / ring.name / "sweep" / label_of(corner, supply) / f"t{temperature}"
+        batch.add_ring((ring.name, "sweep", corner, supply), folder, ring, corner, supply, blocks)
+
+
+def main_batch(rings, extended, parts, periods, junctions, workers):
+    batch = Batch(workers)
     names = {ring.name for ring in rings}
     for ring in rings:
         for corner in CORNERS:
             for supply in SUPPLIES:
-                period = periods[(ring.name, corner, supply)]
-                for temperature in TEMPERATURES:
-                    blocks = [sweep_block("ring", temperature, period)]
-                    folder = RUNS / ring.name / "sweep" / label_of(corner, supply) / f"t{temperature}"
-                    batch.add_ring((ring.name, "sweep", corner, supply), folder, ring, corner, supply, blocks)
+                add_sweep(batch, ring, corner, supply, periods[(ring.name, corner, supply)])
 
         # both temperatures of a sample in one session, so that they see the same mismatch draw
         if "mismatch" in parts and ring.mismatch:
@@ -893,8 +908,8 @@ def fine_plan(ring, groups, full):
     return plan
 
 
-def fine_batch(plans, periods):
-    batch = Batch()
+def fine_batch(plans, periods, workers):
+    batch = Batch(workers)
     for ring, plan in plans:
         for (corner, supply), grid in plan.items():
             for temperature in grid:
@@ -933,8 +948,8 @@ def mismatch_points(fine):
     return points
 
 
-def mismatch_batch(ring, points, periods):
-    batch = Batch()
+def mismatch_batch(ring, points, periods, workers):
+    batch = Batch(workers)
     for corner, supply, cold, hot in points:
         period = periods[(ring.name, corner, supply)]
         blocks = [sweep_block("cold", cold, period), sweep_block("hot", hot, period)]
@@ -1215,6 +1230,14 @@ def ktd_figures(rows, windows):
     ]
 
 
+def group_row(ring, corner, supply, group):
+    return formatted(row(
+        f"group_{corner}_{supply:.1f}v", group["tempco_weakest"] * 100, "%/C", "", None,
+        f"sign {group['sign']}, weakest step at {group['weakest_step_c']:g} C, "
+        f"resolution {group['resolution_c']:.3g} C, "
+        f"f {group['frequency_min_hz'] * 1e-6:.1f} to {group['frequency_max_hz'] * 1e-6:.1f} MHz"), ring)
+
+
 def formatted(entry, ring):
     figure = entry["figure"]
     if isinstance(figure, float):
@@ -1229,13 +1252,59 @@ def write_csv(path, rows):
         writer.writerows(rows)
 
 
-
-
-def main():
+def parse(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--rings", nargs="+", choices=sorted(RINGS), default=sorted(RINGS))
     parser.add_argument("--parts", nargs="+", choices=PARTS, default=list(PARTS))
-    arguments = parser.parse_args()
+    add_workers_option(parser)
+    parser.add_argument("--subset", action="store_true",
+                        help="run the group of one committed summary row under build/study/op_ring/subset "
+                             "and compare the row it makes")
+    arguments = parser.parse_args(argv)
+    if arguments.subset and (arguments.rings, arguments.parts) != (sorted(RINGS), list(PARTS)):
+        parser.error("--subset runs its own group and takes no --rings or --parts")
+    return arguments
+
+
+def subset_key():
+    name, corner, supply = SUBSET
+    return {"ring": name, "row": f"group_{corner}_{supply:.1f}v"}
+
+
+def subset_verdict(made, table=STUDY / "summary.csv"):
+    return compare_row(made, table, subset_key())
+
+
+def run_subset(workers):
+    name, corner, supply = SUBSET
+    ring = RINGS[name]
+
+    # the group's pilot, then its temperatures at the pilot's step
+    batch = Batch(workers)
+    add_pilot(batch, ring, corner, supply, SUBSET_RUNS)
+    periods, rows = pilot_rows(batch.run())
+    batch = Batch(workers)
+    add_sweep(batch, ring, corner, supply, periods[(name, corner, supply)], SUBSET_RUNS)
+    rows += collect(batch.run())
+
+    group = group_summaries(rows, name, "sweep", ring.windows, (corner,), (supply,))[(corner, supply)]
+    made = group_row(name, corner, supply, group)
+    write_csv(SUBSET_RUNS / "results.csv", rows)
+    write_csv(SUBSET_RUNS / "summary.csv", [made])
+
+    matched, lines = subset_verdict(made)
+    print(f"subset {name} {made['row']} against {(STUDY / 'summary.csv').relative_to(ROOT)}")
+    for line in lines:
+        print(line)
+    cpu = sum(float(entry["cpu_s"]) for entry in rows)
+    print(f"{len(rows)} runs, {cpu:.1f} CPU s, tables in {SUBSET_RUNS.relative_to(ROOT)}")
+    return 0 if matched else 1
+
+
+def main():
+    arguments = parse()
+    if arguments.subset:
+        return run_subset(arguments.workers)
     rings = [RINGS[name] for name in arguments.rings]
     parts = set(arguments.parts)
     names = set(arguments.rings)
@@ -1245,22 +1314,22 @@ def main():
     out = STUDY if complete else RUNS
     extended = {name for name in (RECOMMENDED_BARE, RECOMMENDED) if name in names} if "extras" in parts else set()
 
-    periods, rows = pilots(rings, extended, "ktd" in parts)
+    periods, rows = pilots(rings, extended, "ktd" in parts, arguments.workers)
     junctions = {name: pcell_junctions(RINGS[name].devices(), RUNS / "pcell" / name) for name in sorted(extended)}
-    rows += collect(main_batch(rings, extended, parts, periods, junctions))
+    rows += collect(main_batch(rings, extended, parts, periods, junctions, arguments.workers))
 
     # 5 C steps, over the whole range for the candidates
     groups = {ring.name: group_summaries(rows, ring.name, "sweep", ring.windows) for ring in rings}
     plans = {ring.name: fine_plan(ring, groups[ring.name], ring.name in CANDIDATES)
              for ring in rings if ring.loads or ring.name == RECOMMENDED_BARE and ring.name in extended}
-    rows += collect(fine_batch([(RINGS[name], plan) for name, plan in plans.items()], periods))
+    rows += collect(fine_batch([(RINGS[name], plan) for name, plan in plans.items()], periods, arguments.workers))
 
     # mismatch of each candidate at its weakest 5 C steps, which the fine runs find
     points = {}
     if "mismatch" in parts:
         for name in (name for name in CANDIDATES if name in names):
             points[name] = mismatch_points(fine_summaries(rows, RINGS[name], plans[name]))
-            rows += collect(mismatch_batch(RINGS[name], points[name], periods))
+            rows += collect(mismatch_batch(RINGS[name], points[name], periods, arguments.workers))
             check_sessions(rows, name, points[name])
 
     summary = []
@@ -1292,13 +1361,7 @@ def main():
         summary += [formatted(entry, ring.name) for entry in entries]
         for corner in CORNERS:
             for supply in SUPPLIES:
-                group = groups[ring.name][(corner, supply)]
-                summary.append(formatted(row(
-                    f"group_{corner}_{supply:.1f}v", group["tempco_weakest"] * 100, "%/C", "", None,
-                    f"sign {group['sign']}, weakest step at {group['weakest_step_c']:g} C, "
-                    f"resolution {group['resolution_c']:.3g} C, "
-                    f"f {group['frequency_min_hz'] * 1e-6:.1f} to {group['frequency_max_hz'] * 1e-6:.1f} MHz"),
-                    ring.name))
+                summary.append(group_row(ring.name, corner, supply, groups[ring.name][(corner, supply)]))
         if ring.name in extended:
             summary += [formatted(entry, ring.name) for entry in extras(rows, ring, groups[ring.name],
                                                                         plans[ring.name])]
