@@ -86,22 +86,22 @@ A second reading of the plan and the specification raised five cases. Each held 
      - high
      - At 0.9 V only the sign and reversals of the OP ring are checked. A ring near its insensitive supply passes them with a tempco so small that one count takes many degrees, so Valid rarely asserts where RD must be seen.
      - Project row ``op_resolution_low``, 2 C per count at 0.9 V over all corners, used in the OP ring length study. The datasheet states the temperature change that a valid reading needs.
-     - Row ``op_resolution_low`` (pending under ``spec:op_resolution*``). The schematic study OP ring resolution at the low setting held the case, with 7.0 to 16.1 C per count at L 0.16 um and 0.9 V over tt, ss and ff.
+     - Row ``op_resolution_low`` (pending under ``spec:op_resolution*``). The schematic study OP ring resolution at the low setting held the case, with 6.78 C (ss), 6.96 C (tt) and 16.10 C (ff) per count at L 0.16 um and 0.9 V, at the window of that time, 1.1 us, without the extraction ratio.
    * - 3
      - high
      - If Enable or the latched enable closes the counter-input gate while the last edge is on its way, the prescaler clock is cut off high and drains slowly, so the count depends on read delay and Enable phase.
      - The gate is closed by a stopped-ring signal and the tap rests low when the ring is stopped.
-     - Hold bench with Enable ending at eight phases over one ring period (``build:bench:hold``), not built yet.
+     - Hold bench with Enable ending at 4N phases over one ring period (``build:bench:hold``), not built yet. Eight phases, the first fix, were too coarse (review of the changes, finding 5).
    * - 4
      - high
      - A ripple counter whose upper bits clock on the rising edge of prescaler bit 3 reads 1007 as 1023, and no planned test crosses the carry.
      - The upper counter advances on the falling edge of prescaler bit 3, in the model, the Verilog and through the level shifter.
-     - One run per sensor past 32 periods (``build:proof:count_agreement``), not built yet.
+     - One run per sensor over 40 to 47 periods (``build:proof:count_agreement``), not built yet. A run past 32 periods, the first fix, passes a rising-edge counter (review of the changes, finding 3).
    * - 5
      - medium
      - Between Reset and Enable nothing drives the counter-input node, which drains at about 1 V/us at ff and 125 C, so two samples at one temperature differ with the Reset-to-Enable gap.
      - The reset device drives the node low whenever the gate is off, instead of with a short pulse, and the grounded-gate NMOS stays beside it.
-     - Hold bench with Clear-to-Enable gaps of 10 ns and 5 us (``build:bench:hold``), not built yet.
+     - Hold bench with Clear-to-Enable gaps at the datasheet's minimum and at 5 us (``build:bench:hold``), not built yet.
 
 Review of the changes to the plan
 ---------------------------------
@@ -119,7 +119,7 @@ The changes made for the second review were reviewed before design work by one r
      - Test or run that covers it
    * - 1
      - high
-     - Row ``op_resolution_low`` is missed at every uniform length within the plan's window of at most 1.25 us, with 2.2 C (L 0.13 um) to 14.9 C (L 0.16 um) per count at 0.9 V. The case that motivated the row was also stated with the wrong side of 0.9 V.
+     - Row ``op_resolution_low`` is missed at every uniform length within the plan's window of that time, at most 1.25 us, with 2.2 C (L 0.13 um) to 14.9 C (L 0.16 um) per count at 0.9 V. The case that motivated the row was also stated with the wrong side of 0.9 V.
      - The row stays at 2 C. The OP ring length study weighs split NMOS and PMOS lengths, mixed stages and a longer window at 0.9 V, which would be a change to the plan of its own. The case now names an insensitive supply just above 0.9 V, and the row is judged on the full sweep at each corner's process.
      - Row ``op_resolution_low``, not built yet. The schematic study OP ring resolution at the low setting gave the same result. The OP ring study meets the row at schematic level with a five-stage stacked ring and its loads at T_EN 5.0 us, 1.67 C per count at ff and 0.9 V.
    * - 2
@@ -153,7 +153,7 @@ The changes made for the second review were reviewed before design work by one r
      - Clear does not act on the node, Reset sets the first-sample flag, ``level_down`` carries Clear, and the datasheet gives the minimum gap, tested also at ss and -55 C.
      - ``build:bench:hold`` and ``build:cell:level_down``, not built yet.
 
-The reader found these sound. Splitting Clear from Reset removes the case in which Valid never asserts. At 10 C steps both counts move by several counts, so Valid asserts. At rest the NAND output is high, so the last edge at an odd node is a fall. With the gate closing on a low input and the node driven low, the count no longer depends on the Clear-to-Enable gap. A 12-bit counter holds the largest count. The reader also saw at 1.2 V and ss a smallest tempco of 0.032 %/C at L 0.15 um and 0.041 %/C at L 0.16 um, under the 0.05 %/C row, so the OP length window may be empty at ss. It did not check extracted rings, mismatch, level shifter and ripple delays, the 0.9 V energy beyond a hand estimate, or the test mux.
+The reader found these sound. Splitting Clear from Reset removes the case in which Valid never asserts. At 10 C steps both counts move by several counts, so Valid asserts. At rest the NAND output is high, so the last edge at an odd node is a fall. With the gate closing on a low input and the node driven low, the count no longer depends on the Clear-to-Enable gap. A 12-bit counter holds the largest count, at the window of that time. The counter now has 13 bits (Sensor design, section Counter and sampling logic). The reader also saw at 1.2 V and ss a smallest tempco of 0.032 %/C at L 0.15 um and 0.041 %/C at L 0.16 um, under the 0.05 %/C row, so the OP length window may be empty at ss. It did not check extracted rings, mismatch, level shifter and ripple delays, the 0.9 V energy beyond a hand estimate, or the test mux.
 
 Review of the OP ring and Enable window change
 ----------------------------------------------
@@ -172,8 +172,8 @@ The change OP ring and Enable window was reviewed before design work by one read
    * - 1
      - high
      - With a minimum tap inverter on one ring node and the inputs of the enable latch and the stopped-ring gate on the loop input, the weakest tempco at ss, 1.2 V, 120 to 125 C falls from 0.0515 to 0.0473 %/C, under the 0.05 %/C row. The loads lower the frequency by 14 % and make the 0.9 V resolution about 14 % worse.
-     - The ring is re-centred with these loads in place (OP ring study, attempt 9). The PMOS is widened to 0.35 um and lengthened to 0.16 um, which gives 0.0545 %/C on 5 C steps with the loads.
-     - OP ring study attempt 9, whose load check reproduced the tempco case with 0.0475 %/C and 15 % lower frequency. It did not reproduce the 0.9 V loss: with the loads the frequency slope at ff and 0.9 V is 0.991 of the bare ring's, so the resolution there is about 1 % worse. Rows ``op_tempco`` and ``op_resolution`` on the extracted ``sensor_op`` with its tap buffer, not built yet.
+     - The ring is re-centred with these loads in place (OP ring study, attempt 9). The PMOS is widened to 0.35 um and lengthened to 0.16 um, which gives 0.0544 %/C on 5 C steps with the loads.
+     - OP ring study attempt 9, whose load check reproduced the tempco case with 0.0474 %/C and 15 % lower frequency. It did not reproduce the 0.9 V loss. With the loads the frequency slope at ff and 0.9 V is 0.990 of the bare ring's, so the resolution there is about 1 % worse. Rows ``op_tempco`` and ``op_resolution`` on the extracted ``sensor_op`` with its tap buffer, not built yet.
    * - 2
      - high
      - At ff and 0.9 V, 29 mismatch samples give +0.0297 %/C with a sigma of 0.0023 %/C, so the resolution at the mean plus three sigma is 2.14 C per count at 3.1 us. Meeting 2 C needs about 3.31 us, at the 12-bit counter's bound.
@@ -182,12 +182,12 @@ The change OP ring and Enable window was reviewed before design work by one read
    * - 3
      - medium
      - At ss, 1.2 V and 120 to 125 C, 29 mismatch samples give -0.0508 %/C with a sigma of 0.0012 %/C, and 9 of them lie under the 0.05 %/C row.
-     - The study's target is 0.054 %/C nominal on 5 C steps at ss and 1.2 V with the loads, so that three sigma stays above the row. The re-centred ring gives 0.0545 %/C, and its 30 samples a mean of 0.0540 %/C with a sigma of 0.0011 %/C, the smallest 0.0520 %/C.
+     - The study's target is 0.054 %/C nominal on 5 C steps at ss and 1.2 V with the loads, so that three sigma stays above the row. The re-centred ring gives 0.0544 %/C, and its 30 samples a mean of 0.0540 %/C with a sigma of 0.0011 %/C, the smallest 0.0520 %/C.
      - OP ring study attempt 9, mismatch at ss and 1.2 V.
    * - 4
      - medium
      - With the tap near the middle of the loop the stopped-ring signal closes the gate about 2.5 stage delays after the last edge, under the rule of three.
-     - The tap is the enable stage's output, whose buffer is on the counter pin. A two-inverter buffer gave 3.2 stage delays but rests high, against the resting-low rule of second review case 3, so the buffer inverts an odd number of times and the sensor's design sets it and the detector together.
+     - The tap is the enable stage's output, whose buffer is on the counter pin. A two-inverter buffer gave 3.2 stage delays but rests high, against the resting-low rule of second review case 3, so the buffer inverts an odd number of times and the sensor's design sets it and the detector together. The tap moved to the third stage's output after the next review (review of the re-centred OP ring, finding 1).
      - Start and end races in the hold bench at ss and -55 C (``build:bench:hold``), not built yet.
    * - 5
      - medium
@@ -221,7 +221,7 @@ The change OP ring and Enable window was reviewed before design work by one read
      - OP ring study attempt 9 decks.
    * - 11
      - low
-     - The 1.2 V resolution bound of the change (1.295 us) does not follow from its own 5 C figures, which give 1.333 us. The KTD bound of 0.940 us differs from the plan's 0.97 us. The mismatch pair at tt was not at the weakest step at 0.9 V, which lies at 20 to 25 C. The sign reference at 0.9 V is the diode table at W 1 um, while the logic reference rings cross at 1.07 to 1.11 V.
+     - The 1.2 V resolution bound of the change (1.295 us) does not follow from its own 5 C figures, which give 1.333 us. The KTD bound of 0.940 us differs from the plan's 0.97 us. The mismatch pair at tt was not at the weakest step at 0.9 V, which lay at 20 to 25 C with the tap on the enable stage's output and lies at 10 to 15 C with the tap on the third stage's output. The sign reference at 0.9 V is the diode table at W 1 um, while the logic reference rings cross at 1.07 to 1.11 V.
      - The window is given again from attempt 9's figures. The KTD bound is the study's own, from measured frequencies with the extraction ratio, and the plan's is an estimate. Mismatch at tt is run at the weakest step of each setting. The sign row stays as locked, with the diode table, and the logic crossing is stated beside it.
      - OP ring study attempt 9.
 
@@ -249,7 +249,7 @@ The section OP ring and Enable window as re-centred, with the amended paragraph 
    * - 2
      - high
      - At ff and 50 to 55 C the 0.9 V resolution at 5.0 us is 1.65, 1.99, 2.51 and 3.41 C per count at 0.90, 0.91, 0.92 and 0.93 V, so the row fails at 10 mV above the setting, and the 8 % left at the mismatch mean plus three sigma in the reader's estimate is all the room for the extraction shift. The study's repeatable mismatch run leaves 4 %.
-     - The datasheet states the supply range of the 0.9 V setting. A longer window at 0.9 V is bounded by the KTD ring, which shares the Enable pulse and reaches 130 pJ on its pin at about 5.35 us, so the window stays at 5.0 us. The margin stays open until the extracted cell is measured.
+     - The datasheet states the supply range of the 0.9 V setting. A longer window at 0.9 V is bounded by the KTD ring, which shares the Enable pulse and reaches 130 pJ on its pin at 5.356 us, so the window stays at 5.0 us. The margin stays open until the extracted cell is measured.
      - Row ``op_resolution_low`` on the extracted cell and a run at the upper end of the stated range (``build:bench:op_sweep``), not built yet.
    * - 3
      - medium
@@ -279,7 +279,7 @@ The section OP ring and Enable window as re-centred, with the amended paragraph 
    * - 8
      - low
      - The KTD bound is 0.975 us by the plan's figures, the enable buffer and latch allowance was given as 57 pJ and as 20 pJ, the 1.2 V bound was nominal while the 0.9 V bound carried mismatch, and the prescaler figure was the extraction-scaled one.
-     - The text gives both KTD bounds, the 20 pJ allowance that the study keeps with the reason it grows with T_EN, the 1.2 V bound with mismatch (1.72 us in the study, about 1.63 us by the reader's hand estimate), and the prescaler's schematic figure of 1.12 GHz for its sizing.
+     - The text gives both KTD bounds, the 20 pJ allowance that the study keeps with the reason it grows with T_EN, the 1.2 V bound with mismatch (1.72 us in the study, about 1.63 us by the reader's hand estimate), and the prescaler's schematic figure for its sizing. The figure of 1.12 GHz given then is not in the study's tables, which give 1.149 GHz (review of the chosen OP ring, finding 12).
      - Text of Changes to the plan, section OP ring and Enable window.
    * - 9
      - low
@@ -288,3 +288,45 @@ The section OP ring and Enable window as re-centred, with the amended paragraph 
      - The runs of finding 1 on the KTD cell at 1.2 V (``build:bench:hold``), not built yet.
 
 The reader found sound the loop parity, the enable stage's logic and rest state, and the start of the ring at every corner with Enable raised after t = 0. Its runs reproduced the change's ring-pin energy at 3.0 us (92.88 pJ), the weakest 0.9 V step at ff, the insensitive supply at ff (0.962 V) and the supply at which the 0.9 V resolution reaches 2 C (0.910 V). It confirmed that ff binds the 0.9 V resolution, that the 13-bit counter has the stated headroom, and that holding Valid low after a setting change is right. It ran no mismatch samples and no extraction, did not simulate the latch, detector and gate at transistor level or the prescaler at ss, -55 C and 0.9 V, ran only pairs of temperatures, and did not check the standard-cell rings, the test mux, the level shifters or the Verilog.
+
+Review of the chosen OP ring and its Enable windows
+---------------------------------------------------
+
+One reader read the OP ring study, the changes to the plan, this document and the insensitive-supply table against the requirements, by reading only, and reported five faults. The findings continue the numbering of the first review of the plan. Each was checked against the project's tables and the Verification record, and one figure with a second deck of the same ring. No limit was eased. The design document gives the fixes (Sensor design, sections OP ring and Component sensor).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 10
+     - high
+     - The study corrects extraction by one frequency factor, which leaves every tempco at its schematic value. The extracted KTD ring's factor rises with temperature (ss 0.8147 at -55 C to 0.8203 at 125 C, ff 0.8437 to 0.8478), which moves its tempco towards RD by 0.0038 %/C at ss. The OP ring's op_tempco margin at ss, 1.2 V, 120 to 125 C is 0.0044 %/C nominal and 0.0008 %/C at the mismatch mean less three sigma, so a ring that shifts like the KTD ring fails.
+     - The OP ring is laid out with its real loads and extracted before any block is built on it. op_tempco and op_resolution_low are judged on the extracted netlist with mismatch, and the ring is re-centred if either row lacks margin there.
+     - Extracted OP sensor cell, op_tempco at ss and 1.2 V on 5 C steps with 30 mismatch samples and op_resolution_low at ff and 0.9 V (``build:cell:sensor_op``), not built yet.
+   * - 11
+     - high
+     - The study's loads are gate-tied. Its own inverter-form check puts switching loads at 0.0013 %/C more loss at the binding point, which gives 0.0495 %/C at the mismatch mean less three sigma before extraction.
+     - The loads are the real tap buffer and the real gates of the latch and the stopped-ring logic, and the margin is taken with them.
+     - Same run as finding 10, not built yet.
+   * - 12
+     - medium
+     - The prescaler's first stage was to be sized for 1.12 GHz, while the study's tables give 1.149 GHz at ff, -55 C and 1.2 V and 1.184 GHz in the fastest mismatch sample, at schematic level.
+     - The first stage toggles at the fastest extracted frequency of the fastest mismatch sample with margin.
+     - Prescaler toggle run at ff and -55 C on the extracted cell at 1.2 times that frequency (``build:cell:sensor_op``), not built yet.
+   * - 13
+     - medium-high
+     - A change of the island setting during a sample, a 5.0 us window timed for 0.9 V that ends at 1.2 V, draws about 155 pJ at ff and -55 C and is compared as valid. After 1.2 V to 0.9 V, VOP still 1 mV from settled reads about 10 C at ff one sample later.
+     - The setting is latched at Clear. A change between Clear and the end of Enable voids that sample and the next, changes are forbidden while Enable is high, and the datasheet states the settling time that a valid reading needs.
+     - Cases in the sampling model and the Verilog of a change during Enable, between Clear and Enable and between samples (``build:model:valid_hold``, ``build:view:verilog``), not built yet.
+   * - 14
+     - medium
+     - With a three-inverter tap buffer the first edge reaches the counter-input gate 3.18 stage delays after Enable, leaving 0.18 stage delays for the stopped-ring logic and the gate's drive against the rule of three.
+     - A five-inverter tap buffer on the OP ring, with the same single load on the ring.
+     - Hold bench runs of the gate opening margin at ss and ff, -55 C and 125 C, both settings (``build:bench:hold``), not built yet.
+
+A second deck of the recommended ring, written apart from the project's study (schematic, one minimum inverter as tap load, no extraction factor), gave -0.0569 %/C at ss, 1.2 V, 120 to 125 C and +0.0221 %/C as the weakest 0.9 V step at ff, against the study's 0.0544 and 0.0248 with its loads and factor, so the study's figures are not off by a factor or a sign.

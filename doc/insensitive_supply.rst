@@ -1,7 +1,7 @@
 Insensitive supply
 ==================
 
-The insensitive supply V_INS of a device is the supply at which its current is the same at -55 C and at 125 C, and at which the temperature dependence of a stage it drives changes sign. Below V_INS the hot device carries more current, which gives reverse dependence (RD). Above it the cold device carries more, which gives normal dependence (ND). This document gives the method that finds V_INS for the 1.2 V devices of the kit, the check of the result by a second simulation, a comparison with the planning figures of the MAADS architecture, section "Device physics that sets the design", and the sign that the result predicts at the island's two settings. The figures themselves stand in the project's document Insensitive-supply table.
+The insensitive supply V_INS of a device is the supply at which its current is the same at -55 C and at 125 C, and at which the temperature dependence of a stage it drives changes sign. Below V_INS the hot device carries more current, which gives reverse dependence (RD). Above it the cold device carries more, which gives normal dependence (ND). This document gives the method that finds V_INS for the 1.2 V devices of the kit, the check of the result by a second simulation, a comparison with the figures that the sensor's plan gave before the project's own runs, and the sign that the result predicts at the island's two settings. The figures themselves stand in the project's document Insensitive-supply table.
 
 Method
 ------

@@ -42,7 +42,7 @@ The bench ``ring_frequency`` raises Enable at 1 ns, loads the tap with a minimum
      - 420.5
      - 356.5
 
-The extracted column comes from ``signoff run signoff/dependence_sensor.toml``, check spec, on the present drawing, and the schematic column from ``signoff sim signoff/dependence_sensor.toml ring_frequency --schematic``, both at 1.2 V. Extraction lowers the frequency by 15 to 18 %. The schematic already carries junction capacitance, because the kit's model computes source and drain areas for one finger (W times 0.34 um) when the netlist gives none. Extraction adds 6.35 fF of wiring and 93 wire resistors, and the drawn diffusion, which the PCell widens to 0.30 um around the contact of a 0.15 um NMOS. How the shift divides between wiring and diffusion was not measured. The OP ring study (section "Extraction and junctions") found that removing the junctions of the model's rule raises a ring's frequency by about 7 %. The plan expected about 285 MHz at ss and 125 C after extraction, and 270.2 MHz was measured.
+The extracted column comes from ``signoff run signoff/dependence_sensor.toml``, check spec, on the present drawing, and the schematic column from ``signoff sim signoff/dependence_sensor.toml ring_frequency --schematic``, both at 1.2 V. Extraction lowers the frequency by 15.2 % (ff_hot) to 18.5 % (ss_cold). The schematic already carries junction capacitance, because the kit's model computes source and drain areas for one finger (W times 0.34 um) when the netlist gives none. Extraction adds 6.35 fF of wiring and 93 wire resistors, and the drawn diffusion, which the PCell widens to 0.30 um around the contact of a 0.15 um NMOS. How the shift divides between wiring and diffusion was not measured. The OP ring study (section "Extraction and junctions") found that removing the junctions of the model's rule raises a ring's frequency by about 7 %. The sensor's plan expected about 285 MHz at ss and 125 C after extraction, and 270.2 MHz was measured.
 
 Wire resistance moves the frequency by less than 0.2 % at every corner. The earlier run with capacitance only, on the drawing before the loop-back and output vias moved, gave 383.3, 397.2, 270.2, 538.8 and 356.6 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot. A run with resistance on that earlier drawing gave 382.7 MHz at tt. The via move lowered the wiring from 6.357 to 6.346 fF.
 
@@ -83,7 +83,7 @@ Sign-off's logs show these tools. Each check runs on every cell that ``signoff/d
    * - drc
      - KLayout 0.30.8 with the kit's decks ``ihp-sg13g2.drc``, once flat for the back end and once deep for the front end, and ``sg13g2_maximal.drc``. Density and antenna rules are not run.
    * - lvs
-     - Magic 8.3 revision 629 extracts the flattened layout with the kit's ``ihp-sg13g2.magicrc``, and Netgen 1.5.321 compares it with the schematic. The kit's KLayout LVS deck is not used.
+     - Magic 8.3 revision 629 extracts the flattened layout with the kit's ``ihp-sg13g2.magicrc``, and Netgen 1.5.321 compares it with the schematic. Sign-off does not use the kit's KLayout LVS deck, which the project's own check runs (section KLayout LVS check).
    * - pex
      - Magic with ``extresist``, giving wiring capacitance and resistance, on every cell (``parasitics = "rc"``)
 
@@ -161,6 +161,56 @@ The check does not catch these, and two of them stand as expected failures in th
 - A second loop of the same kind round the region is reported as a fault, although two rings could be meant.
 - Contact gaps are measured along a rectangular centre line, as the primitive draws. A ring of another shape would be measured wrongly.
 - A ring that is whole but on the wrong net in the circuit. LVS compares the net with the schematic.
+
+KLayout LVS check
+-----------------
+
+``checks/lvs_klayout.py`` runs the kit's KLayout LVS runner (``run_lvs.py`` with the deck ``sg13g2.lvs``) on every cell that the sign-off configuration lists, the ``[library]`` cells and each ``[[cell]]``, against its committed schematic. ``make lvs-klayout`` builds the layouts and runs it on ``signoff/dependence_sensor.toml``, and ``make test`` runs that target before the unit tests. Sign-off's own LVS stays with Magic and Netgen.
+
+::
+
+    build/venv/bin/python checks/lvs_klayout.py [CONFIG] [--workers N] [--timeout S] [--deck RUNNER]
+
+The deck reads an ``X`` line as a call of an undefined subcircuit, so the check writes a copy of each schematic to ``build/lvs_klayout/CELL.spice`` with each ``sg13_lv_nmos`` and ``sg13_lv_pmos`` line as an ``M`` card. Comments, ``.subckt``, ``.ends`` and ``.end`` are kept and any other line fails the cell. The deck purges a transistor whose four terminals are on one net from the layout's netlist but not from the schematic's, so the copy leaves such a transistor out and puts a comment in its place. Each cell runs in its own folder ``build/lvs_klayout/CELL/``, which is cleared first, with ``--workers`` cells at once (by default one for each core the process may use).
+
+The runner exits with 0 on a mismatch, so the verdict is read from the deck's log ``CELL.log`` in the run folder and checked against the report ``CELL.lvsdb``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - The check prints
+   * - the log holds ``INFO : Congratulations! Netlists match.`` once and the report's cross-reference of the cell has status 1
+     - ``CELL PASS`` with the run's seconds
+   * - the log holds ``ERROR : Netlists don't match``
+     - ``CELL FAIL: netlists don't match`` with the report's path
+   * - the log holds no status line, two, or another line about the netlists, or is missing
+     - ``CELL FAIL`` with the count or the unparsed line
+   * - the report is missing, is no KLayout LVS database, has no single cross-reference of the cell, or gives another status after a match
+     - ``CELL FAIL`` with the fault
+   * - the runner exits with another code than 0
+     - ``CELL FAIL: deck exited with code N``
+   * - the run takes longer than ``--timeout``, 600 s by default
+     - ``CELL FAIL: deck timed out after 600 s``, after its process group is stopped
+   * - the layout or the schematic is missing, or the schematic holds a line that cannot be converted
+     - ``CELL FAIL`` with the path or the line
+
+The last line is ``lvs_klayout PASS 49 cells``, or ``lvs_klayout FAIL N of 49 cells`` with exit code 1. The 600 s limit only stops a hung run, as a cell takes about 5 s alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Verdict
+   * - ``make lvs-klayout LVS_WORKERS=2`` on eight cores, with other simulations sharing the machine
+     - 140 s
+     - PASS on 49 cells
+   * - ``make lvs-klayout`` (eight workers) on the same machine
+     - 61 s
+     - PASS on 49 cells
+
+The check does not catch a transistor with all four terminals on one net that is missing from the layout or the schematic, as neither side keeps one. Magic and Netgen LVS in sign-off compare the dummies.
 
 CI
 --

@@ -1,0 +1,406 @@
+Sensor design
+=============
+
+The temperature dependence sensor tells a microcontroller whether a voltage island runs in normal temperature dependence (ND), where logic slows as it heats, or in reverse dependence (RD), where it speeds up. It follows "A Sensor to Detect Normal or Reverse Temperature Dependence in Nanoscale CMOS Circuits" (Section 3). Two ring-oscillator sensors count over one Enable pulse, the OP sensor at the island's supply and the KTD sensor at a supply whose dependence is known. Each count is compared with the previous sample, the two comparator outputs are XORed, and Valid is asserted when both counts moved. An analog test mux routes either ring's supply-sense node to a pad.
+
+The design uses only ``sg13_lv_nmos`` and ``sg13_lv_pmos`` of IHP SG13G2 with the ngspice models of ``cornerMOSlv.lib``. This document states the design as it stands. The cases that shaped it are in the project's documents Design review and Changes to the plan, the figures measured on built cells in the Verification record, and the choice of the OP ring in the OP ring study.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cell
+     - Supply
+     - Contents
+     - State
+   * - KTD ring
+     - ``ring_ktd``
+     - VKTD
+     - enable NAND2 and six inverters
+     - built and signed off
+   * - KTD component sensor
+     - ``sensor_ktd``
+     - VKTD ring pin and counter pin
+     - enable buffer, enable latch, ``ring_ktd``, tap buffer, stopped-ring logic, counter-input gate, reset device and grounded-gate NMOS, 4-bit prescaler
+     - not built
+   * - OP component sensor
+     - ``sensor_op``
+     - VOP ring pin and counter pin
+     - the same generator with the OP ring
+     - not built
+   * - Level shifters
+     - ``level_up``, ``level_down``
+     - VOP and VDD
+     - OP prescaler outputs up to VDD, Enable, Clear and Reset down to VOP
+     - not built
+   * - Test mux
+     - ``test_mux``
+     - VDD
+     - one transmission gate per input, gate-drive generator, select decoder, guard ring, shielded output
+     - gate drive not chosen
+   * - Counter, registers, comparators, XOR, Valid
+     - behavioural Verilog
+     - VDD
+     - upper counter bits, previous-sample registers, first-sample flag
+     - not built
+   * - Top
+     - ``dependence_sensor``
+     - all
+     - the blocks above, laid out whole
+     - not built
+
+Supplies
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Level
+     - Feeds
+   * - VDD
+     - 1.2 V
+     - the digital side, the upper counters, ``level_up`` outputs and the test mux
+   * - VKTD
+     - 1.2 V
+     - the KTD sensor
+   * - VOP
+     - the island's setting, 0.9 V (low) or 1.2 V (high)
+     - the OP sensor
+   * - VSS
+     - 0 V
+     - common ground and substrate
+
+Each sensor has two supply pins in its domain. The ring pin feeds the ring, the enable buffer and the enable latch. The counter pin feeds the tap buffer, the stopped-ring logic, the counter-input gate and the prescaler. The ring pin therefore carries only the oscillator's energy, which the energy rows judge, and its net is the supply-sense node that the test mux routes to the pad.
+
+Sample sequence
+---------------
+
+The sensor has two clearing inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Asserted
+     - Clears
+     - Does not touch
+   * - Clear
+     - before every Enable
+     - the prescaler and the upper counter bits
+     - the previous-sample registers, the first-sample flag, Valid, the counter-input node
+   * - Reset
+     - at power-up and when the digital side wants a fresh start
+     - the previous-sample registers and everything that Clear clears, and sets the first-sample flag
+     -
+
+One sample runs in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Action
+   * - 1
+     - Clear, held at least the minimum Clear width
+   * - 2
+     - Enable, one window of the setting (section Enable windows), no sooner than the minimum Clear-to-Enable gap after Clear falls
+   * - 3
+     - read, no sooner than the shortest read delay after Enable falls and no later than the longest
+   * - 4
+     - compare with the previous-sample registers, set Valid, then store the new count
+
+Valid is low for the first sample after Reset and for the first sample after a change of the island setting, which the digital side signals on an input. It is not held low after Clear. The setting is latched at Clear. A change between Clear and the end of Enable voids that sample and the next, and the setting must not change while Enable is high. The datasheet gives the minimum Clear width, the minimum Clear-to-Enable gap, the shortest and longest read delays, and the supply settling that a valid reading needs.
+
+Enable windows
+--------------
+
+The digital side times Enable for the setting that holds during the sample, so the sensor has no window input. One pulse serves both sensors, and the KTD ring runs in both windows at its own 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Setting
+     - Length (us)
+     - Lower bound (us)
+     - Upper bound (us)
+   * - T_EN_HIGH
+     - 1.2 V
+     - 3.0
+     - 1.720, OP resolution at the mismatch mean plus three sigma, ss, 120 to 125 C
+     - 4.199, OP ring-pin energy at ff and -55 C
+   * - T_EN_LOW
+     - 0.9 V
+     - 5.0
+     - 4.815, OP resolution at the mismatch mean plus three sigma, ff, 55 to 60 C
+     - 5.356, KTD ring-pin energy at ff and -55 C
+
+The bounds come from the full run of the OP ring study (section Enable window), at schematic level with the sensor's loads as stand-ins and the KTD ring's extraction ratio. An energy bound keeps 20 pJ of the 150 pJ row for the enable buffer and the latch, a share that grows with the window because the latch's input toggles every period. The KTD ring's resolution bounds the high window at 0.940 us and is not binding. Both windows are fixed again from the extracted OP sensor.
+
+Resolution in C per count is 1/(f T_EN \|tc\|), with f the ring frequency and tc the relative frequency change per degree. The energy of one sample is P T_EN on the ring pin, with P the average ring-pin power, because ring power is close to C V^2/(2 t_d) per stage whatever the stage count.
+
+KTD ring
+--------
+
+The KTD ring is a NAND2 whose A input is the gated Enable and whose B input is the loop input ``OUT``, followed by six inverters. The loop has seven stages. Every device has L 0.5 um and one finger, every NMOS W 0.15 um and every PMOS W 0.30 um. The long devices put its insensitive supply far below 1.2 V (document Insensitive-supply table), so the ring is deep in ND at every corner. With the gated Enable low the NAND output is high and every stage rests, ``OUT`` high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ENABLE
+     - Metal1
+     - NAND2 input A, the gated Enable
+   * - OUT
+     - Metal1
+     - the sixth inverter's output, which closes the loop and is the tap
+   * - VRING
+     - Metal1
+     - ring supply and n-well tap
+   * - VSS
+     - Metal1
+     - ground and substrate tap
+
+The schematic is ``netlist/ring_ktd.spice``, the layout comes from ``maads.blocks.ring.ring`` (document Layout primitives, section Ring stages and ring), and the Verification record gives its extracted frequency at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - Resolution at T_EN_HIGH
+     - 0.63 C per count
+     - ss, 1.2 V
+   * - Ring-pin energy at T_EN_LOW
+     - 121.4 pJ
+     - ff, -55 C
+   * - Largest count at T_EN_LOW
+     - 2804
+     - ff, -55 C
+
+These come from the full run of the OP ring study (KTD rows), at schematic level with Enable held high and no tap load, the frequencies scaled by the extraction ratio of the section Extraction ratio.
+
+OP ring
+-------
+
+The OP ring has to follow the island's minimum-length logic. It must be RD at 0.9 V, as the insensitive-supply table predicts for minimum-length devices at every corner, and ND with at least 0.05 %/C at 1.2 V. Its own insensitive supply therefore lies between the two settings. No plain inverter ring of one length meets both settings (OP ring study, attempt 1), and the ring below was chosen in attempt 9 of that study with the sensor's loads in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Design
+   * - Loop
+     - five stages, the enable stage followed by four two-high stacked inverters
+   * - Stacked inverter
+     - two series NMOS from the output to VSS and two series PMOS from the output to the ring supply, all four gates on the stage input
+   * - Enable stage
+     - the stacked inverter with the NMOS next to VSS driven by the gated Enable instead of the loop input, and one more PMOS, driven by the gated Enable, from the output to the ring supply
+   * - NMOS
+     - W 0.23 um, L 0.13 um, one finger, every NMOS of the ring
+   * - PMOS
+     - W 0.35 um, L 0.16 um, one finger, every PMOS of the ring
+   * - Tap
+     - the third stage's output, with the first inverter of the tap buffer (Wn/Wp 0.15/0.30 um, L 0.13 um) as its only load on the ring
+   * - Loads on the loop input
+     - the enable latch's input and the stopped-ring logic's input, at most NMOS 0.15/0.13 um and PMOS 0.30/0.13 um for the latch and NMOS 0.30/0.13 um and PMOS 0.30/0.13 um for the logic
+
+With the gated Enable low the enable stage's output is held high and every stage rests at a fixed level. The stack steepens the tempco on both sides of the ring's insensitive supply. The longer PMOS holds ND at 1.2 V at the hot end at ss, and the NMOS is as wide as RD at 0.9 V at ff allows. Every bench of the OP ring starts with Enable low and raises it after t = 0, because a ring held enabled from t = 0 can settle at its metastable operating point.
+
+The table gives the ring's weakest figure for each row at the window of its setting, from the full run of the OP ring study (section Recommendation). Runs are at schematic level with the loads as stand-ins and the extraction ratio below. Mismatch is 30 fixed-seed samples at the weakest 5 C step of each point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Nominal
+     - With mismatch
+     - Where
+   * - op_tempco on 5 C steps
+     - 0.0544 %/C
+     - mean 0.0540 %/C, sigma 0.0011 %/C, mean less three sigma 0.0508 %/C, smallest 0.0520 %/C
+     - ss, 1.2 V, 120 to 125 C
+   * - sign at 0.9 V on 5 C steps
+     - RD, +0.0248 %/C
+     - smallest +0.0215 %/C
+     - ff, 0.9 V, 60 to 65 C nominal, 55 to 60 C with mismatch
+   * - op_resolution at T_EN_HIGH on 5 C steps
+     - 1.05 C per count
+     - mean plus three sigma 1.15 C, largest 1.12 C
+     - ss, 1.2 V, 120 to 125 C
+   * - op_resolution_low at T_EN_LOW on 5 C steps
+     - 1.67 C per count
+     - mean plus three sigma 1.93 C, largest 1.85 C
+     - ff, 0.9 V, 55 to 60 C
+   * - op_energy at T_EN_HIGH, ring pin
+     - 92.9 pJ
+     -
+     - ff, -55 C, 1.2 V
+   * - largest count at T_EN_HIGH
+     - 2924
+     - 3013 in the fastest sample
+     - ff, -55 C, 1.2 V
+   * - sign at tt
+     - ND at 1.2 V, RD at 0.9 V
+     - every sample keeps its sign, smallest -0.0556 %/C at 1.2 V, 120 to 125 C, and +0.0430 %/C at 0.9 V, 10 to 15 C
+     - tt
+
+The thinnest margins are op_tempco at the mismatch mean less three sigma and op_resolution_low at the mean plus three sigma. Two effects that the study left out, switching loads in place of gate-tied ones and an extraction shift that grows with temperature, each take more than the op_tempco margin (Design review, section Review of the chosen OP ring and its Enable windows, findings 10 and 11). The OP ring is therefore laid out and extracted with its real loads before any block is built on it, and is re-centred towards ND if the extracted cell lacks margin.
+
+The ring's own insensitive supply is 0.961 V at ff, 0.995 V at tt and 1.007 V at ss (OP ring study, section Crossing supply). Rings of the kit's ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` cells, which stand for the island's logic, cross at 1.069 V to 1.106 V (study Minimum-length logic as a reference ring). The sensor therefore reports the island's dependence at 0.9 V and 1.2 V and at no setting between about 0.95 V and 1.15 V.
+
+Each setting holds its rows only over a narrow supply range. The review of the re-centred ring found that at ff and 5.0 us the 0.9 V resolution reaches 2 C per count at about 0.910 V, and that at ss and 125 C the 1.2 V tempco reaches 0.05 %/C at about 1.186 V (Design review, review of the re-centred OP ring, findings 2 and 3). Near its insensitive supply the ring reads supply far more than temperature. At ff, 0.9 V and 50 C it moves 0.266 % per mV and 0.026 % per C, so 1 mV of supply change between two compared samples reads as about 10 C (same review, finding 5). These are the reviewer's runs. The project measures them again on the extracted cell, and the datasheet states the supply range of each setting and the temperature that 1 mV reads as at each corner.
+
+Extraction ratio
+~~~~~~~~~~~~~~~~
+
+Until the OP ring is extracted, the study scales its schematic frequencies by the KTD ring's extraction ratio from the Verification record, 0.815 for resolution and 0.848 for the fastest point. The measured ratios run from 0.8147 at ss and -55 C to 0.8478 at ff and 125 C. A single ratio leaves every tempco at its schematic value, while the KTD ring's ratio rises with temperature and moved its tempco towards RD (Design review, section Review of the chosen OP ring and its Enable windows, finding 10).
+
+Component sensor
+----------------
+
+One generator draws both sensors and takes the ring as a parameter. Its parts, in the order a sample passes them, are these.
+
+Enable correction
+~~~~~~~~~~~~~~~~~
+
+Enable, Clear and Reset are buffered into the ring's supply domain. The gated Enable at the ring's enable stage comes from a latch with a keeper, so the enable stage never sees a floating input. The latch is transparent while its output is low, so a rising Enable always starts a stopped ring. While the ring runs the latch is transparent only while the loop input is low, which is the half cycle in which the enable stage's output is already high, so a falling Enable cannot cut a stage short and the ring stops after a whole cycle. This is the enable correction circuit of the reference paper (Section 3.1), which removes the final runt pulse of a free Enable.
+
+Tap and tap buffer
+~~~~~~~~~~~~~~~~~~
+
+The tap buffer is on the counter pin and its first inverter is the only tap load on the ring. It inverts an odd number of times, so that its output, the counter-input gate's input, rests low while the ring is stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sensor
+     - Tap
+     - Tap rests
+     - Tap buffer
+   * - KTD
+     - ``OUT``, the loop input, six stages after the NAND output
+     - high
+     - an odd number of inverters
+   * - OP
+     - the third stage's output
+     - high
+     - five inverters, the first Wn/Wp 0.15/0.30 um at L 0.13 um
+
+The first edge reaches the gate's input one tap delay plus the buffer's delay after the gated Enable rises, and no signal on ring nodes can open the gate earlier. The tap therefore lies three stages or more after the enable stage, and the OP buffer has five inverters because three left only 0.18 stage delays for the stopped-ring logic and the gate (Design review, section Review of the chosen OP ring and its Enable windows, finding 14).
+
+Counter-input gate and stopped-ring signal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The counter-input gate passes the tap buffer's output to the prescaler's clock and isolates the prescaler between samples, as the reference paper's transmission gates stop unnecessary toggling (Section 3.1). It is opened and closed by a stopped-ring signal, logic on ring nodes that is true only once the loop has come to rest. The gate therefore closes with its input low and no edge in flight. The signal's assertion is delayed at least two stage delays more than its release. At ss and ff, -55 C and 125 C, at each setting of the sensor's supply, there are at least three stage delays from the gate opening to the first edge at its input and from the last edge to the gate closing.
+
+Counter-input node
+~~~~~~~~~~~~~~~~~~
+
+The gate's output floats while the gate is off, so two devices sit on it, as in the reference paper (Section 3.1). The reset device drives the node low, the resting level of the gate's input, whenever the gate is off. Its gate is the inverse of the counter-input gate's enable, so it lets go as the gate opens and takes hold again as the gate closes. The grounded-gate NMOS holds the node low against leakage while the reset device switches. At ff and 125 C a minimum device leaks a few nA into a few fF, which would move an undriven node about 1 V/us. Clear does not act on this node.
+
+Prescaler
+~~~~~~~~~
+
+Four static toggle stages, each a master and a slave latch with clocked keepers, form a ripple prescaler. Every stage advances on the falling edge of the bit below it, and Clear clears all four before every Enable. A dynamic C2MOS stage would lose its bit about 1 us after the ring stops at ff and 125 C, and an uncleared prescaler would add up to 15 counts of the last sample (Design review, finding 2). The four outputs leave the cell, so the rest of the counter runs at a sixteenth of the ring frequency. The first stage toggles at the fastest extracted frequency of the fastest mismatch sample with margin. The OP ring study gives 1.149 GHz at ff, -55 C and 1.2 V and 1.184 GHz in the fastest mismatch sample at schematic level, 0.975 GHz and 1.004 GHz after the extraction ratio. The prescaler is checked at 1.2 times the fastest extracted figure (Design review, section Review of the chosen OP ring and its Enable windows, finding 12).
+
+Ports
+~~~~~
+
+The sensor cells are not built yet. Their ports are to be these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ENABLE
+     - in
+     - Enable, one window high
+   * - CLEAR
+     - in
+     - clears the prescaler before every Enable
+   * - RESET
+     - in
+     - clears the prescaler at power-up and on a fresh start
+   * - Q0 to Q3
+     - out
+     - prescaler bits, Q3 the carry to the upper counter
+   * - VRING
+     - supply
+     - ring pin, ring with enable buffer and latch
+   * - VCOUNT
+     - supply
+     - counter pin, tap buffer, stopped-ring logic, counter-input gate and prescaler
+   * - VSS
+     - ground
+     - ground and substrate
+
+Counter and sampling logic
+--------------------------
+
+The counter has 13 bits, the prescaler's four and nine upper bits, and the largest count is 8191. The counter model and the Verilog refuse a count above it. Every stage of the upper counter advances on the falling edge of the bit below it, so the carry from the prescaler is the falling edge of Q3. A counter clocked on the rising edge would read every count whose lower bits are 8 to 15 as 16 too high. The upper counter is held in clear until Q3, as seen at VDD, is low, so that the fall of Q3 during Clear cannot add 16 to the next count.
+
+Each count is compared with the previous sample of its sensor, and the comparator says whether the count rose or fell. The two comparator outputs are XORed into the dependence output. A bitwise XOR of each count with its previous sample, reduced by an OR, says whether that count moved, and Valid is the AND of the two, as in the reference paper (Section 3.1). Valid is then held low as the section Sample sequence states.
+
+Level shifters
+--------------
+
+``level_up`` carries the OP prescaler's outputs from VOP up to VDD and does not invert, so the upper counter still advances on the falling edge of Q3. ``level_down`` carries Enable, Clear and Reset from VDD down to VOP. At 1.2 V on both sides they pass the signals unchanged. A 1.2 V signal driven into a 0.9 V gate would forward-bias its PMOS drain, so every input of the OP sensor comes through ``level_down``.
+
+Test mux
+--------
+
+Each of the two inputs, the KTD and OP ring pins each tapped by its own sense wire at the ring, has one transmission gate to the output net. A gate driven between 0 and 1.2 V cannot meet both the on-resistance and the leakage rows, so the mux generates gate levels beyond the rails inside the block, under these rules.
+
+- No device sees more than the kit's limit between any two terminals, and no junction is forward biased.
+- A pull-down to a negative level is an NMOS in an isolated p-well or a PMOS in an n-well.
+- The levels are regulated inside a window of about 0.2 to 0.3 V beyond each rail over every corner and temperature, because a level referred to a threshold drifts about 0.12 V over -55 to 125 C.
+- The mux bench is a transient with the generator running and settled.
+
+The switches sit inside a guard ring of substrate and well taps. The output net runs between grounded shield lines on its metal, over a grounded plane on the metal below. The gate-drive topology is not chosen yet.
+
+Top cell
+--------
+
+``dependence_sensor`` holds both sensors, the level shifters and the test mux, laid out whole. Its area is a stretch row of the specification.
+
+Verification
+------------
+
+Sign-off is the ``signoff`` command with ``signoff/dependence_sensor.toml``. Its corners are tt at 27 C and ss and ff at -55 C and 125 C, all at 1.2 V, with worst-case resistors and capacitors at ss and best-case at ff. The benches that feed the specification's rows are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Rows
+     - What it runs
+   * - ``ktd_sweep``, ``op_sweep``
+     - monotonic, tempco, resolution, ``op_resolution_low``
+     - one deck per temperature from -55 C to 125 C in 5 C steps at the corner's process, counting edges so that a ring that does not oscillate gives a count of 0, monotonic 0 and a resolution of 180 C
+   * - ``ktd_energy``, ``op_energy``
+     - energy
+     - start-up energy plus P T_EN from about 20 settled periods on the ring pin
+   * - ``ktd_sign``, ``op_sign``
+     - sign rows with 30 mismatch samples
+     - the ring cell at two temperatures a few degrees apart, about 13 periods each
+   * - ``step_ktd``, ``step_op``
+     - reversals
+     - the Enable width aimed at the first temperature so that Enable ends within one stage delay before a count edge, then 1 C steps with at most 15 periods
+   * - ``hold``
+     - gate margins and equal counts
+     - short runs of the sensor cell, the count read after the longest read delay with Enable ending at 4N phases across one ring period, Clear-to-Enable gaps at the minimum and 5 us
+   * - ``mux``
+     - on-resistance and leakage
+     - a transient with the generator settled, the input swept 0 to 1.2 V in 20 mV steps
+
+No bench in CI simulates a whole Enable window. The energy and hold benches are each compared once with a whole-window run outside CI.

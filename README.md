@@ -2,6 +2,8 @@
 
 MAADS is a Python layout-primitive library on IHP SG13G2 and the blocks of a temperature dependence sensor built from it. The sensor has two ring-oscillator sensors, one on the island's supply (OP) and one on a supply of known dependence (KTD), counted over one Enable pulse and compared with the last sample. The devices are `sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V.
 
+The document Sensor design (`doc/design.rst`) gives the design as it stands: the blocks and their supplies, both rings, the component sensor, the Enable windows, the sample sequence and the ports of each cell. The design review, the changes to the plan and the verification record in `doc/` give the cases that shaped it and the figures measured on built cells.
+
 ## Set-up
 
 ```
@@ -17,8 +19,9 @@ make test
 | `make schematics` | the test cells' schematics in `build/netlist/`, from the same table by `netlist/generate.py` |
 | `make tables` | the insensitive-supply table from device sweeps in `build/vins/` |
 | `make check-guard-rings` | the layouts, then the project's guard-ring check on every test cell inside a ring |
+| `make lvs-klayout` | the layouts, then LVS with the kit's KLayout deck on every cell that sign-off lists, with each cell's run in `build/lvs_klayout/` |
 
-Sign-off compares the built schematics and table with the committed copies in `netlist/test_cells/` and `doc/`. `make test` runs the guard-ring check and the unit tests. The check needs `$PYTHON_EXE`, a Python with the klayout module. The primitives, their ports and the test cells are described in the document Layout primitives.
+Sign-off compares the built schematics and table with the committed copies in `netlist/test_cells/` and `doc/`. `make test` runs the guard-ring check, the KLayout LVS check and the unit tests. Both checks need `$PYTHON_EXE`, a Python with the klayout module. `make lvs-klayout LVS_WORKERS=N` runs N cells at once, by default one for each core the process may use. The primitives, their ports and the test cells are described in the document Layout primitives.
 
 ## Tools
 
@@ -52,11 +55,11 @@ signoff run signoff/dependence_sensor.toml --only drc,lvs,pex -v
 
 | Folder | Holds |
 |---|---|
-| `maads/` | layer map, rules, device generation, the ngspice runner, device sweeps and the insensitive-supply table, primitives and blocks |
+| `maads/` | layer map, rules, device generation, the ngspice runner, the studies' subset row check, device sweeps and the insensitive-supply table, primitives and blocks |
 | `netlist/` | schematics of the cells as SPICE subcircuits, written apart from the layouts, and `generate.py`, which writes the test cells' schematics into `netlist/test_cells/` |
 | `benches/` | ngspice benches run by sign-off |
 | `checks/` | the project's own layout checks, run by `make` targets |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, plan changes, insensitive-supply table and verification record |
+| `doc/` | sensor design, design review, plan changes, insensitive-supply table, layout primitives and verification record |
 | `study/` | schematic studies that chose a size, a length or a topology |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` and the planted faults' patches in `tests/cases/faults/` |
