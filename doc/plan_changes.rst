@@ -66,7 +66,7 @@ The change touches the rest of the plan as follows.
 - The first prescaler stage toggles at the fastest extracted frequency of the fastest mismatch sample with margin (Sensor design, section Prescaler), far below the plan's 1.8 GHz.
 - The latch of the enable correction acts on a loop of five stages, so a half period is five stage delays. The tap and the stopped-ring signal keep the margin of three stage delays at both ends of the sample (section Counter-input gate timing).
 - The tap buffer and the stopped-ring logic are on the counter pin, so that the ring pin's energy is the ring's, the enable buffer's and the latch's.
-- The tempco margin at ss and 1.2 V and the 0.9 V resolution margin at ff are thin at schematic level, and the junction areas that the kit's PCells draw make the nominal 0.9 V resolution 2 % worse (OP ring study, section Extraction and junctions). The extracted minimum-length layout may shift the ring more than the KTD ring's 15 to 19 %, so op_tempco and op_resolution_low are judged on the extracted cell with the tap buffer in place.
+- The tempco margin at ss and 1.2 V and the 0.9 V resolution margin at ff are thin at schematic level, and the junction areas that the kit's PCells draw make the nominal 0.9 V resolution 2 % worse (OP ring study, section Extraction and junctions). The extracted minimum-length layout may shift the ring more than the KTD ring's 15.2 to 18.5 %, so op_tempco and op_resolution_low are judged on the extracted cell with the tap buffer in place.
 - A bench over a whole window costs about 20 to 27 CPU minutes for the bare schematic ring, by the second reviewer's runs. No bench in CI runs one. The energy bench adds start-up energy to P T_EN from about 20 periods, the step test keeps its aimed window of at most 15 periods, and the hold bench counts a short window of at least 16 periods before the longest read delay, because the hold does not depend on the window's length. A whole-window run at each setting is made once outside CI and compared with the short benches.
 - Every bench of the OP ring starts with Enable low and raises it after t = 0, because a ring held enabled from t = 0 can settle at its metastable operating point.
 
