@@ -221,9 +221,14 @@ CI
    * - Run
      - Wall time
      - Verdict
-   * - ``bash .ci/run`` on a clean clone of main, empty HOME, two cores (``taskset -c 0,1``), in a Python venv whose packages an earlier run had installed
-     - 98 s
-     - SIGNOFF OPEN, guard-ring check passed on 6 cells, 509 unit tests passed and 2 expected failures, rebuilt, lock, drc, lvs and pex passed on 49 cells, faults caught 2 of 2
+   * - ``bash .ci/run`` on a clean clone of main at 3db5330, empty HOME, two cores (``taskset -c 0,1``), the interpreter on PATH (Python 3.11.7), the project's venv made from scratch
+     - 341 s
+     - SIGNOFF OPEN, guard-ring check passed on 6 cells, KLayout LVS check passed on 49 cells, 975 unit tests passed and 3 expected failures, rebuilt, lock, drc, lvs and pex passed on 49 cells, faults caught 2 of 2
+   * - the same run with PATH holding only the distribution's directories (Python 3.13.5 of Debian), two other cores (``taskset -c 2,3``) at the same time
+     - 321 s
+     - the same
+
+Both runs installed the venv's packages from the registry, which is part of their wall time.
 
 Not verified
 ------------
