@@ -99,19 +99,81 @@ def m_card(words, where):
     return " ".join(["M" + words[0][1:]] + words[1:])
 
 
-def m_cards(text, source="schematic"):
-    # The deck reads an X line as a call of a subcircuit, so each kit device is written as an M card.
+def inlined(text, source, folder, chain=()):
+    # each line with the file and line number it comes from, with every included file in its place
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
+        where = f"{source} line {number}"
+        if not words or words[0].lower() not in (".include", ".inc"):
+            lines.append((line, where))
+            continue
+        if len(words) != 2:
+            raise Fault(f"{where} is not an .include of one file: {line.strip()}")
+        path = Path(folder) / words[1].strip("\"'")
+        if path.resolve() in chain:
+            raise Fault(f"{where} includes {path}, which includes itself")
+        try:
+            included = path.read_text()
+        except OSError as error:
+            raise Fault(f"{where} includes {path}, which cannot be read: {error.strerror}") from None
+        lines.append((f"* {line.strip()} inlined", where))
+        lines += inlined(included, str(path), path.parent, chain + (path.resolve(),))
+    return lines
+
+
+def subcircuits(lines):
+    ports = {}
+    for line, where in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise Fault(f"{where} names no subcircuit")
+            name = words[1].lower()
+            if name in ports:
+                raise Fault(f"{where} defines {words[1]} a second time")
+            ports[name] = len([word for word in words[2:] if "=" not in word])
+    return ports
+
+
+def call(words, where, ports, inside):
+    # an X line that calls a subcircuit of the file: nodes, then the subcircuit's name
+    name = words[-1]
+    if "=" in name:
+        raise Fault(f"{where} passes parameters to a subcircuit, which the check does not read: {' '.join(words)}")
+    if name.lower() not in ports:
+        raise Fault(f"{where} calls subcircuit {name}, which the schematic does not define: {' '.join(words)}")
+    if name.lower() == inside:
+        raise Fault(f"{where} calls {name} inside its own definition")
+    nodes = len(words) - 2
+    if nodes != ports[name.lower()]:
+        raise Fault(f"{where} calls {name} with {nodes} nodes, and {name} has {ports[name.lower()]} ports")
+    return " ".join(words)
+
+
+def m_cards(text, source="schematic", folder=None):
+    # The deck reads an X line as a call of a subcircuit, so each kit device is written as an M card. A call
+    # of a subcircuit that the file or a file it includes defines stays an X line.
+    lines = inlined(text, source, Path(source).parent if folder is None else folder)
+    ports = subcircuits(lines)
+    converted, inside = [], None
+    for line, where in lines:
+        words = line.split()
         card = words[0].lower() if words else ""
+        if card == ".subckt":
+            inside = words[1].lower()
+        elif card == ".ends":
+            inside = None
         if not words or card.startswith("*") or card in (".subckt", ".ends", ".end"):
-            lines.append(line)
+            converted.append(line)
         elif card.startswith("x") and len(card) > 1 and len(words) >= 6 and words[5].lower() in MODELS:
-            lines.append(m_card(words, f"{source} line {number}"))
+            converted.append(m_card(words, where))
+        elif card.startswith("x") and len(card) > 1 and len(words) >= 3:
+            converted.append(call(words, where, ports, inside))
         else:
-            raise Fault(f"{source} line {number} is not a kit transistor, comment or subcircuit line: {line.strip()}")
-    return "\n".join(lines) + "\n"
+            raise Fault(f"{where} is not a kit transistor, subcircuit call, comment or subcircuit line: "
+                        f"{line.strip()}")
+    return "\n".join(converted) + "\n"
 
 
 def status(log_path):
@@ -178,7 +240,7 @@ def check(cell, out, deck, timeout, running, lock):
     if not schematic.is_file():
         raise Fault(f"schematic {schematic} does not exist")
     converted = out / f"{name}.spice"
-    converted.write_text(m_cards(schematic.read_text(), str(schematic)))
+    converted.write_text(m_cards(schematic.read_text(), str(schematic), schematic.parent))
 
     # clear the last run so that none of its files is read as this run's
     run_dir = out / name

@@ -54,6 +54,149 @@ Ring stages and ring
 
 A short gate cannot hold its contact within Cnt.d, so the gate contact sits on a poly head and moves towards the source until its Metal1 pad keeps M1.b from the drain strap. Where one device is narrower than 300 nm and the other is not, the PCells put the two gates 30 nm apart, and the column offsets both devices so that each stays inside the column.
 
+Gate stages
+-----------
+
+The sensor's gates are drawn on the column of the ring stages. Each input is a column with its NMOS over the substrate tap row, its PMOS under the well tap row and one gate poly between them with a single contact, and a stage's wiring stays on Metal1 wherever the column leaves room. Every stage takes ``(name, geometry, nmos_cell, pmos_cell)``, where ``geometry`` is ``StageGeometry.of`` the two devices, and draws no tap rows, which the gate row adds (section Gate row and router). ``inverter_stage`` and ``nand2_stage`` are the ring's stages.
+
+A gate pad that stands alone is widened along the gate wire towards the source to the Metal1 area rule M1.d. In the ring the forward chain already covers that part of each inverter's pad, so the ring's shapes are unchanged.
+
+Every pin is a Metal1 port with a landing, the point where the router starts a Metal2 drop: the middle of a gate pad, a via on an output strap at the gate wire, or Metal2 that the stage draws there for its own output. The landings of a stage lie at least 410 nm apart (Mn.a with Mn.b). Below the gate wire a stage has Metal2 only on its output, where that output's drop starts.
+
+NOR2
+~~~~
+
+``nor2_stage`` draws columns A and B. The NMOS are in parallel, with their sources on the ground rail and their drains joined between the columns. The PMOS are in series from the supply rail to a strap on the right of column B, which reaches down to the gate wire. Metal2 joins the NMOS drains to that strap, from a via on the drain joint up the right of column A past the gate pads and across at the PMOS level to a via at the top of the strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+   * - A, B
+     - gates of the two columns
+   * - Y
+     - output strap, landing on the Metal2 at the NMOS drain joint
+
+NOR3
+~~~~
+
+``nor3_stage`` draws columns A, B and C. The source of the A NMOS and the joined sources of the B and C NMOS are on the ground rail, and the drains of the A and B NMOS join between those columns. The PMOS are in series from the supply rail to the output strap, which runs the height of column C over the drain of its NMOS. Metal2 joins the A-B drain joint to the strap as in the NOR2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+   * - A, B, C
+     - gates of the three columns
+   * - Y
+     - output strap, landing on the Metal2 at the A-B drain joint
+
+Clocked inverter
+~~~~~~~~~~~~~~~~
+
+``clocked_inverter_stage`` draws two series NMOS and two series PMOS in three columns. The first column holds both input devices on A. The second holds only the clocked NMOS on EN and the third only the clocked PMOS on ENB, so the clocked pair has a gate each. The PMOS series node runs at the PMOS level through the empty PMOS slot of the second column, and the output runs at the NMOS level through the empty NMOS slot of the third column and up the strap of that column. All of it is Metal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+   * - A
+     - input, gates of the outer pair
+   * - EN
+     - clocked NMOS gate, the inverter drives while EN is high
+   * - ENB
+     - clocked PMOS gate, the inverter drives while ENB is low
+   * - Y
+     - output strap
+
+Transmission pair
+~~~~~~~~~~~~~~~~~
+
+``transmission_pair_stage`` draws a one-finger transmission gate in two columns, the NMOS on EN in the first and the PMOS on ENB in the second, in parallel between A and B. A rises from the NMOS source up the first column to the PMOS level and crosses to the PMOS source. B runs from the NMOS drain along the NMOS level through the empty slot of the second column and up its strap. The NMOS gate contact moves towards the drain until its pad keeps M1.b from the A strap, and that pad is widened towards the drain. Unlike ``transmission_gate`` the bulks are on the row's rails and the wiring is Metal1 only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+   * - A
+     - strap up the first column, sources of both devices
+   * - B
+     - bus and strap, drains of both devices
+   * - EN
+     - NMOS gate
+   * - ENB
+     - PMOS gate
+
+Single NMOS
+~~~~~~~~~~~
+
+``nmos_stage(name, geometry, nmos_cell, pmos_cell=None, tied=False)`` draws one NMOS column with its source on the ground rail and its drain on a strap up to the gate wire. With ``tied=True`` the gate pad joins the source and the rail on Metal1 and the stage has no G pin, which makes a grounded-gate NMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+   * - D
+     - drain strap
+   * - G
+     - gate, absent with ``tied=True``
+
+Gate row and router
+-------------------
+
+``gate_row(name, device_library, wn_nm, wp_nm, l_nm, instances, supply="VDD", ground="VSS", ports=(), exits=())`` draws a row of gates from a gate-level description. ``instances`` lists ``(instance, kind, {pin: net})``, with every pin of the kind connected. The row places the gates from left to right one column pitch apart, over one substrate tap row on ``ground`` and under one well tap row on ``supply``, with one n-well along the row. A pin on a rail net is refused, since the row routes no rail. ``ports`` labels nets on their rail or on the first pin of the net. The result holds the cell, its width, the rails, one pin of each net, the exits, the lowest and highest drawn y and the n-well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Stage
+     - Columns
+     - Pins
+   * - ``inverter``
+     - ``inverter_stage``
+     - 1
+     - A, Y
+   * - ``nand2``
+     - ``nand2_stage``
+     - 2
+     - A, B, Y
+   * - ``nor2``
+     - ``nor2_stage``
+     - 2
+     - A, B, Y
+   * - ``nor3``
+     - ``nor3_stage``
+     - 3
+     - A, B, C, Y
+   * - ``clocked_inverter``
+     - ``clocked_inverter_stage``
+     - 3
+     - A, Y, EN, ENB
+   * - ``transmission_pair``
+     - ``transmission_pair_stage``
+     - 2
+     - A, B, EN, ENB
+   * - ``nmos``
+     - ``nmos_stage``
+     - 1
+     - D, G
+   * - ``nmos_tied``
+     - ``nmos_stage`` with ``tied=True``
+     - 1
+     - D
+
+The router wires every net with two pins or more, and every net in ``exits``. Each pin gets a vertical Metal2 drop from its landing down to the net's horizontal Metal3 track, with a Via1 at a landing that has no Metal2 and a Via2 at the track. The tracks lie below every landing of the row, the first 430 nm below the lowest landing and each further one 410 nm lower, and nets take them by left-edge assignment, so that two nets share a track only where their pieces keep Mn.b apart. An exit's track runs on to the row's right edge, where the caller carries it further.
+
+The drops cannot meet, since landings closer than 410 nm are refused and the stages keep other nets' Metal2 clear of the drops below the gate wire. The stages draw no Metal3. Each track piece is at least 720 nm long and each drop at least 720 nm including its via pads, for the Mn.d area rule of Metal2 and Metal3.
+
+``block_row(name, block, connections, rails, exits=())`` wires the ports of a cell with its own tap rows, the sensor's ring, in the same way. Each connected port needs a landing. A drop that comes within Mn.b of the block's Metal2 without touching it is refused. A shape that a drop touches is taken to be on the drop's net, which LVS confirms.
+
 Transmission gate
 -----------------
 
@@ -164,5 +307,19 @@ Test cells
    * - device row in a ring
      - 4
      - one ``p``, one ``n`` and two ``both`` rings
+   * - NOR2, NOR3, clocked inverter and transmission pair
+     - 8 each
+     - Wn, Wp 150 and 1000 nm, L 130 and 1000 nm
+   * - single NMOS
+     - 4
+     - Wn = Wp 150 and 1000 nm, L 130 and 1000 nm
+   * - single NMOS with a tied gate
+     - 2
+     - the smallest and the largest
+   * - static toggle stage
+     - 8
+     - Wn, Wp 150 and 1000 nm, L 130 and 1000 nm
+
+Each gate cell is a gate row of one gate with every pin on a port of its own name and the rails VDD and VSS. The toggle cell is a gate row of the sensor's toggle stage (document Sensor design, section Prescaler), eight gates in 16 columns with their nets routed. A single NMOS cell keeps VDD, its well tap, as a port although no device sits in the well.
 
 A ring drawn alone holds no device, and sign-off's LVS refuses a schematic with no device, so each kind of ring is signed off round a device row or a transmission gate. The schematics list each dummy with all four terminals on its rail. ``ring_ktd`` keeps its hand-written schematic in ``netlist/``.

@@ -58,12 +58,25 @@ class Rect:
         return Rect(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
 
 
+# Where a router may start a Metal2 drop from a port. Without via the cell already draws Metal2 there.
+@dataclass(frozen=True)
+class Landing:
+    x: int
+    y: int
+    via: bool = True
+    metal1_vertical: bool = True
+
+    def __post_init__(self):
+        check_grid(self.x, self.y)
+
+
 @dataclass
 class Port:
     name: str
     layer: str
     rect: Rect
     substrate: bool = False
+    landing: Landing | None = None
 
 
 @dataclass
@@ -94,11 +107,11 @@ class Cell:
         target = other.gds if isinstance(other, Cell) else other
         self.gds.add(gdstk.Reference(target, (x * NM, y * NM)))
 
-    def port(self, name, layer, rect, label=True, substrate=False):
+    def port(self, name, layer, rect, label=True, substrate=False, landing=None):
         check_name("port name", name)
         if name in self.ports:
             raise ValueError(f"port {name} is defined twice in {self.name}")
-        self.ports[name] = Port(name, layer, rect, substrate)
+        self.ports[name] = Port(name, layer, rect, substrate, landing)
         if label:
             self.pin(name, layer, rect)
 
@@ -131,7 +144,16 @@ class Cell:
             metal1_vertical = vertical
         return {
             "Metal1": self._via_pad(cx, cy, size, rule("V1.c"), rule("V1.c1"), metal1_vertical),
-            "Metal2": self._via_pad(cx, cy, size, 5, rule("Mn.c1"), vertical),
+            "Metal2": self._via_pad(cx, cy, size, rule("Mn.c"), rule("Mn.c1"), vertical),
+        }
+
+    def via2(self, cx, cy, metal2_vertical, metal3_vertical):
+        size = rule("Vn.a")
+        half = size // 2
+        self.box("Via2", cx - half, cy - half, cx - half + size, cy - half + size)
+        return {
+            "Metal2": self._via_pad(cx, cy, size, rule("Vn.c"), rule("Vn.c1"), metal2_vertical),
+            "Metal3": self._via_pad(cx, cy, size, rule("Mn.c"), rule("Mn.c1"), metal3_vertical),
         }
 
     def _via_pad(self, cx, cy, size, side, end, vertical):

@@ -7,6 +7,8 @@ DRAWING = {
     "Metal2": (10, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "NWell": (31, 0),
     "Substrate": (40, 0),
     "TEXT": (63, 0),
@@ -16,11 +18,13 @@ DRAWING = {
 PIN = {
     "Metal1": (8, 2),
     "Metal2": (10, 2),
+    "Metal3": (30, 2),
 }
 
 TEXT = {
     "Metal1": (8, 25),
     "Metal2": (10, 25),
+    "Metal3": (30, 25),
 }
 
 

@@ -6,6 +6,7 @@ from maads.blocks.ring import check_inverters, ring_devices
 from maads.devices import MODELS
 from maads.draw import check_name
 from maads.primitives.device_row import check_count, device_row_devices
+from maads.primitives.gate_row import gate_devices
 from maads.primitives.transmission_gate import transmission_gate_devices
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,12 +95,112 @@ def row_ports_and_devices(entry):
     return " ".join(ports + [rail]), lines
 
 
+def gate_sizes(entry):
+    nmos, pmos = checked(entry, gate_devices, "wn", "wp", "l")
+    return nmos.w_nm, pmos.w_nm, nmos.l_nm
+
+
+# each gate's devices, with its inner nodes named after the instance
+def inverter_devices(prefix, a, y, sizes):
+    wn, wp, l = sizes
+    return [device(f"{prefix}P", "pmos", y, a, "VDD", "VDD", wp, l),
+            device(f"{prefix}N", "nmos", y, a, "VSS", "VSS", wn, l)]
+
+
+def nand2_devices(prefix, a, b, y, sizes):
+    wn, wp, l = sizes
+    return [device(f"{prefix}PA", "pmos", y, a, "VDD", "VDD", wp, l),
+            device(f"{prefix}PB", "pmos", y, b, "VDD", "VDD", wp, l),
+            device(f"{prefix}NA", "nmos", f"{prefix}na", a, "VSS", "VSS", wn, l),
+            device(f"{prefix}NB", "nmos", y, b, f"{prefix}na", "VSS", wn, l)]
+
+
+def nor2_devices(prefix, a, b, y, sizes):
+    wn, wp, l = sizes
+    return [device(f"{prefix}PA", "pmos", f"{prefix}pa", a, "VDD", "VDD", wp, l),
+            device(f"{prefix}PB", "pmos", y, b, f"{prefix}pa", "VDD", wp, l),
+            device(f"{prefix}NA", "nmos", y, a, "VSS", "VSS", wn, l),
+            device(f"{prefix}NB", "nmos", y, b, "VSS", "VSS", wn, l)]
+
+
+def nor3_devices(prefix, a, b, c, y, sizes):
+    wn, wp, l = sizes
+    return [device(f"{prefix}PA", "pmos", f"{prefix}pa", a, "VDD", "VDD", wp, l),
+            device(f"{prefix}PB", "pmos", f"{prefix}pb", b, f"{prefix}pa", "VDD", wp, l),
+            device(f"{prefix}PC", "pmos", y, c, f"{prefix}pb", "VDD", wp, l),
+            device(f"{prefix}NA", "nmos", y, a, "VSS", "VSS", wn, l),
+            device(f"{prefix}NB", "nmos", y, b, "VSS", "VSS", wn, l),
+            device(f"{prefix}NC", "nmos", y, c, "VSS", "VSS", wn, l)]
+
+
+def clocked_inverter_devices(prefix, a, y, en, enb, sizes):
+    wn, wp, l = sizes
+    return [device(f"{prefix}PA", "pmos", f"{prefix}pa", a, "VDD", "VDD", wp, l),
+            device(f"{prefix}PE", "pmos", y, enb, f"{prefix}pa", "VDD", wp, l),
+            device(f"{prefix}NE", "nmos", y, en, f"{prefix}na", "VSS", wn, l),
+            device(f"{prefix}NA", "nmos", f"{prefix}na", a, "VSS", "VSS", wn, l)]
+
+
+def transmission_pair_devices(prefix, a, b, en, enb, sizes):
+    wn, wp, l = sizes
+    return [device(f"{prefix}N", "nmos", a, en, b, "VSS", wn, l),
+            device(f"{prefix}P", "pmos", a, enb, b, "VDD", wp, l)]
+
+
+def nor2(entry):
+    return "A B Y VDD VSS", nor2_devices("", "A", "B", "Y", gate_sizes(entry))
+
+
+def nor3(entry):
+    return "A B C Y VDD VSS", nor3_devices("", "A", "B", "C", "Y", gate_sizes(entry))
+
+
+def clocked_inverter(entry):
+    return "A Y EN ENB VDD VSS", clocked_inverter_devices("", "A", "Y", "EN", "ENB", gate_sizes(entry))
+
+
+def transmission_pair(entry):
+    return "A B EN ENB VDD VSS", transmission_pair_devices("", "A", "B", "EN", "ENB", gate_sizes(entry))
+
+
+# the row's well tap is a port, though no device sits in the well
+def single_nmos(entry):
+    wn, _, l = gate_sizes(entry)
+    return "D G VDD VSS", [device("N", "nmos", "D", "G", "VSS", "VSS", wn, l)]
+
+
+def single_nmos_tied(entry):
+    wn, _, l = gate_sizes(entry)
+    return "D VDD VSS", [device("N", "nmos", "D", "VSS", "VSS", "VSS", wn, l)]
+
+
+# static toggle stage: master and slave latches with clocked keepers, Q toggling on each falling edge of CK
+def toggle(entry):
+    sizes = gate_sizes(entry)
+    return "CK CLR CLRB Q VDD VSS", (
+        inverter_devices("CKB_", "CK", "ckb", sizes)
+        + transmission_pair_devices("MPASS_", "qb", "mx", "CK", "ckb", sizes)
+        + nand2_devices("MNAND_", "mx", "CLRB", "my", sizes)
+        + clocked_inverter_devices("MKEEP_", "my", "mx", "ckb", "CK", sizes)
+        + transmission_pair_devices("SPASS_", "my", "sx", "ckb", "CK", sizes)
+        + nor2_devices("SNOR_", "sx", "CLR", "Q", sizes)
+        + clocked_inverter_devices("SKEEP_", "Q", "sx", "CK", "ckb", sizes)
+        + inverter_devices("QB_", "Q", "qb", sizes))
+
+
 KINDS = {
     "ring": ring,
     "transmission_gate": transmission_gate,
     "guarded_transmission_gate": guarded_transmission_gate,
     "device_row": device_row,
     "guarded_device_row": guarded_device_row,
+    "nor2": nor2,
+    "nor3": nor3,
+    "clocked_inverter": clocked_inverter,
+    "transmission_pair": transmission_pair,
+    "single_nmos": single_nmos,
+    "single_nmos_tied": single_nmos_tied,
+    "toggle": toggle,
 }
 
 

@@ -107,7 +107,8 @@ def test_guarded_row_with_garbled_ring_rejected(ring):
 
 
 TGATE = {"name": "tgate_test", "wn": 150, "wp": 1000, "l": 130, "fingers": 1}
-ENTRIES = {"ring": RING, "transmission_gate": TGATE, "device_row": ROW}
+GATE = {"name": "gate_test", "wn": 150, "wp": 1000, "l": 130}
+ENTRIES = {"ring": RING, "transmission_gate": TGATE, "device_row": ROW, "nor2": GATE, "toggle": GATE}
 
 
 @pytest.mark.parametrize("kind, key, value", [
@@ -115,6 +116,7 @@ ENTRIES = {"ring": RING, "transmission_gate": TGATE, "device_row": ROW}
     ("device_row", "l", 1000), ("device_row", "fingers", 1), ("device_row", "fingers", 4),
     ("device_row", "count", 1), ("device_row", "count", 8), ("ring", "wn", 1000), ("ring", "wp", 150),
     ("ring", "inverters", 2), ("transmission_gate", "wn", 1000), ("transmission_gate", "fingers", 4),
+    ("nor2", "wn", 1000), ("nor2", "l", 1000), ("toggle", "wp", 150),
 ])
 def test_size_just_inside_the_layout_range_written(kind, key, value):
     entry = dict(ENTRIES[kind], **{key: value})
@@ -138,6 +140,9 @@ def test_size_just_inside_the_layout_range_written(kind, key, value):
     ("transmission_gate", "wn", 155, "nmos width 155 nm is not a multiple of 10 nm"),
     ("transmission_gate", "wp", 1010, "pmos 1010/130 nm is above the library's 1000/1000 nm maximum"),
     ("transmission_gate", "fingers", 5, "nmos finger count 5 is above the library's 4"),
+    ("nor2", "wn", 155, "nmos width 155 nm is not a multiple of 10 nm"),
+    ("nor2", "wp", 1010, "pmos 1010/130 nm is above the library's 1000/1000 nm maximum"),
+    ("toggle", "l", 120, "nmos 150/120 nm is below the kit's 150/130 nm minimum"),
 ])
 def test_size_just_past_the_layout_range_refused_with_key_and_value(kind, key, value, reason):
     entry = dict(ENTRIES[kind], **{key: value})
@@ -175,3 +180,32 @@ def test_schematic_refuses_a_row_count_exactly_when_the_layout_does(count):
 def test_test_cell_name_refused_by_the_layout_rule(name):
     with pytest.raises(ValueError, match=re.escape(f"test cell name {name!r} is not a plain name")):
         generate.schematics({"ring": [dict(RING, name=name)]})
+
+
+@pytest.mark.parametrize("kind, ports, count", [
+    ("nor2", "A B Y VDD VSS", 4), ("nor3", "A B C Y VDD VSS", 6), ("clocked_inverter", "A Y EN ENB VDD VSS", 4),
+    ("transmission_pair", "A B EN ENB VDD VSS", 2), ("single_nmos", "D G VDD VSS", 1),
+    ("single_nmos_tied", "D VDD VSS", 1), ("toggle", "CK CLR CLRB Q VDD VSS", 24)])
+def test_gate_ports_and_device_count(kind, ports, count):
+    text = generate.schematics({kind: [GATE]})["gate_test"]
+    assert f".subckt gate_test {ports}\n" in text
+    assert len(devices(text)) == count
+
+
+def test_nor2_pmos_in_series_and_nmos_in_parallel():
+    lines = devices(generate.schematics({"nor2": [GATE]})["gate_test"])
+    assert [line[1:5] for line in lines] == [["pa", "A", "VDD", "VDD"], ["Y", "B", "pa", "VDD"],
+                                             ["Y", "A", "VSS", "VSS"], ["Y", "B", "VSS", "VSS"]]
+
+
+def test_clocked_inverter_clocks_the_inner_pair():
+    lines = devices(generate.schematics({"clocked_inverter": [GATE]})["gate_test"])
+    assert {line[0]: line[2] for line in lines} == {"XPA": "A", "XPE": "ENB", "XNE": "EN", "XNA": "A"}
+    assert {line[0]: (line[1], line[3]) for line in lines} == {
+        "XPA": ("pa", "VDD"), "XPE": ("Y", "pa"), "XNE": ("Y", "na"), "XNA": ("na", "VSS")}
+
+
+def test_toggle_inner_nodes_named_after_their_gate():
+    lines = devices(generate.schematics({"toggle": [GATE]})["gate_test"])
+    inner = {node for line in lines for node in line[1:5] if "_" in node}
+    assert inner == {"MNAND_na", "MKEEP_pa", "MKEEP_na", "SNOR_pa", "SKEEP_pa", "SKEEP_na"}

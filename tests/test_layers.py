@@ -1,3 +1,4 @@
+import json
 import os
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from maads import layers
+from maads.rules import rule
 
 
 @pytest.fixture(scope="module")
@@ -42,3 +44,18 @@ def test_unknown_layer_rejected():
         layers.pin("GatPoly")
     with pytest.raises(KeyError, match="GatPoly"):
         layers.text("GatPoly")
+
+
+@pytest.fixture(scope="module")
+def kit_rules():
+    table = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    return json.loads(table.read_text())["drc_rules"]
+
+
+@pytest.mark.parametrize("name", ["Mn.a", "Mn.b", "Mn.c", "Vn.a", "Vn.b", "Vn.c", "Vn.c1"])
+def test_routing_rule_matches_kit(kit_rules, name):
+    assert rule(name) == round(kit_rules[name.replace(".", "_")] * 1000)
+
+
+def test_metal_area_rule_matches_kit(kit_rules):
+    assert rule("Mn.d") == round(kit_rules["Mn_d"] * 1000 * 1000)

@@ -78,6 +78,57 @@ def test_m_card_leaves_out_a_transistor_with_all_terminals_on_one_net():
     assert lvs_klayout.m_cards(text) == "* XDUMMY_LEFT left out, all its terminals are on VSS\n"
 
 
+def test_subcircuit_call_kept_and_include_inlined_exactly(tmp_path):
+    (tmp_path / "inner.spice").write_text(TGATE)
+    text = ".include inner.spice\n.subckt top A B EN ENB VNW VSUB\nXI A B EN ENB VNW VSUB tgate\n.ends top\n"
+    assert lvs_klayout.m_cards(text, "top.spice", tmp_path) == """* .include inner.spice inlined
+.subckt tgate A B EN ENB VNW VSUB
+MN A EN B VSUB sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends tgate
+.subckt top A B EN ENB VNW VSUB
+XI A B EN ENB VNW VSUB tgate
+.ends top
+"""
+
+
+def test_include_resolved_against_the_schematic_folder(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "inner.spice").write_text(TGATE)
+    top = tmp_path / "cells" / "top.spice"
+    top.write_text(".include inner.spice\n")
+    assert "MN A EN B VSUB" in lvs_klayout.m_cards(top.read_text(), str(top), top.parent)
+
+
+@pytest.mark.parametrize("text, says", [
+    (".include absent.spice\n", "top.spice line 1 includes {folder}/absent.spice, which cannot be read"),
+    (".include a.spice b.spice\n", "top.spice line 1 is not an .include of one file"),
+    (".subckt top A\nXI A tgate\n.ends top\n", "top.spice line 2 calls subcircuit tgate, which the schematic does "
+                                                 "not define"),
+    (TGATE + ".subckt top A\nXI A tgate\n.ends top\n", "top.spice line 5 calls tgate with 1 nodes, and tgate has 6"),
+    (TGATE + ".subckt top A B EN ENB VNW VSUB\nXI A B EN ENB VNW VSUB tgate m=2\n.ends top\n",
+     "top.spice line 5 passes parameters to a subcircuit"),
+    (".subckt top A\nXI A top\n.ends top\n", "top.spice line 2 calls top inside its own definition"),
+    (TGATE + TGATE, "top.spice line 4 defines tgate a second time"),
+])
+def test_unresolved_hierarchy_rejected(tmp_path, text, says):
+    with pytest.raises(lvs_klayout.Fault, match=re.escape(says.format(folder=tmp_path))):
+        lvs_klayout.m_cards(text, "top.spice", tmp_path)
+
+
+def test_include_of_itself_rejected(tmp_path):
+    (tmp_path / "loop.spice").write_text(".include loop.spice\n")
+    with pytest.raises(lvs_klayout.Fault, match="includes itself"):
+        lvs_klayout.m_cards(".include loop.spice\n", "top.spice", tmp_path)
+
+
+def test_missing_include_fails_the_cell(tmp_path, layout):
+    schematic = tmp_path / "tgate.spice"
+    schematic.write_text(".include absent.spice\n" + SCHEMATIC.read_text())
+    code, lines, output = run(tmp_path, [(CELL, layout, schematic)])
+    assert code == 1, output
+    assert lines[0].startswith(f"{CELL} FAIL: {schematic} line 1 includes ") and "absent.spice" in lines[0], output
+
+
 @pytest.mark.parametrize("line", [
     "XR1 A B SUB rppd w=0.5u l=1u",
     "XN A EN B sg13_lv_nmos w=0.15u l=0.13u",
@@ -110,6 +161,34 @@ def test_matching_cell_passes(matched):
     assert code == 0, output
     assert lines[0].startswith(f"{CELL} PASS ")
     assert lines[-1] == "lvs_klayout PASS 1 cells"
+
+
+def test_hierarchical_schematic_with_an_include_passes(tmp_path, layout):
+    (tmp_path / "devices.spice").write_text(
+        ".subckt pair A B EN ENB VNW VSUB\n"
+        "XN A EN B VSUB sg13_lv_nmos w=0.15u l=0.13u ng=1\n"
+        "XP A ENB B VNW sg13_lv_pmos w=0.15u l=0.13u ng=1\n"
+        ".ends pair\n")
+    schematic = tmp_path / "tgate.spice"
+    schematic.write_text(f".include devices.spice\n.subckt {CELL} A B EN ENB VNW VSUB\n"
+                         f"XPAIR A B EN ENB VNW VSUB pair\n.ends {CELL}\n")
+    code, lines, output = run(tmp_path, [(CELL, layout, schematic)])
+    assert code == 0, output
+    assert lines[-1] == "lvs_klayout PASS 1 cells"
+
+
+def test_hierarchical_schematic_of_another_circuit_fails(tmp_path, layout):
+    (tmp_path / "devices.spice").write_text(
+        ".subckt pair A B EN ENB VNW VSUB\n"
+        "XN A ENB B VSUB sg13_lv_nmos w=0.15u l=0.13u ng=1\n"
+        "XP A EN B VNW sg13_lv_pmos w=0.15u l=0.13u ng=1\n"
+        ".ends pair\n")
+    schematic = tmp_path / "tgate.spice"
+    schematic.write_text(f".include devices.spice\n.subckt {CELL} A B EN ENB VNW VSUB\n"
+                         f"XPAIR A B EN ENB VNW VSUB pair\n.ends {CELL}\n")
+    code, lines, output = run(tmp_path, [(CELL, layout, schematic)])
+    assert code == 1, output
+    assert lines[0].startswith(f"{CELL} FAIL: netlists don't match"), output
 
 
 def test_swapped_ports_fail(tmp_path, layout):
@@ -237,10 +316,11 @@ def test_last_run_is_cleared(tmp_path, layout):
 
 def test_sign_off_cells_read():
     cells = lvs_klayout.cells(ROOT / "signoff" / "dependence_sensor.toml")
-    assert len(cells) == 49
+    assert len(cells) == 96
     assert cells[0] == ("ring_wn150_wp150_l130_i2", Path("build/gds/ring_wn150_wp150_l130_i2.gds"),
                         Path("netlist/test_cells/ring_wn150_wp150_l130_i2.spice"))
-    assert cells[-1] == ("ring_ktd", Path("build/gds/ring_ktd.gds"), Path("netlist/ring_ktd.spice"))
+    assert cells[-2] == ("ring_ktd", Path("build/gds/ring_ktd.gds"), Path("netlist/ring_ktd.spice"))
+    assert cells[-1] == ("sensor_ktd", Path("build/gds/sensor_ktd.gds"), Path("netlist/sensor_ktd.spice"))
 
 
 @pytest.mark.parametrize("text, says", [

@@ -5,6 +5,9 @@ import pytest
 from maads.blocks.ring import ring
 from maads.draw import Cell, Rect
 from maads.primitives.device_row import device_row
+from maads.primitives.gate_row import gate_row
+from maads.primitives.gates import (clocked_inverter_stage, nmos_stage, nor2_stage, nor3_stage,
+                                    transmission_pair_stage)
 from maads.primitives.guard_ring import guard_ring, guarded
 from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
 from maads.primitives.tap_row import ntap_row, ptap_row, tap_row
@@ -21,6 +24,11 @@ GARBLED = ["", "1row", "my cell/1", "row-1", "row.1", " VSS", "VSS ", "r\u00f6w"
 
 def inner(library):
     return device_row("inner", library, "nmos", 150, 500, 1, 1)
+
+
+def row(library, name="row", supply="VDD", ground="VSS", ports=()):
+    instances = [("X", "inverter", {"A": "in1", "Y": "out1"})]
+    return gate_row(name, library, 150, 300, 500, instances, supply=supply, ground=ground, ports=ports).cell
 
 
 def stage(library, make, name):
@@ -44,6 +52,14 @@ ARGUMENTS = {
     "tap_row net": (lambda lib, v: tap_row("tap", "ntap", 2000, v), "port"),
     "inverter_stage name": (lambda lib, v: stage(lib, inverter_stage, v), "cell"),
     "nand2_stage name": (lambda lib, v: stage(lib, nand2_stage, v), "cell"),
+    "nor2_stage name": (lambda lib, v: stage(lib, nor2_stage, v), "cell"),
+    "nor3_stage name": (lambda lib, v: stage(lib, nor3_stage, v), "cell"),
+    "clocked_inverter_stage name": (lambda lib, v: stage(lib, clocked_inverter_stage, v), "cell"),
+    "transmission_pair_stage name": (lambda lib, v: stage(lib, transmission_pair_stage, v), "cell"),
+    "nmos_stage name": (lambda lib, v: stage(lib, nmos_stage, v), "cell"),
+    "gate_row name": (lambda lib, v: row(lib, name=v), "cell"),
+    "gate_row supply": (lambda lib, v: row(lib, supply=v, ports=[v]), "port"),
+    "gate_row ground": (lambda lib, v: row(lib, ground=v, ports=[v]), "port"),
 }
 
 

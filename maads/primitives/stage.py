@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from maads import layers
-from maads.draw import Cell, Rect, bounding_rect, check_name, rects_on
+from maads.draw import Cell, Landing, Rect, bounding_rect, check_name, rects_on
 from maads.primitives.tap_row import TAP_HEIGHT
 from maads.rules import down, rule, up
 
@@ -153,15 +153,30 @@ def to_rail(cell, pad, rail_y0, rail_y1, x):
     cell.box("Metal1", pad.x0 + x, min(pad.y0, rail_y0), pad.x1 + x, max(pad.y1, rail_y1))
 
 
+# A gate pad that stands alone is widened along the gate wire to the Metal1 area rule, towards the
+# source unless the caller keeps that side free.
+def lone_gate_pad(cell, gate, towards="source"):
+    width = up(-(-rule("M1.d") // gate.height))
+    if towards == "source":
+        return cell.box("Metal1", min(gate.x0, gate.x1 - width), gate.y0, gate.x1, gate.y1)
+    if towards == "drain":
+        return cell.box("Metal1", gate.x0, gate.y0, max(gate.x1, gate.x0 + width), gate.y1)
+    raise ValueError(f"a gate pad widens towards the source or the drain, not {towards!r}")
+
+
+def gate_landing(pad):
+    return Landing(down(pad.cx), down(pad.cy), metal1_vertical=False)
+
+
 def inverter_stage(name, geometry, nmos_cell, pmos_cell):
     check_name("inverter_stage name", name)
     cell = Cell(name)
-    gate = column(cell, geometry, nmos_cell, pmos_cell, 0)
+    gate = lone_gate_pad(cell, column(cell, geometry, nmos_cell, pmos_cell, 0))
     strap = cell.rect("Metal1", geometry.strap(geometry.p_pad("right").y1))
     to_rail(cell, geometry.n_pad("left"), 0, TAP_HEIGHT, 0)
     to_rail(cell, geometry.p_pad("left"), geometry.top_tap_y, geometry.height, 0)
-    cell.port("A", "Metal1", gate, label=False)
-    cell.port("Y", "Metal1", strap, label=False)
+    cell.port("A", "Metal1", gate, label=False, landing=gate_landing(gate))
+    cell.port("Y", "Metal1", strap, label=False, landing=Landing(*geometry.strap_via_center()))
     return cell
 
 
@@ -196,13 +211,8 @@ def nand2_stage(name, geometry, nmos_cell, pmos_cell):
     cell.box("Metal2", drains_via["Metal2"].x0, drains_y - wire // 2, strap_via["Metal2"].x1, drains_y + wire // 2)
     cell.box("Metal2", strap_via["Metal2"].x0, strap_via["Metal2"].y0, strap_via["Metal2"].x1, drains_y + wire // 2)
 
-    # both gate pads stand alone, so widen them towards the source to the Metal1 area rule
-    pads = []
-    for gate in (gate_a, gate_b):
-        width = up(-(-rule("M1.d") // gate.height))
-        pads.append(cell.box("Metal1", min(gate.x0, gate.x1 - width), gate.y0, gate.x1, gate.y1))
-
-    cell.port("A", "Metal1", pads[0], label=False)
-    cell.port("B", "Metal1", pads[1], label=False)
-    cell.port("Y", "Metal1", strap, label=False)
+    pads = [lone_gate_pad(cell, gate) for gate in (gate_a, gate_b)]
+    cell.port("A", "Metal1", pads[0], label=False, landing=gate_landing(pads[0]))
+    cell.port("B", "Metal1", pads[1], label=False, landing=gate_landing(pads[1]))
+    cell.port("Y", "Metal1", strap, label=False, landing=Landing(strap_x + pitch, strap_y, via=False))
     return cell
