@@ -330,3 +330,47 @@ One reader read the OP ring study, the changes to the plan, this document and th
      - Hold bench runs of the gate opening margin at ss and ff, -55 C and 125 C, both settings (``build:bench:hold``), not built yet.
 
 A second deck of the recommended ring, written apart from the project's study (schematic, one minimum inverter as tap load, no extraction factor), gave -0.0569 %/C at ss, 1.2 V, 120 to 125 C and +0.0221 %/C as the weakest 0.9 V step at ff, against the study's 0.0544 and 0.0248 with its loads and factor, so the study's figures are not off by a factor or a sign.
+
+Review of the component sensor rules
+------------------------------------
+
+The last amendment of the plan, which moved the OP tap to the third stage's output, gave each island setting its own Enable window and stated the component sensor's rules, was reviewed before design work on the KTD component sensor. One fresh reader had only the plan and the amendment. It drew stand-ins of the latch, the stopped-ring logic, the counter-input node and the prescaler around the KTD ring's schematic and ran them at ss and ff, -55 C and 125 C, at 1.2 V, with no mismatch and no extraction. Its five findings and the fixes now written into Changes to the plan (section Component sensor after its review) are below. d is one KTD stage delay, the loaded period over 14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - high
+     - With the tap at ``OUT`` the loop comes to rest at ``OUT``'s last rise, so logic on ring nodes can close the counter-input gate only one tap-buffer delay after the last edge reaches it. A plain rest detector closed the gate -0.05 d to 0.07 d after the last edge at the four corners.
+     - The gate's closing is delayed by a chain of stages of the ring's own devices (L 0.5 um), so that the delay tracks the ring's stage delay, while its opening is not delayed. The reader's four-stage chain gave 3.40 d (ff, 125 C) to 3.76 d (ss, -55 C). The design uses six stages.
+     - ``hold`` bench, ``close_margin_stages`` at every corner (project row ``hold_close_margin``).
+   * - 2
+     - medium
+     - The latch closes as ``OUT`` rises, the edge on which the NAND starts to pull its output low, so a falling Enable just before it leaves Q falling while the NAND acts. Bisection of the Enable fall found a partial pulse at ``OUT`` (0.31 V dip at ss, 125 C) that the tap buffer turned into a counted pulse, in windows of a few ps.
+     - The latch is clocked from the ring node two stages before ``OUT`` (n5), which has ``OUT``'s polarity, so it closes 2.1 d before ``OUT`` rises. The ring cell exposes that node as port ``LEAD``. Bisected to 0.23 fs, the worst NAND output dip was 0.65 V at ff, -55 C and no runt reached the next stage.
+     - ``hold`` bench, the Enable fall stepped across one ring period in 4N phases with the count compared with the edges at ``OUT``, the tap and the counter input (project row ``hold_count_error``). A bisection to 1 fs at the four corners is not built.
+   * - 3
+     - low
+     - The races at the start and end of a sample were planned at ss and -55 C only, while the closing was tightest at 125 C and the runt window widest at ff, -55 C.
+     - The gate margins are measured at ss and ff, -55 C and 125 C.
+     - ``hold`` bench, margins at every corner.
+   * - 4
+     - low
+     - The KTD figures of the OP ring study come from an unloaded ring. The sensor's loads on ``OUT`` stretch the period at ff, -55 C from 1.511 to 1.682 ns (+11 %). None of the KTD rows becomes binding.
+     - The KTD rows are judged on the extracted sensor with its loads.
+     - KTD sweep, energy and sign benches on ``sensor_ktd`` (``build:bench:ktd_sweep``, ``build:bench:ktd_energy``, ``build:bench:ktd_sign``), not built yet.
+   * - 5
+     - low
+     - The design buffered Clear and Reset into the ring's domain while its supply table gave the ring pin only the ring, the enable buffer and the latch.
+     - Clear and Reset are buffered on the counter pin, which feeds the prescaler they clear. Only the enable buffer and the latch share the ring pin.
+     - Text of Sensor design, sections Supplies and Component sensor.
+
+On energy the reader found that the latch's switching adds 15.5 pJ at 5.0 us at ff, -55 C to the bare ring's 121.4 pJ on the ring pin, 138.2 pJ in all with the ring's loads, which leaves 11.8 pJ under the 150 pJ row. The project's own schematic run of ``netlist/sensor_ktd.spice`` at the same point gave 2.301 pC on the ring pin over 130 ns with a 100 ns window against 2.031 pC for the ring with a tap load alone, a share of 13.3 %, which scales to 138 pJ at 5.0 us. The share is judged again on the extracted cell (``build:bench:ktd_energy``).
+
+The reader found these sound. The rest levels and the odd tap-buffer inversion agree, so the gate's input rests low, its first edge rises and its last falls. Counting on falling edges gives whole periods, and the prescaler's count matched the periods at ``OUT`` in every run. Start-up is clean at the four corners, the opening margin is 6.6 d to 7.5 d, and clearing the prescaler with the counter-input node held low works. It did not check the project's own latch and stopped-ring circuit, runt sweeps at ss, -55 C and ff, 125 C, mismatch, extracted layouts, the hold at ff and 125 C over the longest read delay, a tap at n3, the OP sensor, the level shifters or the test mux.

@@ -70,6 +70,18 @@ The change touches the rest of the plan as follows.
 - A bench over a whole window costs about 20 to 27 CPU minutes for the bare schematic ring, by the second reviewer's runs. No bench in CI runs one. The energy bench adds start-up energy to P T_EN from about 20 periods, the step test keeps its aimed window of at most 15 periods, and the hold bench counts a short window of at least 16 periods before the longest read delay, because the hold does not depend on the window's length. A whole-window run at each setting is made once outside CI and compared with the short benches.
 - Every bench of the OP ring starts with Enable low and raises it after t = 0, because a ring held enabled from t = 0 can settle at its metastable operating point.
 
+Component sensor after its review
+---------------------------------
+
+The review of the component sensor rules (Design review, section Review of the component sensor rules) found that with the tap at ``OUT`` no logic on ring nodes keeps three stage delays between the last edge and the gate closing, and that a latch clocked from ``OUT`` closes on the very edge on which the NAND acts. The sensor's rules change as follows.
+
+- The stopped-ring signal is the AND of a rest detector (the latched enable low and ``OUT`` high) and the same detector delayed by six inverters of the ring's own devices. Its release is not delayed, so the gate opens as soon as the latched enable rises, and its assertion follows the ring's stage delay over corner and temperature.
+- The latch is transparent while its output is low or while the ring node two stages before ``OUT`` is low. That node has ``OUT``'s polarity and leads it by two stage delays, so the latch has closed before ``OUT`` rises. The ring cell exposes it as port ``LEAD``.
+- The gate margins are measured at ss and ff, -55 C and 125 C, where the plan named ss and -55 C for the races.
+- Clear and Reset are buffered on the counter pin, which feeds the prescaler they clear.
+
+The energy of a shared pulse stays within the 150 pJ row at schematic level with the latch's switching on the ring pin (same review). The KTD sensor keeps the shared pulse until the extracted cell's energy is measured.
+
 Review
 ------
 
