@@ -25,7 +25,7 @@ Blocks
      - ``sensor_ktd``
      - VKTD ring pin and counter pin
      - enable buffer, enable latch, ``ring_ktd``, tap buffer, stopped-ring logic, counter-input gate, reset device and grounded-gate NMOS, 4-bit prescaler
-     - not built
+     - layout built, DRC, LVS and PEX clean
    * - OP component sensor
      - ``sensor_op``
      - VOP ring pin and counter pin
@@ -314,7 +314,11 @@ Four static toggle stages, each a master and a slave latch with clocked keepers,
 Ports
 ~~~~~
 
-The sensor cells are not built yet. Their ports are to be these.
+``sensor(name, device_library, ring_cell, prescaler=4, ring_supply="VRING", counter_supply="VCOUNT", ground="VSS")`` in ``maads.blocks.sensor`` draws a component sensor from a gate-level description of the same connections as the schematic ``netlist/sensor_ktd.spice``, with the ring as a parameter, and ``make layouts`` builds ``sensor_ktd`` with ``ring_ktd``. It refuses a ring cell that does not state an odd loop of three stages or more, a ring without the tap port OUT and a prescaler of other than four stages. Every gate outside the ring has Wn 0.15 um, Wp 0.30 um and L 0.13 um.
+
+The cell is seven rows, from the top the ring alone, the enable buffer and enable latch on the ring pin, the tap buffer, stopped-ring logic, counter-input gate, reset device, grounded-gate NMOS and clear logic on the counter pin, and the four toggle stages of the prescaler, one to a row. Each row has its own tap rows and n-well, and neighbouring rows keep their wells NW.b1 apart, so the ring-pin and counter-pin wells never meet. Within a row the gates are wired on Metal2 drops and Metal3 tracks below the row (document Layout primitives, section Gate row and router). The rows are aligned on their right edges. The nets between rows, OUT, the latch output, the counter-input node, both senses of the clear and the prescaler bits Q0 to Q2, leave their rows on the right and run on vertical Metal2 spines, and VSS, VRING and VCOUNT join the rows' rails on Metal2 spines on the left. Every wire on OUT loads the ring, so the gates on OUT sit at the right ends of their rows and the spine of OUT is the one nearest the rows, with a free track beside it.
+
+The OP sensor is not built yet. Its ports are to be the same.
 
 .. list-table::
    :header-rows: 1
@@ -322,27 +326,35 @@ The sensor cells are not built yet. Their ports are to be these.
    * - Port
      - Direction
      - Function
+     - Labelled on
    * - ENABLE
      - in
      - Enable, one window high
+     - Metal1, gate of the enable buffer
    * - CLEAR
      - in
      - clears the prescaler before every Enable
+     - Metal1, gate A of the clear NOR2
    * - RESET
      - in
      - clears the prescaler at power-up and on a fresh start
+     - Metal1, gate B of the clear NOR2
    * - Q0 to Q3
      - out
      - prescaler bits, Q3 the carry to the upper counter
+     - Metal1, output strap of the slave NOR2 of each toggle stage
    * - VRING
      - supply
      - ring pin, ring with enable buffer and latch
+     - Metal1, well tap row of the enable row
    * - VCOUNT
      - supply
      - counter pin, tap buffer, stopped-ring logic, counter-input gate and prescaler
+     - Metal1, well tap row of the counter-input row
    * - VSS
      - ground
      - ground and substrate
+     - Metal1, substrate tap row of the enable row
 
 Counter and sampling logic
 --------------------------

@@ -171,7 +171,7 @@ KLayout LVS check
 
     build/venv/bin/python checks/lvs_klayout.py [CONFIG] [--workers N] [--timeout S] [--deck RUNNER]
 
-The deck reads an ``X`` line as a call of an undefined subcircuit, so the check writes a copy of each schematic to ``build/lvs_klayout/CELL.spice`` with each ``sg13_lv_nmos`` and ``sg13_lv_pmos`` line as an ``M`` card. Comments, ``.subckt``, ``.ends`` and ``.end`` are kept and any other line fails the cell. The deck purges a transistor whose four terminals are on one net from the layout's netlist but not from the schematic's, so the copy leaves such a transistor out and puts a comment in its place. Each cell runs in its own folder ``build/lvs_klayout/CELL/``, which is cleared first, with ``--workers`` cells at once (by default one for each core the process may use).
+The deck reads an ``X`` line as a call of an undefined subcircuit, so the check writes a copy of each schematic to ``build/lvs_klayout/CELL.spice`` with each ``sg13_lv_nmos`` and ``sg13_lv_pmos`` line as an ``M`` card. An ``.include`` is resolved against the folder of the file that holds it and the included file is inlined into the copy. An ``X`` line that calls a subcircuit defined in the file or in a file it includes is kept as a call, and it fails the cell if its node count differs from the subcircuit's ports, if it passes parameters or if it calls the subcircuit it stands in. Comments, ``.subckt``, ``.ends`` and ``.end`` are kept and any other line fails the cell, as do a missing include, a call of an undefined subcircuit and a subcircuit defined twice. The deck purges a transistor whose four terminals are on one net from the layout's netlist but not from the schematic's, so the copy leaves such a transistor out and puts a comment in its place. Each cell runs in its own folder ``build/lvs_klayout/CELL/``, which is cleared first, with ``--workers`` cells at once (by default one for each core the process may use).
 
 The runner exits with 0 on a mismatch, so the verdict is read from the deck's log ``CELL.log`` in the run folder and checked against the report ``CELL.lvsdb``.
 
@@ -195,7 +195,7 @@ The runner exits with 0 on a mismatch, so the verdict is read from the deck's lo
    * - the layout or the schematic is missing, or the schematic holds a line that cannot be converted
      - ``CELL FAIL`` with the path or the line
 
-The last line is ``lvs_klayout PASS 49 cells``, or ``lvs_klayout FAIL N of 49 cells`` with exit code 1. The 600 s limit only stops a hung run, as a cell takes about 5 s alone.
+The last line is ``lvs_klayout PASS M cells``, with M the cells listed, or ``lvs_klayout FAIL N of M cells`` with exit code 1. The 600 s limit only stops a hung run, as a cell takes about 5 s alone.
 
 .. list-table::
    :header-rows: 1

@@ -5,8 +5,10 @@ from pathlib import Path
 import gdstk
 
 from maads.blocks.ring import ring, ring_devices
+from maads.blocks.sensor import TOGGLE, TOGGLE_PORTS, sensor, sensor_devices
 from maads.devices import build_library
 from maads.primitives.device_row import device_row, device_row_devices
+from maads.primitives.gate_row import PINS, gate_devices, gate_row
 from maads.primitives.guard_ring import guarded
 from maads.primitives.transmission_gate import transmission_gate, transmission_gate_devices
 
@@ -14,6 +16,11 @@ TEST_CELLS = Path(__file__).with_name("test_cells.toml")
 
 RINGS = {
     "ring_ktd": {"wn_nm": 150, "wp_nm": 300, "l_nm": 500, "inverters": 6},
+}
+
+# each component sensor and its ring
+SENSORS = {
+    "sensor_ktd": "ring_ktd",
 }
 
 
@@ -54,6 +61,23 @@ def draw_guarded_device_row(entry, library):
     return guarded(entry["name"], inner, entry["ring"], p_net=p_net)
 
 
+def draw_gate(kind):
+    def draw(entry, library):
+        pins = {pin: pin for pin in PINS[kind]}
+        return gate_row(entry["name"], library, entry["wn"], entry["wp"], entry["l"], [("X", kind, pins)],
+                        ports=list(PINS[kind]) + ["VDD", "VSS"]).cell
+    return draw
+
+
+def draw_toggle(entry, library):
+    return gate_row(entry["name"], library, entry["wn"], entry["wp"], entry["l"], TOGGLE,
+                    ports=list(TOGGLE_PORTS) + ["VDD", "VSS"]).cell
+
+
+def gate_sizes(entry):
+    return gate_devices(entry["wn"], entry["wp"], entry["l"])
+
+
 # each kind of test cell: the devices it needs and how it is drawn
 KINDS = {
     "ring": (lambda e: ring_devices(e["wn"], e["wp"], e["l"]), draw_ring),
@@ -64,6 +88,13 @@ KINDS = {
     "device_row": (lambda e: device_row_devices(e["kind"], e["w"], e["l"], e["fingers"]), draw_device_row),
     "guarded_device_row": (lambda e: device_row_devices(e["kind"], e["w"], e["l"], e["fingers"]),
                            draw_guarded_device_row),
+    "nor2": (gate_sizes, draw_gate("nor2")),
+    "nor3": (gate_sizes, draw_gate("nor3")),
+    "clocked_inverter": (gate_sizes, draw_gate("clocked_inverter")),
+    "transmission_pair": (gate_sizes, draw_gate("transmission_pair")),
+    "single_nmos": (gate_sizes, draw_gate("nmos")),
+    "single_nmos_tied": (gate_sizes, draw_gate("nmos_tied")),
+    "toggle": (gate_sizes, draw_toggle),
 }
 
 
@@ -88,12 +119,16 @@ def main(argv=None):
         print("\n".join(entry["name"] for kind, entry in cells if kind.startswith("guarded_")))
         return
     devices = [d for sizes in RINGS.values() for d in ring_devices(sizes["wn_nm"], sizes["wp_nm"], sizes["l_nm"])]
+    devices += sensor_devices()
     for kind, entry in cells:
         devices += KINDS[kind][0](entry)
     library = load_devices(build_library(devices, args.out / "devices" / "devices.gds"))
 
     for name, sizes in RINGS.items():
         write_cell(ring(name, library, **sizes), args.out / "gds" / f"{name}.gds")
+    for name, ring_name in SENSORS.items():
+        ring_cell = ring(ring_name, library, **RINGS[ring_name])
+        write_cell(sensor(name, library, ring_cell), args.out / "gds" / f"{name}.gds")
     for kind, entry in cells:
         write_cell(KINDS[kind][1](entry, library), args.out / "gds" / f"{entry['name']}.gds")
 

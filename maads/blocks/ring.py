@@ -1,10 +1,17 @@
+from dataclasses import dataclass
+
 from maads.devices import Device, library_cell
-from maads.draw import Cell, Rect, check_name
+from maads.draw import Cell, Landing, Rect, check_name
 from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
 from maads.rules import down, rule
 
 FIXED_PORTS = {"ENABLE": "enable input", "OUT": "output", "VSS": "ground"}
+
+
+@dataclass
+class RingCell(Cell):
+    loop_stages: int = 0
 
 
 def ring_devices(wn_nm, wp_nm, l_nm):
@@ -31,7 +38,7 @@ def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
     nmos_cell, pmos_cell = library_cell(device_library, nmos), library_cell(device_library, pmos)
     geometry = StageGeometry.of(nmos_cell, pmos_cell)
     pitch = geometry.pitch
-    cell = Cell(name)
+    cell = RingCell(name, loop_stages=inverters + 1)
 
     # stages
     nand = nand2_stage(f"{name}_nand2", geometry, nmos_cell, pmos_cell)
@@ -76,8 +83,9 @@ def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
     cell.box("Metal2", tap_via["Metal2"].x0, track - wire // 2, tap_via["Metal2"].x1, tap_via["Metal2"].y1)
 
     # ports
-    cell.port("ENABLE", "Metal1", nand.ports["A"].rect)
-    cell.port("OUT", "Metal1", Rect(tap.x0, tap.y1 - rule("M1.a"), tap.x1, tap.y1))
+    cell.port("ENABLE", "Metal1", nand.ports["A"].rect, landing=nand.ports["A"].landing)
+    cell.port("OUT", "Metal1", Rect(tap.x0, tap.y1 - rule("M1.a"), tap.x1, tap.y1),
+              landing=Landing(down(tap.cx), track, via=False))
     cell.port("VSS", "Metal1", Rect(0, 0, length, TAP_HEIGHT), substrate=True)
     cell.port(supply, "Metal1", Rect(0, geometry.top_tap_y, length, geometry.height))
     cell.box("prBoundary", min(well.x0, -rule("NW.e")), -rule("pSD.c1"), last + well.x1, well.y1)
