@@ -1,6 +1,6 @@
 ring_frequency: KTD ring started by Enable, frequency at the tap
 
-xring enable out vring 0 ring_ktd
+xring enable out lead vring 0 ring_ktd
 vring vring 0 {vdd}
 venable enable 0 pwl(0 0 1n 0 1.05n {vdd})
 

@@ -31,7 +31,7 @@ A width or length off the 10 nm grid is refused because the PCells then draw a f
 Ring stages and ring
 --------------------
 
-``ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING")`` draws a NAND2 with Enable followed by the inverters, each stage a column with the NMOS over a substrate tap row and the PMOS under a well tap row. The forward chain runs on Metal1 at the gate contacts and the loop returns on Metal2 along the ground rail. ``supply`` names the VRING port. It is refused where it is ENABLE, OUT or VSS in any case of letters, since SPICE reads names without case.
+``ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING")`` draws a NAND2 with Enable followed by the inverters, each stage a column with the NMOS over a substrate tap row and the PMOS under a well tap row. The forward chain runs on Metal1 at the gate contacts and the loop returns on Metal2 along the ground rail. A drop from the node two stages before OUT would cross the loop back, so that node rises through a Via1 and a Via2 on its output strap and runs on Metal3 over the ring to its right edge. On an inverter's strap a Metal2 bar up the strap meets the Mn.d area rule. ``supply`` names the VRING port. It is refused where it is ENABLE, OUT, LEAD or VSS in any case of letters, since SPICE reads names without case. The cell states its loop's stage count and the sizes of its devices, which the component sensor reads.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +45,9 @@ Ring stages and ring
    * - OUT
      - Metal1
      - last inverter's output, which also closes the loop
+   * - LEAD
+     - Metal1
+     - the output two stages before OUT, the NAND2's in a ring of two inverters, leaving on Metal3 at the ring's right edge
    * - VRING
      - Metal1
      - ring supply and n-well tap
@@ -195,7 +198,7 @@ The router wires every net with two pins or more, and every net in ``exits``. Ea
 
 The drops cannot meet, since landings closer than 410 nm are refused and the stages keep other nets' Metal2 clear of the drops below the gate wire. The stages draw no Metal3. Each track piece is at least 720 nm long and each drop at least 720 nm including its via pads, for the Mn.d area rule of Metal2 and Metal3.
 
-``block_row(name, block, connections, rails, exits=())`` wires the ports of a cell with its own tap rows, the sensor's ring, in the same way. Each connected port needs a landing. A drop that comes within Mn.b of the block's Metal2 without touching it is refused. A shape that a drop touches is taken to be on the drop's net, which LVS confirms.
+``block_row(name, block, connections, rails, exits=())`` wires the ports of a cell with its own tap rows, the sensor's ring, in the same way. Each connected port needs a landing, or Metal3 that the block already runs to its right edge, which the row passes through as its net's exit. Such a port is refused where its net is not among ``exits`` or is on a landing as well. A drop that comes within Mn.b of the block's Metal2 without touching it is refused. A shape that a drop touches is taken to be on the drop's net, which LVS confirms.
 
 Transmission gate
 -----------------

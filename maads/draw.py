@@ -70,6 +70,17 @@ class Landing:
         check_grid(self.x, self.y)
 
 
+# Where a port's net already leaves the cell on Metal3 at the cell's right edge, for a port that a drop
+# cannot reach.
+@dataclass(frozen=True)
+class Exit:
+    x: int
+    y: int
+
+    def __post_init__(self):
+        check_grid(self.x, self.y)
+
+
 @dataclass
 class Port:
     name: str
@@ -77,6 +88,7 @@ class Port:
     rect: Rect
     substrate: bool = False
     landing: Landing | None = None
+    exit: Exit | None = None
 
 
 @dataclass
@@ -107,13 +119,20 @@ class Cell:
         target = other.gds if isinstance(other, Cell) else other
         self.gds.add(gdstk.Reference(target, (x * NM, y * NM)))
 
-    def port(self, name, layer, rect, label=True, substrate=False, landing=None):
+    def port(self, name, layer, rect, label=True, substrate=False, landing=None, exit=None):
         check_name("port name", name)
         if name in self.ports:
             raise ValueError(f"port {name} is defined twice in {self.name}")
-        self.ports[name] = Port(name, layer, rect, substrate, landing)
+        self.ports[name] = Port(name, layer, rect, substrate, landing, exit)
         if label:
             self.pin(name, layer, rect)
+
+    # a net name that is not a port, on the text purpose only
+    def label(self, name, layer, rect):
+        check_name("label name", name)
+        self.rect(layer, rect)
+        number, datatype = layers.text(layer)
+        self.gds.add(gdstk.Label(name, (rect.cx * NM, rect.cy * NM), layer=number, texttype=datatype))
 
     def pin(self, name, layer, rect):
         number, datatype = layers.pin(layer)

@@ -37,17 +37,20 @@ def ring(entry):
     nmos, pmos = checked(entry, ring_devices, "wn", "wp", "l")
     checked(entry, check_inverters, "inverters")
     wn, wp, l, inverters = nmos.w_nm, pmos.w_nm, nmos.l_nm, entry["inverters"]
-    lines = [
-        device("PA", "pmos", "n1", "ENABLE", "VRING", "VRING", wp, l),
-        device("PB", "pmos", "n1", "OUT", "VRING", "VRING", wp, l),
-        device("NA", "nmos", "x", "ENABLE", "VSS", "VSS", wn, l),
-        device("NB", "nmos", "n1", "OUT", "x", "VSS", wn, l),
-    ]
+
+    # the node two stages before OUT leaves as LEAD, the NAND2's output in a ring of two inverters
     nodes = [f"n{index}" for index in range(1, inverters + 1)] + ["OUT"]
+    nodes[-3] = "LEAD"
+    lines = [
+        device("PA", "pmos", nodes[0], "ENABLE", "VRING", "VRING", wp, l),
+        device("PB", "pmos", nodes[0], "OUT", "VRING", "VRING", wp, l),
+        device("NA", "nmos", "x", "ENABLE", "VSS", "VSS", wn, l),
+        device("NB", "nmos", nodes[0], "OUT", "x", "VSS", wn, l),
+    ]
     for index, (node_in, node_out) in enumerate(zip(nodes, nodes[1:]), start=2):
         lines.append(device(f"P{index}", "pmos", node_out, node_in, "VRING", "VRING", wp, l))
         lines.append(device(f"N{index}", "nmos", node_out, node_in, "VSS", "VSS", wn, l))
-    return "ENABLE OUT VRING VSS", lines
+    return "ENABLE OUT LEAD VRING VSS", lines
 
 
 def transmission_gate(entry, ports="A B EN ENB VNW VSUB"):

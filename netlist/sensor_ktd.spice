@@ -7,6 +7,12 @@ XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends sensor_inv
 
+* the ring's own stage, so that a chain of these tracks the ring's stage delay
+.subckt sensor_inv_ring A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
+.ends sensor_inv_ring
+
 .subckt sensor_nand2 A B Y VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -20,15 +26,6 @@ XPB Y B pa VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends sensor_nor2
-
-.subckt sensor_nor3 A B C Y VDD VSS
-XPA pa A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPB pb B pa VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPC Y C pb VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNC Y C VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends sensor_nor3
 
 * passes A to B while EN is high and ENB low
 .subckt sensor_tgate A B EN ENB VDD VSS
@@ -59,29 +56,32 @@ XQB Q qb VDD VSS sensor_inv
 
 .subckt sensor_ktd ENABLE CLEAR RESET Q0 Q1 Q2 Q3 VRING VCOUNT VSS
 
-* enable buffer and enable-correction latch on the ring pin
+* enable buffer and enable-correction latch on the ring pin, the latch clocked from LEAD
 XENB ENABLE enb VRING VSS sensor_inv
 XLPASS enb lx t tb VRING VSS sensor_tgate
 XLINV lx q VRING VSS sensor_inv
 XLKEEP q lx tb t VRING VSS sensor_cinv
-XLT q OUT t VRING VSS sensor_nand2
+XLT q lead t VRING VSS sensor_nand2
 XLTB t tb VRING VSS sensor_inv
 
 * ring
-XRING q OUT VRING VSS ring_ktd
+XRING q OUT lead VRING VSS ring_ktd
 
 * tap buffer, its first inverter the only tap load
 XTAP1 OUT tap1 VCOUNT VSS sensor_inv
 XTAP2 tap1 tap2 VCOUNT VSS sensor_inv
 XTAP3 tap2 tap VCOUNT VSS sensor_inv
 
-* stopped-ring signal: q low and OUT high for four more gate delays
-XD1 tap1 d1 VCOUNT VSS sensor_inv
-XD2 d1 d2 VCOUNT VSS sensor_inv
-XD3 d2 d3 VCOUNT VSS sensor_inv
-XD4 d3 d4 VCOUNT VSS sensor_inv
-XSTOP q tap1 d4 stop VCOUNT VSS sensor_nor3
-XOPEN stop open VCOUNT VSS sensor_inv
+* stopped-ring signal: the ring at rest, q low and OUT high, and still at rest six ring stage delays later
+XREST q tap1 rest VCOUNT VSS sensor_nor2
+XD1 rest d1 VCOUNT VSS sensor_inv_ring
+XD2 d1 d2 VCOUNT VSS sensor_inv_ring
+XD3 d2 d3 VCOUNT VSS sensor_inv_ring
+XD4 d3 d4 VCOUNT VSS sensor_inv_ring
+XD5 d4 d5 VCOUNT VSS sensor_inv_ring
+XD6 d5 d6 VCOUNT VSS sensor_inv_ring
+XOPEN rest d6 open VCOUNT VSS sensor_nand2
+XSTOP open stop VCOUNT VSS sensor_inv
 
 * counter-input gate, reset device and grounded-gate NMOS
 XGATE tap ck open stop VCOUNT VSS sensor_tgate

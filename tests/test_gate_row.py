@@ -6,7 +6,9 @@ import pytest
 from maads import layers
 from maads.devices import build_library
 from maads.draw import NM, Landing, rects_on
-from maads.primitives.gate_row import GATES, PINS, TRACK_PITCH, drops, gate_devices, gate_row, tracks
+from maads.blocks.ring import ring
+from maads.primitives.gate_row import (GATES, PINS, TRACK_PITCH, block_row, drops, gate_devices, gate_row,
+                                         tracks)
 from maads.primitives.stage import StageGeometry
 from maads.rules import on_grid, rule
 
@@ -135,6 +137,33 @@ def test_exit_and_port_on_no_pin_refused(library):
 def test_row_outside_the_size_range_refused(library, sizes):
     with pytest.raises(ValueError, match="nm"):
         gate_row("row", library, *sizes, lone("inverter"))
+
+
+# a block in a row
+
+RING_RAILS = {"VSS": "VSS", "VRING": "VRING"}
+
+
+def test_block_row_passes_a_ready_exit_through(library):
+    block = ring("ring", library, *SIZES[0], 2)
+    row = block_row("row", block, {"ENABLE": "en", "OUT": "out", "LEAD": "lead"}, RING_RAILS, exits=("out", "lead"))
+    lead = block.ports["LEAD"].exit
+    assert row.exits["lead"] == (lead.x, lead.y)
+    assert row.exits["out"][0] == row.width
+    assert row.pins["lead"] == block.ports["LEAD"].rect
+
+
+def test_block_row_ready_exit_not_among_the_exits_refused(library):
+    block = ring("ring", library, *SIZES[0], 2)
+    with pytest.raises(ValueError, match=re.escape("port LEAD of block ring leaves on Metal3 at the block's right "
+                                                   "edge, and its net lead is not an exit of the row")):
+        block_row("row", block, {"OUT": "out", "LEAD": "lead"}, RING_RAILS, exits=("out",))
+
+
+def test_block_row_ready_exit_on_a_landing_net_refused(library):
+    block = ring("ring", library, *SIZES[0], 2)
+    with pytest.raises(ValueError, match=re.escape("nets ['lead'] leave block ring on Metal3 and are on a landing")):
+        block_row("row", block, {"OUT": "lead", "LEAD": "lead"}, RING_RAILS, exits=("lead",))
 
 
 # the router

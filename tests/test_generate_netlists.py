@@ -24,11 +24,22 @@ def test_ring_closes_its_loop_through_out():
     text = generate.schematics({"ring": [RING]})["ring_test"]
     lines = devices(text)
     assert len(lines) == 4 + 2 * 2
-    assert ".subckt ring_test ENABLE OUT VRING VSS" in text
+    assert ".subckt ring_test ENABLE OUT LEAD VRING VSS" in text
     drains = {line[1] for line in lines}
     gates = {line[2] for line in lines}
-    assert {"n1", "n2", "OUT"} <= drains
-    assert {"ENABLE", "OUT", "n1", "n2"} == gates
+    assert {"LEAD", "n2", "OUT"} <= drains
+    assert {"ENABLE", "OUT", "LEAD", "n2"} == gates
+
+
+# LEAD is the NAND2's output in a ring of two inverters and the fourth inverter's in a ring of six
+@pytest.mark.parametrize("inverters, driver", [(2, "XPB"), (6, "XP5")])
+def test_ring_brings_out_the_node_two_stages_before_out(inverters, driver):
+    lines = devices(generate.schematics({"ring": [dict(RING, inverters=inverters)]})["ring_test"])
+    pmos = [line for line in lines if line[5] == "sg13_lv_pmos"]
+    assert driver in {line[0] for line in pmos if line[1] == "LEAD"}
+    (load,) = [line for line in pmos if line[2] == "LEAD"]
+    (after,) = [line for line in pmos if line[2] == load[1]]
+    assert after[1] == "OUT"
 
 
 def test_fingers_multiply_the_width():

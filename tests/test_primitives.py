@@ -6,7 +6,7 @@ import pytest
 from maads import layers
 from maads.blocks.ring import ring, ring_devices
 from maads.devices import build_library
-from maads.draw import NM, Cell, Rect
+from maads.draw import NM, Cell, Rect, rects_on
 from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row, tap_row
 from maads.rules import GRID, on_grid, rule
@@ -79,16 +79,51 @@ def test_port_labelled_on_pin_and_text_purposes(layer):
     assert len(pins) == 1
 
 
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+def test_label_on_the_text_purpose_only_and_no_port(layer):
+    cell = Cell("labelled")
+    cell.label("net", layer, Rect(0, 0, 400, 200))
+    labels = [((label.layer, label.texttype), label.text, tuple(label.origin)) for label in cell.gds.labels]
+    assert labels == [(layers.text(layer), "net", (0.2, 0.1))]
+    assert not cell.ports
+    assert [(p.layer, p.datatype) for p in cell.gds.polygons] == [layers.drawing(layer)]
+
+
+RING_PORTS = {"ENABLE", "OUT", "LEAD", "VRING", "VSS"}
+
+
 def test_ring_ports_labelled_on_metal(device_library):
     cell = ring("ring_test", device_library, 150, 300, 500, 6)
-    assert set(cell.ports) == {"ENABLE", "OUT", "VRING", "VSS"}
+    assert set(cell.ports) == RING_PORTS
     ports_on_grid(cell)
     pin_layer = layers.pin("Metal1")
     labels = {label.text for label in cell.gds.labels if (label.layer, label.texttype) == pin_layer}
-    assert labels == {"ENABLE", "OUT", "VRING", "VSS"}
+    assert labels == RING_PORTS
     text_layer = layers.text("Metal1")
     labels = {label.text for label in cell.gds.labels if (label.layer, label.texttype) == text_layer}
-    assert labels == {"ENABLE", "OUT", "VRING", "VSS"}
+    assert labels == RING_PORTS
+
+
+# LEAD is the fourth inverter's output in a ring of six and the NAND2's output in a ring of two
+@pytest.mark.parametrize("inverters, column", [(6, 5), (2, 1)])
+def test_ring_lead_leaves_on_metal3_at_the_right_edge(device_library, inverters, column):
+    cell = ring("ring_test", device_library, 150, 300, 500, inverters)
+    geometry = StageGeometry.of(device_library["nmos_w150_l500"], device_library["pmos_w300_l500"])
+    lead = cell.ports["LEAD"]
+    assert lead.landing is None
+    assert lead.exit.x == cell.ports["VSS"].rect.x1
+    via_x, via_y = geometry.strap_via_center()
+    assert lead.exit.y == via_y
+    assert lead.rect.x0 <= via_x + column * geometry.pitch <= lead.rect.x1
+    (wire,) = rects_on(cell.gds, layers.drawing("Metal3"))
+    assert wire.x1 == lead.exit.x and wire.y0 < via_y < wire.y1
+    assert wire.x0 < via_x + column * geometry.pitch
+    vias = rects_on(cell.gds, layers.drawing("Via2"))
+    assert [(via.cx, via.cy) for via in vias] == [(via_x + column * geometry.pitch, via_y)]
+
+
+def test_ring_states_its_stage_sizes(device_library):
+    assert ring("ring_test", device_library, 150, 300, 500, 6).stage_sizes == (150, 300, 500)
 
 
 @pytest.mark.parametrize("inverters", [5, 0, -2])
@@ -140,7 +175,7 @@ def sized_library(tmp_path_factory):
 @pytest.mark.parametrize("sizes", SIZES)
 def test_ring_ports_on_grid_at_short_and_long_gates(sized_library, sizes):
     cell = ring("ring_sized", sized_library, *sizes, 2)
-    assert set(cell.ports) == {"ENABLE", "OUT", "VRING", "VSS"}
+    assert set(cell.ports) == RING_PORTS
     ports_on_grid(cell)
 
 
@@ -169,16 +204,16 @@ def test_devices_of_unequal_gate_offsets_stay_in_their_column(sized_library):
 
 
 @pytest.mark.parametrize("supply, role", [("VSS", "ground"), ("vss", "ground"), ("OUT", "output"),
-                                          ("ENABLE", "enable input")])
+                                          ("ENABLE", "enable input"), ("Lead", "lead output")])
 def test_ring_supply_on_a_fixed_port_refused(device_library, supply, role):
     with pytest.raises(ValueError, match=re.escape(f"ring supply {supply!r} is the name of the ring's {role} port")):
         ring("ring_test", device_library, 150, 300, 500, 2, supply=supply)
 
 
-@pytest.mark.parametrize("supply", ["VSS1", "VSSA", "OUT_", "VDD"])
+@pytest.mark.parametrize("supply", ["VSS1", "VSSA", "OUT_", "LEADS", "VDD"])
 def test_ring_supply_next_to_a_fixed_port_drawn(device_library, supply):
     cell = ring("ring_test", device_library, 150, 300, 500, 2, supply=supply)
-    assert set(cell.ports) == {"ENABLE", "OUT", "VSS", supply}
+    assert set(cell.ports) == RING_PORTS - {"VRING"} | {supply}
 
 
 def test_ring_marks_only_its_ground_as_substrate(device_library):

@@ -1,17 +1,18 @@
 from dataclasses import dataclass
 
 from maads.devices import Device, library_cell
-from maads.draw import Cell, Landing, Rect, check_name
+from maads.draw import Cell, Exit, Landing, Rect, check_name
 from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
-from maads.rules import down, rule
+from maads.rules import down, rule, up
 
-FIXED_PORTS = {"ENABLE": "enable input", "OUT": "output", "VSS": "ground"}
+FIXED_PORTS = {"ENABLE": "enable input", "OUT": "output", "LEAD": "lead output", "VSS": "ground"}
 
 
 @dataclass
 class RingCell(Cell):
     loop_stages: int = 0
+    stage_sizes: tuple = ()
 
 
 def ring_devices(wn_nm, wp_nm, l_nm):
@@ -38,7 +39,7 @@ def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
     nmos_cell, pmos_cell = library_cell(device_library, nmos), library_cell(device_library, pmos)
     geometry = StageGeometry.of(nmos_cell, pmos_cell)
     pitch = geometry.pitch
-    cell = RingCell(name, loop_stages=inverters + 1)
+    cell = RingCell(name, loop_stages=inverters + 1, stage_sizes=(wn_nm, wp_nm, l_nm))
 
     # stages
     nand = nand2_stage(f"{name}_nand2", geometry, nmos_cell, pmos_cell)
@@ -82,10 +83,27 @@ def ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING"):
     cell.box("Metal2", loop_x - wire // 2, track - wire // 2, loop_x + wire // 2, loop_via["Metal2"].y1)
     cell.box("Metal2", tap_via["Metal2"].x0, track - wire // 2, tap_via["Metal2"].x1, tap_via["Metal2"].y1)
 
+    # A drop from the node two stages before OUT would cross the loop back, so that node leaves upwards
+    # on a Via1 and a Via2 at its output strap and runs on Metal3 over the ring to its right edge.
+    lead = outputs[-3]
+    via_x, via_y = geometry.strap_via_center()
+    via_x += ([1] + columns)[-3] * pitch
+    shortest = up(-(-rule("Mn.d") // wire))
+
+    # the NAND2 has its own Via1 and Metal2 there
+    if inverters > 2:
+        pads = cell.via1(via_x, via_y, vertical=True)
+        cell.rect("Metal1", pads["Metal1"])
+        bar = pads["Metal2"]
+        cell.box("Metal2", bar.x0, bar.y0, bar.x1, bar.y0 + shortest)
+    pads = cell.via2(via_x, via_y, metal2_vertical=True, metal3_vertical=False)
+    cell.box("Metal3", min(pads["Metal3"].x0, length - shortest), via_y - wire // 2, length, via_y + wire // 2)
+
     # ports
     cell.port("ENABLE", "Metal1", nand.ports["A"].rect, landing=nand.ports["A"].landing)
     cell.port("OUT", "Metal1", Rect(tap.x0, tap.y1 - rule("M1.a"), tap.x1, tap.y1),
               landing=Landing(down(tap.cx), track, via=False))
+    cell.port("LEAD", "Metal1", Rect(lead.x0, lead.y1 - rule("M1.a"), lead.x1, lead.y1), exit=Exit(length, via_y))
     cell.port("VSS", "Metal1", Rect(0, 0, length, TAP_HEIGHT), substrate=True)
     cell.port(supply, "Metal1", Rect(0, geometry.top_tap_y, length, geometry.height))
     cell.box("prBoundary", min(well.x0, -rule("NW.e")), -rule("pSD.c1"), last + well.x1, well.y1)

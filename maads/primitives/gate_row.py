@@ -204,14 +204,28 @@ def block_row(name, block, connections, rails, exits=()):
     supply = next(net for net in rail_rects if net != ground)
     check_nets(name, supply, ground, connections, f"block {block.name}")
 
-    landings, pins = {}, {}
+    # a port that already leaves the block on Metal3 at its right edge passes through as an exit
+    landings, pins, ready = {}, {}, {}
     for port, net in connections.items():
-        if block.ports[port].landing is None:
-            raise ValueError(f"port {port} of block {block.name} has no landing for a drop")
-        landings.setdefault(net, []).append(block.ports[port].landing)
         pins.setdefault(net, block.ports[port].rect)
+        leaving, landing = block.ports[port].exit, block.ports[port].landing
+        if leaving is not None:
+            if net not in exits:
+                raise ValueError(f"port {port} of block {block.name} leaves on Metal3 at the block's right edge, "
+                                 f"and its net {net} is not an exit of the row")
+            if net in ready:
+                raise ValueError(f"net {net} leaves block {block.name} on Metal3 from two ports")
+            ready[net] = (leaving.x, leaving.y)
+        elif landing is not None:
+            landings.setdefault(net, []).append(landing)
+        else:
+            raise ValueError(f"port {port} of block {block.name} has no landing for a drop")
+    shared = sorted(set(ready) & set(landings))
+    if shared:
+        raise ValueError(f"nets {shared} leave block {block.name} on Metal3 and are on a landing as well")
     right = max(rect.x1 for rect in rail_rects.values())
-    heights, exit_points = route(cell, landings, exits, right)
+    heights, exit_points = route(cell, landings, [net for net in exits if net not in ready], right)
+    exit_points |= ready
     check_drops_clear(block, landings, heights)
 
     outline = bounding_rect(block.gds, layers.drawing("prBoundary"))

@@ -393,7 +393,7 @@ def ring_deck(ring, corner, supply, blocks, junctions=None):
 def ktd_deck(corner, supply, blocks):
     return string.Template(KTD_TEMPLATE.read_text()).substitute(
         corner=f"mos_{corner}", supply=f"{supply:g}", temperature=blocks[0][1], netlist=KTD_NETLIST,
-        nodeset=nodeset([f"xktd.n{index}" for index in range(1, 7)], supply),
+        nodeset=nodeset(["xktd.n1", "xktd.n2", "xktd.n3", "xktd.n4", "lead", "xktd.n6"], supply),
         measurements="\n".join(measurement(label, temperature, supply, step, stop, rises)
                                for label, temperature, step, stop, rises in blocks))
 

@@ -2,7 +2,7 @@ second measurement of ring_ktd at tt 27 C, falling edges over 20 periods
 .lib cornerMOSlv.lib mos_tt
 .include ../../netlist/ring_ktd.spice
 .temp 27
-xring enable out vring 0 ring_ktd
+xring enable out lead vring 0 ring_ktd
 vring vring 0 1.2
 venable enable 0 pwl(0 0 1n 0 1.05n 1.2)
 xtapn tap out 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
