@@ -1,7 +1,7 @@
 Sensor design
 =============
 
-The temperature dependence sensor tells a microcontroller whether a voltage island runs in normal temperature dependence (ND), where logic slows as it heats, or in reverse dependence (RD), where it speeds up. It follows "A Sensor to Detect Normal or Reverse Temperature Dependence in Nanoscale CMOS Circuits" (Section 3). Two ring-oscillator sensors count over one Enable pulse, the OP sensor at the island's supply and the KTD sensor at a supply whose dependence is known. Each count is compared with the previous sample, the two comparator outputs are XORed, and Valid is asserted when both counts moved. An analog test mux routes either ring's supply-sense node to a pad.
+The temperature dependence sensor tells a microcontroller whether a voltage island runs in normal temperature dependence (ND), where logic slows as it heats, or in reverse dependence (RD), where it speeds up. It follows "A Sensor to Detect Normal or Reverse Temperature Dependence in Nanoscale CMOS Circuits" (Section 3). Two ring-oscillator sensors each count over a fixed Enable window, the OP sensor at the island's supply and the KTD sensor at a supply whose dependence is known. Each count is compared with the previous sample, the two comparator outputs are XORed, and Valid is asserted when both counts moved. An analog test mux routes either ring's supply-sense node to a pad.
 
 The design uses only ``sg13_lv_nmos`` and ``sg13_lv_pmos`` of IHP SG13G2 with the ngspice models of ``cornerMOSlv.lib``. This document states the design as it stands. The cases that shaped it are in the project's documents Design review and Changes to the plan, the figures measured on built cells in the Verification record, and the choice of the OP ring in the OP ring study.
 
@@ -34,7 +34,7 @@ Blocks
    * - Level shifters
      - ``level_up``, ``level_down``
      - VOP and VDD
-     - OP prescaler outputs up to VDD, Enable, Clear and Reset down to VOP
+     - OP prescaler outputs up to VDD, ENABLE_OP, Clear and Reset down to VOP
      - not built
    * - Test mux
      - ``test_mux``
@@ -74,7 +74,7 @@ Supplies
      - 0 V
      - common ground and substrate
 
-Each sensor has two supply pins in its domain. The ring pin feeds the ring, the enable buffer and the enable latch. The counter pin feeds the tap buffer, the stopped-ring logic, the counter-input gate and the prescaler. The ring pin therefore carries only the oscillator's energy, which the energy rows judge, and its net is the supply-sense node that the test mux routes to the pad.
+Each sensor has two supply pins in its domain. The ring pin feeds the ring, the enable buffer and the enable latch. The counter pin feeds the tap buffer, the stopped-ring logic, the counter-input gate, the Clear and Reset buffers and the prescaler. The ring pin therefore carries only the oscillator's energy, which the energy rows judge, and its net is the supply-sense node that the test mux routes to the pad.
 
 Sample sequence
 ---------------
@@ -107,39 +107,62 @@ One sample runs in this order.
    * - 1
      - Clear, held at least the minimum Clear width
    * - 2
-     - Enable, one window of the setting (section Enable windows), no sooner than the minimum Clear-to-Enable gap after Clear falls
+     - both Enables raised together, each held for its window (section Enable windows), no sooner than the minimum Clear-to-Enable gap after Clear falls
    * - 3
-     - read, no sooner than the shortest read delay after Enable falls and no later than the longest
+     - read, no sooner than the shortest read delay after the later Enable falls and no later than the longest
    * - 4
      - compare with the previous-sample registers, set Valid, then store the new count
 
-Valid is low for the first sample after Reset and for the first sample after a change of the island setting, which the digital side signals on an input. It is not held low after Clear. The setting is latched at Clear. A change between Clear and the end of Enable voids that sample and the next, and the setting must not change while Enable is high. The datasheet gives the minimum Clear width, the minimum Clear-to-Enable gap, the shortest and longest read delays, and the supply settling that a valid reading needs.
+The sensor's side of the sample is timed as below. The ``hold`` bench drives these values on the extracted KTD sensor (section Verification), and the datasheet states them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Value
+   * - Clear width, least
+     - 5 ns
+   * - Clear-to-Enable gap, least
+     - 10 ns
+   * - Read delay after the later Enable falls, shortest
+     - 30 ns
+   * - Read delay after the later Enable falls, longest
+     - 1 us
+   * - Read delay after the KTD Enable falls, longest
+     - 3 us, the 2.0 us between the windows at 0.9 V and the 1 us above
+
+Valid is low for the first sample after Reset and for the first sample after a change of the island setting, which the digital side signals on an input. It is not held low after Clear. The setting is latched at Clear. A change between Clear and the end of the OP Enable, the later end at both settings, voids that sample and the next, and the setting must not change while either Enable is high. The datasheet gives the minimum Clear width, the minimum Clear-to-Enable gap, the shortest and longest read delays, and the supply settling that a valid reading needs.
 
 Enable windows
 --------------
 
-The digital side times Enable for the setting that holds during the sample, so the sensor has no window input. One pulse serves both sensors, and the KTD ring runs in both windows at its own 1.2 V.
+Each sensor counts over a fixed window of its own, timed by the digital side on its own Enable input, so the sensors have no window input. The KTD window is the same at both island settings. The OP window follows the setting that holds during the sample. The digital side raises ENABLE_KTD and ENABLE_OP at the same instant, so that both sensors sample the same temperature, and lowers each after its window.
 
 .. list-table::
    :header-rows: 1
 
    * - Window
-     - Setting
+     - Sensor and setting
      - Length (us)
      - Lower bound (us)
      - Upper bound (us)
+   * - T_EN_KTD
+     - KTD, both settings
+     - 3.0
+     - 0.940, KTD resolution at ss, unloaded ring
+     - about 4.35, KTD ring-pin energy of the extracted sensor at ff and -55 C
    * - T_EN_HIGH
-     - 1.2 V
+     - OP, 1.2 V
      - 3.0
      - 1.720, OP resolution at the mismatch mean plus three sigma, ss, 120 to 125 C
      - 4.199, OP ring-pin energy at ff and -55 C
    * - T_EN_LOW
-     - 0.9 V
+     - OP, 0.9 V
      - 5.0
      - 4.815, OP resolution at the mismatch mean plus three sigma, ff, 55 to 60 C
-     - 5.356, KTD ring-pin energy at ff and -55 C
+     - the 13-bit counter and the OP ring-pin energy at 0.9 V, both to be measured on the extracted OP sensor
 
-The bounds come from the full run of the OP ring study (section Enable window), at schematic level with the sensor's loads as stand-ins and the KTD ring's extraction ratio. An energy bound keeps 20 pJ of the 150 pJ row for the enable buffer and the latch, a share that grows with the window because the latch's input toggles every period. The KTD ring's resolution bounds the high window at 0.940 us and is not binding. Both windows are fixed again from the extracted OP sensor.
+The OP bounds come from the full run of the OP ring study (section Enable window), at schematic level with the sensor's loads as stand-ins and the KTD ring's extraction ratio. An OP energy bound keeps 20 pJ of the 150 pJ row for the enable buffer and the latch, a share that grows with the window because the latch's input toggles every period. The KTD bounds come from that study's unloaded ring and from the ``ktd_energy`` bench on the extracted sensor (Verification record, section KTD sensor). A shared 5.0 us window drew 172.5 pJ on the KTD ring pin at ff and -55 C, which is why the KTD sensor has a window of its own (Changes to the plan, section A window of its own for the KTD sensor). Both OP windows are fixed again from the extracted OP sensor.
 
 Resolution in C per count is 1/(f T_EN \|tc\|), with f the ring frequency and tc the relative frequency change per degree. The energy of one sample is P T_EN on the ring pin, with P the average ring-pin power, because ring power is close to C V^2/(2 t_d) per stage whatever the stage count.
 
@@ -160,6 +183,9 @@ The KTD ring is a NAND2 whose A input is the gated Enable and whose B input is t
    * - OUT
      - Metal1
      - the sixth inverter's output, which closes the loop and is the tap
+   * - LEAD
+     - Metal1
+     - the fourth inverter's output, two stages before ``OUT`` with its polarity, which clocks the enable latch
    * - VRING
      - Metal1
      - ring supply and n-well tap
@@ -175,17 +201,17 @@ The schematic is ``netlist/ring_ktd.spice``, the layout comes from ``maads.block
    * - Figure
      - Value
      - Where
-   * - Resolution at T_EN_HIGH
+   * - Resolution at T_EN_KTD
      - 0.63 C per count
      - ss, 1.2 V
-   * - Ring-pin energy at T_EN_LOW
+   * - Ring-pin energy over 5.0 us, the shared window that T_EN_KTD replaced
      - 121.4 pJ
      - ff, -55 C
-   * - Largest count at T_EN_LOW
+   * - Largest count over 5.0 us
      - 2804
      - ff, -55 C
 
-These come from the full run of the OP ring study (KTD rows), at schematic level with Enable held high and no tap load, the frequencies scaled by the extraction ratio of the section Extraction ratio.
+These come from the full run of the OP ring study (KTD rows), at schematic level with Enable held high and no tap load, the frequencies scaled by the extraction ratio of the section Extraction ratio. Inside the extracted sensor the ring runs slower and draws more, and the Verification record (section KTD sensor) gives those figures.
 
 OP ring
 -------
@@ -271,7 +297,7 @@ One generator draws both sensors and takes the ring as a parameter. Its parts, i
 Enable correction
 ~~~~~~~~~~~~~~~~~
 
-Enable, Clear and Reset are buffered into the ring's supply domain. The gated Enable at the ring's enable stage comes from a latch with a keeper, so the enable stage never sees a floating input. The latch is transparent while its output is low, so a rising Enable always starts a stopped ring. While the ring runs the latch is transparent only while the loop input is low, which is the half cycle in which the enable stage's output is already high, so a falling Enable cannot cut a stage short and the ring stops after a whole cycle. This is the enable correction circuit of the reference paper (Section 3.1), which removes the final runt pulse of a free Enable.
+Enable is buffered on the ring pin, and Clear and Reset on the counter pin. The gated Enable at the ring's enable stage comes from a latch with a keeper, so the enable stage never sees a floating input. The latch is a transmission gate into an inverter, with a clocked inverter as its keeper. It is transparent while its output is low, so a rising Enable always starts a stopped ring. While the ring runs it is transparent only while the ring's ``LEAD`` node is low. ``LEAD`` is the node two stages before the loop input ``OUT``, with ``OUT``'s polarity, so the latch closes two stage delays before ``OUT`` rises and the enable stage acts. A falling Enable therefore reaches the enable stage only in the half cycle in which the enable stage's output is already high, no stage is cut short and the ring stops after a whole cycle. A latch clocked from ``OUT`` itself closes on the edge on which the enable stage acts and let a partial pulse through (Design review, section Review of the component sensor rules, finding 2). This is the enable correction circuit of the reference paper (Section 3.1), which removes the final runt pulse of a free Enable.
 
 Tap and tap buffer
 ~~~~~~~~~~~~~~~~~~
@@ -288,7 +314,7 @@ The tap buffer is on the counter pin and its first inverter is the only tap load
    * - KTD
      - ``OUT``, the loop input, six stages after the NAND output
      - high
-     - an odd number of inverters
+     - three inverters of Wn/Wp 0.15/0.30 um at L 0.13 um
    * - OP
      - the third stage's output
      - high
@@ -299,7 +325,7 @@ The first edge reaches the gate's input one tap delay plus the buffer's delay af
 Counter-input gate and stopped-ring signal
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The counter-input gate passes the tap buffer's output to the prescaler's clock and isolates the prescaler between samples, as the reference paper's transmission gates stop unnecessary toggling (Section 3.1). It is opened and closed by a stopped-ring signal, logic on ring nodes that is true only once the loop has come to rest. The gate therefore closes with its input low and no edge in flight. The signal's assertion is delayed at least two stage delays more than its release. At ss and ff, -55 C and 125 C, at each setting of the sensor's supply, there are at least three stage delays from the gate opening to the first edge at its input and from the last edge to the gate closing.
+The counter-input gate passes the tap buffer's output to the prescaler's clock and isolates the prescaler between samples, as the reference paper's transmission gates stop unnecessary toggling (Section 3.1). It is opened and closed by a stopped-ring signal that is true only once the loop has come to rest, so the gate closes with its input low and no edge in flight. A rest detector, a NOR2 of the latched enable and the tap buffer's first output, is true while the latched enable is low and ``OUT`` high. Six inverters of the ring's own devices (Wn/Wp 0.15/0.30 um, L 0.5 um) delay it, and the gate closes only when the detector and its delayed copy are both true. The opening is not delayed, and the closing follows the ring's stage delay over corner and temperature. At ss and ff, -55 C and 125 C, at each setting of the sensor's supply, there are at least three stage delays from the gate opening to the first edge at its input and from the last edge to the gate closing. With the tap at ``OUT`` a detector without the delay closed the gate within 0.1 stage delays of the last edge (Design review, section Review of the component sensor rules, finding 1).
 
 Counter-input node
 ~~~~~~~~~~~~~~~~~~
@@ -314,9 +340,11 @@ Four static toggle stages, each a master and a slave latch with clocked keepers,
 Ports
 ~~~~~
 
-``sensor(name, device_library, ring_cell, prescaler=4, ring_supply="VRING", counter_supply="VCOUNT", ground="VSS")`` in ``maads.blocks.sensor`` draws a component sensor from a gate-level description of the same connections as the schematic ``netlist/sensor_ktd.spice``, with the ring as a parameter, and ``make layouts`` builds ``sensor_ktd`` with ``ring_ktd``. It refuses a ring cell that does not state an odd loop of three stages or more, a ring without the tap port OUT and a prescaler of other than four stages. Every gate outside the ring has Wn 0.15 um, Wp 0.30 um and L 0.13 um.
+``sensor(name, device_library, ring_cell, prescaler=4, ring_supply="VRING", counter_supply="VCOUNT", ground="VSS")`` in ``maads.blocks.sensor`` draws a component sensor from a gate-level description of the same connections as the schematic ``netlist/sensor_ktd.spice``, with the ring as a parameter, and ``make layouts`` builds ``sensor_ktd`` with ``ring_ktd``. It refuses a ring cell that states no odd loop of three stages or more or no sizes of its devices, a ring without the tap port OUT or the port LEAD, and a prescaler of other than four stages. The six delay inverters of the stopped-ring logic have the ring's own devices, and every other gate outside the ring has Wn 0.15 um, Wp 0.30 um and L 0.13 um.
 
-The cell is seven rows, from the top the ring alone, the enable buffer and enable latch on the ring pin, the tap buffer, stopped-ring logic, counter-input gate, reset device, grounded-gate NMOS and clear logic on the counter pin, and the four toggle stages of the prescaler, one to a row. Each row has its own tap rows and n-well, and neighbouring rows keep their wells NW.b1 apart, so the ring-pin and counter-pin wells never meet. Within a row the gates are wired on Metal2 drops and Metal3 tracks below the row (document Layout primitives, section Gate row and router). The rows are aligned on their right edges. The nets between rows, OUT, the latch output, the counter-input node, both senses of the clear and the prescaler bits Q0 to Q2, leave their rows on the right and run on vertical Metal2 spines, and VSS, VRING and VCOUNT join the rows' rails on Metal2 spines on the left. Every wire on OUT loads the ring, so the gates on OUT sit at the right ends of their rows and the spine of OUT is the one nearest the rows, with a free track beside it.
+The cell is eight rows, one size of gate to a row. From the top they are the ring alone, the enable buffer and enable latch on the ring pin, and on the counter pin the counter-input row, the six delay inverters and the four toggle stages of the prescaler, one to a row. The counter-input row holds from left to right the clear logic, the counter-input gate, the reset device, the grounded-gate NMOS, the NAND2 and inverter of the stopped-ring signal, the rest detector and the tap buffer. Each row has its own tap rows and n-well, and neighbouring rows keep their wells NW.b1 apart, so the ring-pin and counter-pin wells never meet. Within a row the gates are wired on Metal2 drops and Metal3 tracks below their pins (document Layout primitives, section Gate row and router). The rows are aligned on their right edges. The nets between rows, OUT, LEAD, the latch output, the rest detector's output and its delayed copy, the counter-input node, both senses of the clear and the prescaler bits Q0 to Q2, leave their rows on the right and run on vertical Metal2 spines, and VSS, VRING and VCOUNT join the rows' rails on Metal2 spines on the left. A drop from LEAD would cross the ring's loop back, so LEAD leaves the ring on Metal3 over the ring to its right edge. Every wire on OUT and LEAD loads the ring, so the gates on them sit at the right ends of their rows, the spine of OUT is the one nearest the rows with a free track beside it, and the spine of LEAD comes next.
+
+The nets OUT, tap, open, stop and ck, which the ``hold`` bench probes, carry Metal1 text labels in the top cell, so that the extracted netlist names them. They are labels and not ports.
 
 The OP sensor is not built yet. Its ports are to be the same.
 
@@ -366,7 +394,7 @@ Each count is compared with the previous sample of its sensor, and the comparato
 Level shifters
 --------------
 
-``level_up`` carries the OP prescaler's outputs from VOP up to VDD and does not invert, so the upper counter still advances on the falling edge of Q3. ``level_down`` carries Enable, Clear and Reset from VDD down to VOP. At 1.2 V on both sides they pass the signals unchanged. A 1.2 V signal driven into a 0.9 V gate would forward-bias its PMOS drain, so every input of the OP sensor comes through ``level_down``.
+``level_up`` carries the OP prescaler's outputs from VOP up to VDD and does not invert, so the upper counter still advances on the falling edge of Q3. ``level_down`` carries ENABLE_OP, Clear and Reset from VDD down to VOP. At 1.2 V on both sides they pass the signals unchanged. A 1.2 V signal driven into a 0.9 V gate would forward-bias its PMOS drain, so every input of the OP sensor comes through ``level_down``.
 
 Test mux
 --------
@@ -383,7 +411,7 @@ The switches sit inside a guard ring of substrate and well taps. The output net 
 Top cell
 --------
 
-``dependence_sensor`` holds both sensors, the level shifters and the test mux, laid out whole. Its area is a stretch row of the specification.
+``dependence_sensor`` holds both sensors, the level shifters and the test mux, laid out whole. It has two Enable inputs, ENABLE_KTD and ENABLE_OP, and shared Clear and Reset. Its area is a stretch row of the specification.
 
 Verification
 ------------
@@ -409,8 +437,8 @@ Sign-off is the ``signoff`` command with ``signoff/dependence_sensor.toml``. Its
      - reversals
      - the Enable width aimed at the first temperature so that Enable ends within one stage delay before a count edge, then 1 C steps with at most 15 periods
    * - ``hold``
-     - gate margins and equal counts
-     - short runs of the sensor cell, the count read after the longest read delay with Enable ending at 4N phases across one ring period, Clear-to-Enable gaps at the minimum and 5 us
+     - project rows ``hold_open_margin``, ``hold_close_margin``, ``hold_count_error``, ``hold_gap`` and ``hold_cycles``
+     - short runs of the sensor cell. At every corner one sample of 60 ns gives the gate margins in stage delays and the count against the edges. At ff and 125 C a sample after a 5 us Clear-to-Enable gap read 1 us after Enable falls and three samples in a row give equal counts. At ff, 125 C and ss, -55 C samples of 20 ns are lengthened in 4N steps of half a stage delay across one ring period and read at 30 ns and 1 us
    * - ``mux``
      - on-resistance and leakage
      - a transient with the generator settled, the input swept 0 to 1.2 V in 20 mV steps

@@ -374,3 +374,55 @@ The last amendment of the plan, which moved the OP tap to the third stage's outp
 On energy the reader found that the latch's switching adds 15.5 pJ at 5.0 us at ff, -55 C to the bare ring's 121.4 pJ on the ring pin, 138.2 pJ in all with the ring's loads, which leaves 11.8 pJ under the 150 pJ row. The project's own schematic run of ``netlist/sensor_ktd.spice`` at the same point gave 2.301 pC on the ring pin over 130 ns with a 100 ns window against 2.031 pC for the ring with a tap load alone, a share of 13.3 %, which scales to 138 pJ at 5.0 us. The share is judged again on the extracted cell (``build:bench:ktd_energy``).
 
 The reader found these sound. The rest levels and the odd tap-buffer inversion agree, so the gate's input rests low, its first edge rises and its last falls. Counting on falling edges gives whole periods, and the prescaler's count matched the periods at ``OUT`` in every run. Start-up is clean at the four corners, the opening margin is 6.6 d to 7.5 d, and clearing the prescaler with the counter-input node held low works. It did not check the project's own latch and stopped-ring circuit, runt sweeps at ss, -55 C and ff, 125 C, mismatch, extracted layouts, the hold at ff and 125 C over the longest read delay, a tap at n3, the OP sensor, the level shifters or the test mux.
+
+Review of the KTD window of its own
+-----------------------------------
+
+The extracted KTD sensor drew 172.5 pJ on its ring pin at ff and -55 C over the shared 5.0 us window, over the 150 pJ row, so the change A window of its own for the KTD sensor (Changes to the plan) gives it a fixed window of 3.0 us. One fresh reader had only the plan and the change, worked the cases by hand and ran two short schematic stand-in rings. Its seven findings and the fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - medium
+     - The rules on a change of the island setting name one Enable. Keyed to the KTD Enable, a change at 4.0 us of a 0.9 V sample is allowed while the OP ring still counts, which adds hundreds of counts and is compared as valid.
+     - Every setting rule is keyed to the end of the OP Enable, which is the later end at both settings.
+     - Cases in the sampling model and the Verilog with a change at 4.0 us of a 0.9 V sample (``build:model:valid_hold``, ``build:view:verilog``), not built yet.
+   * - 2
+     - medium
+     - With the KTD pin no longer bounding it, the 0.9 V window's upper bound was given as the OP ring's own energy, about 14 us, while the 13-bit counter overflows at about 11.1 us at ff and 125 C by the reader's stand-in ring.
+     - The counter width is a bound of T_EN_LOW beside the OP ring's energy. T_EN_LOW stays at 5.0 us until the extracted OP sensor is measured.
+     - Counter model at the longest T_EN_LOW with the fastest extracted period (``build:model:counter``), not built yet.
+   * - 3
+     - low
+     - No row judges the OP sensor's energy at 0.9 V, so a longer T_EN_LOW is bounded by a schematic figure only. The 26 % that extraction added to the KTD sensor would put 14 us at about 179 pJ.
+     - The OP energy bench also runs at 0.9 V and T_EN_LOW, as a project row.
+     - ``build:bench:op_energy``, not built yet.
+   * - 4
+     - low
+     - At the 0.9 V setting the KTD count waits 2.0 us longer before the read, which follows the OP window.
+     - The longest read delay after the KTD Enable falls is 3 us, the 2.0 us between the windows and the 1 us after the OP Enable falls.
+     - ``hold`` bench, counts read 3 us after Enable falls (project rows ``hold_count_error`` and ``hold_gap``).
+   * - 5
+     - low
+     - At 1.2 V both windows end together, so a read keyed to one Enable can fall while a skewed other window still counts, one count for each 1.6 ns of skew at ff and -55 C.
+     - The read follows the later of the two Enable falls by at least the shortest read delay.
+     - Verilog case with the KTD Enable's fall skewed by plus and minus 10 ns at both settings (``build:view:verilog``), not built yet.
+   * - 6
+     - low
+     - ``ktd_resolution`` was quoted from the unloaded schematic ring.
+     - The row is judged on the extracted sensor at T_EN_KTD.
+     - ``build:bench:ktd_sweep``, not built yet.
+   * - 7
+     - low
+     - The plan's text, its top cell and the hand-over views speak of one Enable pulse.
+     - The design states two Enable inputs at the top, ENABLE_KTD and ENABLE_OP, and the hand-over views carry both.
+     - Sensor design, sections Enable windows and Top cell. Top cell LVS and views (``build:cell:dependence_sensor``, ``build:view:symbol``, ``build:view:lef``), not built yet.
+
+The reader found these sound. The KTD energy at 3.0 us is at most 103.6 pJ, at ff and -55 C, by the change's own figures. Each count is still compared with its own previous sample under its own window. The KTD count at 3.0 us stays far inside 13 bits. Starting both windows together matters little because each count depends on its window's length, not its start, and the down level shifters still carry two signals. It did not check the extracted OP sensor, mismatch, level-shifter delays, coupling through the common ground while only the OP ring runs, the hold over the longer wait on the extracted cell, or the OP energy at 1.2 V after extraction, which its stand-in puts near 130 pJ.

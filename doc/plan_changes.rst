@@ -82,6 +82,19 @@ The review of the component sensor rules (Design review, section Review of the c
 
 The energy of a shared pulse stays within the 150 pJ row at schematic level with the latch's switching on the ring pin (same review). The KTD sensor keeps the shared pulse until the extracted cell's energy is measured.
 
+A window of its own for the KTD sensor
+--------------------------------------
+
+The extracted KTD sensor draws 172.5 pJ on its ring pin at ff and -55 C over the shared 5.0 us window, where the schematic gave 137.1 pJ, so the shared pulse misses the ``ktd_energy`` row (Verification record, section KTD sensor). The plan allows a fixed window per sensor, and the KTD sensor gets one.
+
+- The KTD sensor counts over T_EN_KTD of 3.0 us at both island settings. The OP sensor keeps T_EN_HIGH and T_EN_LOW.
+- The top cell has two Enable inputs, ENABLE_KTD and ENABLE_OP. The digital side raises both at once and lowers each after its own window. Clear and Reset stay shared.
+- The read follows the later of the two Enable falls, and every rule on a change of the island setting is keyed to the end of the OP Enable, the later end at both settings.
+- ``ktd_energy`` and ``ktd_resolution`` are judged at T_EN_KTD.
+- The KTD pin no longer bounds T_EN_LOW. The OP ring's energy and the 13-bit counter do, and T_EN_LOW stays at 5.0 us until the extracted OP sensor is measured.
+
+The change was reviewed before it was built (Design review, section Review of the KTD window of its own), and its fixes are written into the points above and into the document Sensor design.
+
 Review
 ------
 
