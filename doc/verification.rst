@@ -20,36 +20,127 @@ The bench ``ring_frequency`` raises Enable at 1 ns, loads the tap with a minimum
      - tt
      - 27
      - 461.4
-     - 383.2
+     - 377.9
    * - ss_cold
      - ss
      - -55
      - 487.3
-     - 397.0
+     - 391.2
    * - ss_hot
      - ss
      - 125
      - 329.4
-     - 270.2
+     - 266.4
    * - ff_cold
      - ff
      - -55
      - 638.0
-     - 538.3
+     - 531.2
    * - ff_hot
      - ff
      - 125
      - 420.5
-     - 356.5
+     - 352.0
 
-The extracted column comes from ``signoff run signoff/dependence_sensor.toml``, check spec, on the present drawing, and the schematic column from ``signoff sim signoff/dependence_sensor.toml ring_frequency --schematic``, both at 1.2 V. Extraction lowers the frequency by 15.2 % (ff_hot) to 18.5 % (ss_cold). The schematic already carries junction capacitance, because the kit's model computes source and drain areas for one finger (W times 0.34 um) when the netlist gives none. Extraction adds 6.35 fF of wiring and 93 wire resistors, and the drawn diffusion, which the PCell widens to 0.30 um around the contact of a 0.15 um NMOS. How the shift divides between wiring and diffusion was not measured. The OP ring study (section "Extraction and junctions") found that removing the junctions of the model's rule raises a ring's frequency by about 7 %. The sensor's plan expected about 285 MHz at ss and 125 C after extraction, and 270.2 MHz was measured.
+The extracted column comes from ``signoff sim signoff/dependence_sensor.toml ring_frequency`` on the drawing with the ``LEAD`` port, and the schematic column from ``signoff sim signoff/dependence_sensor.toml ring_frequency --schematic``, both at 1.2 V. Extraction lowers the frequency by 16.3 % (ff_hot) to 19.7 % (ss_cold), so the extracted over schematic ratio runs from 0.803 to 0.837. The schematic already carries junction capacitance, because the kit's model computes source and drain areas for one finger (W times 0.34 um) when the netlist gives none. Extraction adds 6.66 fF of wiring and the drawn diffusion, which the PCell widens to 0.30 um around the contact of a 0.15 um NMOS. How the shift divides between wiring and diffusion was not measured. The OP ring study (section "Extraction and junctions") found that removing the junctions of the model's rule raises a ring's frequency by about 7 %. The sensor's plan expected about 285 MHz at ss and 125 C after extraction.
 
-Wire resistance moves the frequency by less than 0.2 % at every corner. The earlier run with capacitance only, on the drawing before the loop-back and output vias moved, gave 383.3, 397.2, 270.2, 538.8 and 356.6 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot. A run with resistance on that earlier drawing gave 382.7 MHz at tt. The via move lowered the wiring from 6.357 to 6.346 fF.
+The drawing before ``LEAD`` was brought out on Metal3 gave 383.2, 397.0, 270.2, 538.3 and 356.5 MHz at tt, ss_cold, ss_hot, ff_cold and ff_hot with 6.35 fF of wiring, a ratio of 0.815 to 0.848, which the OP ring study and the documents built on it use. ``LEAD``'s wiring lowered the frequency by 1.3 to 1.5 %. Wire resistance moves the frequency by less than 0.2 % at every corner.
 
 Second measurement
 ~~~~~~~~~~~~~~~~~~
 
 The deck in the study folder ring_frequency_check simulates the schematic at tt and 27 C apart from sign-off, with a 5 ps step limit, and measures twenty periods between falling edges of the inner node n3. It gave 461.50 MHz against 461.40 MHz from the bench, which rules out a factor of two, a wrong edge count and a step-size error. Run it with ``ngspice -b deck.sp`` in that folder after copying the kit's ``.spiceinit`` beside it and setting ``PDK=ihp-sg13g2``.
+
+KTD sensor
+----------
+
+``sensor_ktd`` is drawn by ``maads.blocks.sensor.sensor`` (Sensor design, section Component sensor) and signed off with wiring capacitance and resistance. It holds 166 devices in 863.3 um2 (23.31 by 37.04 um) with 227.8 fF of wiring. ``OUT`` carries 5.14 fF of wiring and ``LEAD`` 3.14 fF, summed from the extracted netlist's capacitors on each net. Inside the sensor the ring runs at 312.8 MHz at tt, against 377.9 MHz for ``ring_ktd`` on its own bench, because of that wiring and the loads on ``OUT`` and ``LEAD``. The period comes from the ``hold`` bench's ``period_ns`` below.
+
+Hold bench
+~~~~~~~~~~
+
+``build/venv/bin/python -m maads.hold`` is a command bench. At each corner it writes its decks around sign-off's header and extracted netlist, runs them through the project's ngspice runner and reads the waveforms of ``OUT``, the tap buffer's output ``tap``, the gate controls ``open`` and ``stop`` and the counter input ``ck``, which the layout labels. The latches make the operating point fail at ss and -55 C, so each deck ramps the supplies from 0 V with ``uic`` and clears the prescaler once the ring rests. The stage delay is the ring period at ``OUT`` over twice the loop's seven stages, the period being the mean of the settled periods in the sample. The margins are taken between crossings of half the supply. The count is the four prescaler bits read at the read time, compared modulo 16 with the falling edges at ``ck``, and those with the edges at ``tap`` and ``OUT``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Period (ns)
+     - Stage delay (ps)
+     - Open margin (stage delays)
+     - Close margin (stage delays)
+     - Count error
+   * - tt
+     - 3.197
+     - 228.3
+     - 7.07
+     - 8.76
+     - 0
+   * - ss_cold
+     - 3.107
+     - 221.9
+     - 7.20
+     - 9.57
+     - 0
+   * - ss_hot
+     - 4.538
+     - 324.2
+     - 7.21
+     - 8.55
+     - 0
+   * - ff_cold
+     - 2.258
+     - 161.3
+     - 7.02
+     - 8.93
+     - 0
+   * - ff_hot
+     - 3.411
+     - 243.7
+     - 6.97
+     - 7.81
+     - 0
+
+The figures are from ``signoff sim signoff/dependence_sensor.toml hold`` on the extracted cell, with the 4N phase sweep at ff_hot and at ss_cold and the counts read 1 us after Enable fell. At ff_hot the gap run and the three samples in a row gave equal counts. CI runs the phase sweep at ff_hot only, reads 3 us after Enable falls, and takes three samples of 30 ns. A rerun with those settings, ``signoff sim signoff/dependence_sensor.toml hold`` again, gave the same figures at every corner but ss_cold, whose margins without the phase sweep are 7.22 and 9.79 stage delays, and equal counts at ff_hot.
+
+Second measurement. The stage delay at tt was read from the waveform file of that corner's margins run by hand. ``OUT`` crosses 0.6 V rising between 34.8398 ns (0.4309 V) and 34.9675 ns (0.6752 V), at 34.928 ns by linear interpolation, and between 47.5997 ns (0.3699 V) and 47.7168 ns (0.6116 V), at 47.711 ns, four periods later. That is a period of 3.196 ns and a stage delay of 228.3 ps, against the bench's 3.1967 ns and 228.33 ps.
+
+At schematic level, before the review of the component sensor rules, a rest detector with four fast inverters left 0.98 stage delays at the closing at ss_cold, which the bench found and the review explained (Design review, section Review of the component sensor rules, finding 1). With the six ring-stage inverters the schematic gave 5.3 to 5.8 stage delays and the extracted cell 7.8 to 9.6, the wiring on the ring slowing it more than the delay chain.
+
+Energy
+~~~~~~
+
+The ``ktd_energy`` bench runs a 100 ns sample and adds the settled ring-pin power over its last 70 ns times the rest of the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled ring-pin power (uW)
+     - Energy at T_EN_KTD, 3.0 us (pJ)
+     - Energy at the shared 5.0 us (pJ)
+   * - tt
+     - 23.64
+     - 71.0
+     - 118.8
+   * - ss_cold
+     - 23.35
+     - 70.1
+     - 117.5
+   * - ss_hot
+     - 16.43
+     - 49.4
+     - 82.4
+   * - ff_cold
+     - 34.54
+     - 103.7
+     - 172.5
+   * - ff_hot
+     - 24.64
+     - 74.0
+     - 122.9
+
+The 3.0 us column is from ``signoff sim signoff/dependence_sensor.toml ktd_energy`` with the bench as committed, at a 100 ps step limit. The 5.0 us column is from the same bench at a 10 ps step limit before the window changed, whose settled powers agree within 0.2 %. At schematic level the sensor drew 137.1 pJ over 5.0 us at ff_cold, and the enable buffer and latch about 16 pJ of it over the ring with a tap load alone (13.3 % more ring-pin charge in a 100 ns run of both). Extraction adds 26 % to the settled power at ff_cold. A whole-window run to compare with the short bench was started at schematic level outside CI and is not recorded (section Not verified).
 
 Run time
 --------
@@ -67,6 +158,21 @@ Run time
      - 10 measured of 21 to 43 simulated
      - 186 (ff_cold) to 370 (ss_hot), at a 10 ps step limit
      - 33.8 in all, 4.4 to 12.8 per run
+   * - ktd_energy
+     - 5 (one per corner)
+     - about 20 settled of 22 to 44 simulated
+     - not read, at a 100 ps step limit and a relative tolerance of 1e-4
+     - 252 in all, on eight cores with other runs sharing them
+   * - hold, as committed
+     - 35 (31 at ff_hot, one at each other corner)
+     - 7 to 27 per sample
+     - not read, at a 10 ns step limit and a relative tolerance of 1e-4
+     - 2006 in all, 1690 at ff_hot, on eight cores with other runs sharing them
+   * - hold, with the phase sweep at ff_hot and ss_cold and 60 ns cycles
+     - 63 (31 at ff_hot, 29 at ss_cold, one at each other corner)
+     - 7 to 27 per sample
+     - not read, at a 10 ns step limit and a relative tolerance of 1e-4
+     - 4175 in all, 1808 at ff_hot and 2026 at ss_cold, on eight cores with other runs sharing them
 
 CPU seconds are read from the extracted runs' logs (``Total analysis time``) of the clean-clone CI run below, on two cores with one ngspice thread per run. The tt run took 12.8 s while sign-off's other checks shared its two cores, and 3.6 s in a run before the guard-ring faults were added. Steps per period were read from the earlier run with wiring capacitance only and were not read again.
 
@@ -233,4 +339,4 @@ Both runs installed the venv's packages from the registry, which is part of thei
 Not verified
 ------------
 
-Mismatch, the fs and sf corners and supply other than 1.2 V were not simulated for ``ring_ktd``. The primitives have no bench of their own yet, so none of their electrical figures (on-resistance, leakage, matching) was simulated. Antenna rules are not run by sign-off.
+Mismatch, the fs and sf corners and supply other than 1.2 V were not simulated for ``ring_ktd`` or ``sensor_ktd``. The hold bench's phase sweep runs at ff_hot in CI and was run once at ss_cold, and never at ff_cold, where the review of the component sensor rules found the runt window of the latch clocked from ``OUT`` widest. The bisection of the Enable fall to 1 fs that the same review proposes is not built. A whole-window energy run of the sensor at schematic level, to compare with the short ``ktd_energy`` bench, stopped at 1.9 us with ngspice's "timestep too small" at a 100 ps step limit, and the reruns with Gear integration and a 20 ps limit had not finished when this record was written, so that comparison is not made. The KTD sweep, sign and step benches do not exist yet. The primitives have no bench of their own yet, so none of their electrical figures (on-resistance, leakage, matching) was simulated. Antenna rules are not run by sign-off.
