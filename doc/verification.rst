@@ -140,7 +140,7 @@ The ``ktd_energy`` bench runs a 100 ns sample and adds the settled ring-pin powe
      - 74.0
      - 122.9
 
-The 3.0 us column is from ``signoff sim signoff/dependence_sensor.toml ktd_energy`` with the bench as committed, at a 100 ps step limit. The 5.0 us column is from the same bench at a 10 ps step limit before the window changed, whose settled powers agree within 0.2 %. At schematic level the sensor drew 137.1 pJ over 5.0 us at ff_cold, and the enable buffer and latch about 16 pJ of it over the ring with a tap load alone (13.3 % more ring-pin charge in a 100 ns run of both). Extraction adds 26 % to the settled power at ff_cold. A whole-window run to compare with the short bench was started at schematic level outside CI and is not recorded (section Not verified).
+The 3.0 us column is from ``signoff sim signoff/dependence_sensor.toml ktd_energy`` with the bench as committed, at a 100 ps step limit. The 5.0 us column is from the same bench at a 10 ps step limit before the window changed, whose settled powers agree within 0.2 %. At schematic level the sensor drew 137.1 pJ over 5.0 us at ff_cold, and the enable buffer and latch about 16 pJ of it over the ring with a tap load alone (13.3 % more ring-pin charge in a 100 ns run of both). Extraction adds 26 % to the settled power at ff_cold. A whole-window run at schematic level outside CI, the bench's deck with Enable held for 5.0 us at a 20 ps step limit, drew 137.23 pJ on the ring pin from Enable's rise to the ring's rest at ff_cold, against 137.1 pJ from the short bench on the same schematic, which rules out a factor of two or a lost start-up in the short bench. It took 1847 CPU s.
 
 Run time
 --------
@@ -339,4 +339,4 @@ Both runs installed the venv's packages from the registry, which is part of thei
 Not verified
 ------------
 
-Mismatch, the fs and sf corners and supply other than 1.2 V were not simulated for ``ring_ktd`` or ``sensor_ktd``. The hold bench's phase sweep runs at ff_hot in CI and was run once at ss_cold, and never at ff_cold, where the review of the component sensor rules found the runt window of the latch clocked from ``OUT`` widest. The bisection of the Enable fall to 1 fs that the same review proposes is not built. A whole-window energy run of the sensor at schematic level, to compare with the short ``ktd_energy`` bench, stopped at 1.9 us with ngspice's "timestep too small" at a 100 ps step limit, and the reruns with Gear integration and a 20 ps limit had not finished when this record was written, so that comparison is not made. The KTD sweep, sign and step benches do not exist yet. The primitives have no bench of their own yet, so none of their electrical figures (on-resistance, leakage, matching) was simulated. Antenna rules are not run by sign-off.
+Mismatch, the fs and sf corners and supply other than 1.2 V were not simulated for ``ring_ktd`` or ``sensor_ktd``. The hold bench's phase sweep runs at ff_hot in CI and was run once at ss_cold, and never at ff_cold, where the review of the component sensor rules found the runt window of the latch clocked from ``OUT`` widest. The bisection of the Enable fall to 1 fs that the same review proposes is not built. A whole-window energy run at a 100 ps step limit stopped at 1.9 us with ngspice's "timestep too small", so the comparison above uses a 20 ps limit. No whole-window run was made on the extracted cell. The KTD sweep, sign and step benches do not exist yet. The primitives have no bench of their own yet, so none of their electrical figures (on-resistance, leakage, matching) was simulated. Antenna rules are not run by sign-off.
