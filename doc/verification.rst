@@ -103,7 +103,7 @@ Hold bench
 
 The figures are from ``signoff sim signoff/dependence_sensor.toml hold`` on the extracted cell, with the 4N phase sweep at ff_hot and at ss_cold and the counts read 1 us after Enable fell. At ff_hot the gap run and the three samples in a row gave equal counts. CI runs the phase sweep at ff_hot only, reads 3 us after Enable falls, and takes three samples of 30 ns. A rerun with those settings, ``signoff sim signoff/dependence_sensor.toml hold`` again, gave the same figures at every corner but ss_cold, whose margins without the phase sweep are 7.22 and 9.79 stage delays, and equal counts at ff_hot.
 
-Second measurement. The stage delay at tt was read from the waveform file of that corner's margins run by hand. ``OUT`` crosses 0.6 V rising between 34.8398 ns (0.4309 V) and 34.9675 ns (0.6752 V), at 34.928 ns by linear interpolation, and between 47.5997 ns (0.3699 V) and 47.7168 ns (0.6116 V), at 47.711 ns, four periods later. That is a period of 3.196 ns and a stage delay of 228.3 ps, against the bench's 3.1967 ns and 228.33 ps.
+Second measurement. The stage delay at tt was read again from the waveform file of that corner's margins run, apart from the bench's code, by linear interpolation between the two points on each side of two crossings. ``OUT`` crosses 0.6 V rising between 34.8398 ns (0.4309 V) and 34.9675 ns (0.6752 V), at 34.928 ns by linear interpolation, and between 47.5997 ns (0.3699 V) and 47.7168 ns (0.6116 V), at 47.711 ns, four periods later. That is a period of 3.196 ns and a stage delay of 228.3 ps, against the bench's 3.1967 ns and 228.33 ps.
 
 At schematic level, before the review of the component sensor rules, a rest detector with four fast inverters left 0.98 stage delays at the closing at ss_cold, which the bench found and the review explained (Design review, section Review of the component sensor rules, finding 1). With the six ring-stage inverters the schematic gave 5.3 to 5.8 stage delays and the extracted cell 7.8 to 9.6, the wiring on the ring slowing it more than the delay chain.
 
