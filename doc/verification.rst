@@ -327,14 +327,17 @@ CI
    * - Run
      - Wall time
      - Verdict
-   * - ``bash .ci/run`` on a clean clone of main at 3db5330, empty HOME, two cores (``taskset -c 0,1``), the interpreter on PATH (Python 3.11.7), the project's venv made from scratch
-     - 341 s
-     - SIGNOFF OPEN, guard-ring check passed on 6 cells, KLayout LVS check passed on 49 cells, 975 unit tests passed and 3 expected failures, rebuilt, lock, drc, lvs and pex passed on 49 cells, faults caught 2 of 2
+   * - ``bash .ci/run`` on a clean clone of main at 3b8f937, empty HOME, two cores (``taskset -c 0,1``), the interpreter on PATH (Python 3.11.7), the project's venv made from scratch
+     - 1295 s
+     - SIGNOFF OPEN, guard-ring check passed on 6 cells, KLayout LVS check passed on 96 cells, 1347 unit tests passed and 3 expected failures, rebuilt, lock, drc, lvs and pex passed on 96 cells, spec 7 of 24 items passed with every failing row pending, faults caught 3 of 3
    * - the same run with PATH holding only the distribution's directories (Python 3.13.5 of Debian), two other cores (``taskset -c 2,3``) at the same time
-     - 321 s
+     - 1283 s
      - the same
+   * - the two runs of the issue that set up the venv, at 3db5330, before the KTD sensor
+     - 341 s and 321 s
+     - SIGNOFF OPEN, 49 cells, 975 unit tests passed and 3 expected failures
 
-Both runs installed the venv's packages from the registry, which is part of their wall time.
+Both runs installed the venv's packages from the registry, which is part of their wall time. In the run at 3b8f937 the spec check took 894 s. Its benches used 1378 CPU s for ``hold`` (1149 at ff_hot), 251 for ``ktd_energy`` and 19.6 for ``ring_frequency``, read from the runs' logs.
 
 Not verified
 ------------
