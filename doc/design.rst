@@ -129,7 +129,7 @@ The sensor's side of the sample is timed as below. The ``hold`` bench drives the
    * - Read delay after the later Enable falls, longest
      - 1 us
    * - Read delay after the KTD Enable falls, longest
-     - 3 us, the 2.0 us between the windows at 0.9 V and the 1 us above
+     - 9 us, the 8.0 us between the windows at 0.9 V and the 1 us above
 
 Valid is low for the first sample after Reset and for the first sample after a change of the island setting, which the digital side signals on an input. It is not held low after Clear. The setting is latched at Clear. A change between Clear and the end of the OP Enable, the later end at both settings, voids that sample and the next, and the setting must not change while either Enable is high. The datasheet gives the minimum Clear width, the minimum Clear-to-Enable gap, the shortest and longest read delays, and the supply settling that a valid reading needs.
 
@@ -232,11 +232,11 @@ The OP ring has to follow the island's minimum-length logic. It must be RD at 0.
    * - NMOS
      - W 0.23 um, L 0.13 um, one finger, every NMOS of the ring
    * - PMOS
-     - W 0.35 um, L 0.16 um, one finger, every PMOS of the ring
-   * - Tap
-     - the third stage's output, with the first inverter of the tap buffer (Wn/Wp 0.15/0.30 um, L 0.13 um) as its only load on the ring
-   * - Loads on the loop input
-     - the enable latch's input and the stopped-ring logic's input, at most NMOS 0.15/0.13 um and PMOS 0.30/0.13 um for the latch and NMOS 0.30/0.13 um and PMOS 0.30/0.13 um for the logic
+     - W 0.35 um, L 0.21 um, one finger, every PMOS of the ring
+   * - Tap and LEAD
+     - the third stage's output, two stages before ``OUT``, with the first inverter of the tap buffer and the enable latch's NAND2 input (each Wn/Wp 0.15/0.30 um, L 0.13 um) as its loads
+   * - Loads on the loop input ``OUT``
+     - none but the enable stage
 
 With the gated Enable low the enable stage's output is held high and every stage rests at a fixed level. The stack steepens the tempco on both sides of the ring's insensitive supply. The longer PMOS holds ND at 1.2 V at the hot end at ss, and the NMOS is as wide as RD at 0.9 V at ff allows. Every bench of the OP ring starts with Enable low and raises it after t = 0, because a ring held enabled from t = 0 can settle at its metastable operating point.
 
@@ -316,16 +316,16 @@ The tap buffer is on the counter pin and its first inverter is the only tap load
      - high
      - three inverters of Wn/Wp 0.15/0.30 um at L 0.13 um
    * - OP
-     - the third stage's output
+     - ``LEAD``, the third stage's output
      - high
-     - five inverters, the first Wn/Wp 0.15/0.30 um at L 0.13 um
+     - five inverters at L 0.13 um, the first three Wn/Wp 0.15/0.30 um and the last two 0.6/1.0 um beside the first prescaler stage
 
 The first edge reaches the gate's input one tap delay plus the buffer's delay after the gated Enable rises, and no signal on ring nodes can open the gate earlier. The tap therefore lies three stages or more after the enable stage, and the OP buffer has five inverters because three left only 0.18 stage delays for the stopped-ring logic and the gate (Design review, section Review of the chosen OP ring and its Enable windows, finding 14).
 
 Counter-input gate and stopped-ring signal
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The counter-input gate passes the tap buffer's output to the prescaler's clock and isolates the prescaler between samples, as the reference paper's transmission gates stop unnecessary toggling (Section 3.1). It is opened and closed by a stopped-ring signal that is true only once the loop has come to rest, so the gate closes with its input low and no edge in flight. A rest detector, a NOR2 of the latched enable and the tap buffer's first output, is true while the latched enable is low and ``OUT`` high. Six inverters of the ring's own devices (Wn/Wp 0.15/0.30 um, L 0.5 um) delay it, and the gate closes only when the detector and its delayed copy are both true. The opening is not delayed, and the closing follows the ring's stage delay over corner and temperature. At ss and ff, -55 C and 125 C, at each setting of the sensor's supply, there are at least three stage delays from the gate opening to the first edge at its input and from the last edge to the gate closing. With the tap at ``OUT`` a detector without the delay closed the gate within 0.1 stage delays of the last edge (Design review, section Review of the component sensor rules, finding 1).
+The counter-input gate passes the tap buffer's output to the prescaler's clock and isolates the prescaler between samples, as the reference paper's transmission gates stop unnecessary toggling (Section 3.1). It is opened and closed by a stopped-ring signal that is true only once the loop has come to rest, so the gate closes with its input low and no edge in flight. A rest detector, a NOR2 of the latched enable and the tap buffer's first output, is true while the latched enable is low and the tap high. Six copies of the ring's own stage delay it, inverters of Wn/Wp 0.15/0.30 um at L 0.5 um in the KTD sensor and two-high stacked inverters of the OP ring's devices in the OP sensor, and the gate closes only when the detector and its delayed copy are both true. The opening is not delayed, and the closing follows the ring's stage delay over corner and temperature. At ss and ff, -55 C and 125 C, at each setting of the sensor's supply, there are at least three stage delays from the gate opening to the first edge at its input and from the last edge to the gate closing. With the tap at ``OUT`` a detector without the delay closed the gate within 0.1 stage delays of the last edge (Design review, section Review of the component sensor rules, finding 1).
 
 Counter-input node
 ~~~~~~~~~~~~~~~~~~
@@ -335,18 +335,18 @@ The gate's output floats while the gate is off, so two devices sit on it, as in 
 Prescaler
 ~~~~~~~~~
 
-Four static toggle stages, each a master and a slave latch with clocked keepers, form a ripple prescaler. Every stage advances on the falling edge of the bit below it, and Clear clears all four before every Enable. A dynamic C2MOS stage would lose its bit about 1 us after the ring stops at ff and 125 C, and an uncleared prescaler would add up to 15 counts of the last sample (Design review, finding 2). The four outputs leave the cell, so the rest of the counter runs at a sixteenth of the ring frequency. The first stage toggles at the fastest extracted frequency of the fastest mismatch sample with margin. The OP ring study gives 1.149 GHz at ff, -55 C and 1.2 V and 1.184 GHz in the fastest mismatch sample at schematic level, 0.975 GHz and 1.004 GHz after the extraction ratio. The prescaler is checked at 1.2 times the fastest extracted figure (Design review, section Review of the chosen OP ring and its Enable windows, finding 12).
+Four static toggle stages, each a master and a slave latch with clocked keepers, form a ripple prescaler. Every stage advances on the falling edge of the bit below it, and Clear clears all four before every Enable. A dynamic C2MOS stage would lose its bit about 1 us after the ring stops at ff and 125 C, and an uncleared prescaler would add up to 15 counts of the last sample (Design review, finding 2). The four outputs leave the cell, so the rest of the counter runs at a sixteenth of the ring frequency. The first stage toggles at the fastest extracted frequency of the fastest mismatch sample with margin, and the ``prescaler_op`` bench checks it at 1.2 times that frequency (Design review, section Review of the chosen OP ring and its Enable windows, finding 12). In the OP sensor the first stage, the last two tap buffer inverters, the counter-input gate and the reset and hold devices are drawn at Wn/Wp 0.6/1.0 um in one row, so that a strong inverter drives the long wire from the counter-input row and the prescaler's clock stays within its row. With every gate at the minimum size the extracted OP sensor miscounted with its ring clocked at 945 MHz at ff and -55 C, where a minimum transmission gate drove 18.4 fF of wiring on the clock.
 
 Ports
 ~~~~~
 
-``sensor(name, device_library, ring_cell, prescaler=4, ring_supply="VRING", counter_supply="VCOUNT", ground="VSS")`` in ``maads.blocks.sensor`` draws a component sensor from a gate-level description of the same connections as the schematic ``netlist/sensor_ktd.spice``, with the ring as a parameter, and ``make layouts`` builds ``sensor_ktd`` with ``ring_ktd``. It refuses a ring cell that states no odd loop of three stages or more or no sizes of its devices, a ring without the tap port OUT or the port LEAD, and a prescaler of other than four stages. The six delay inverters of the stopped-ring logic have the ring's own devices, and every other gate outside the ring has Wn 0.15 um, Wp 0.30 um and L 0.13 um.
+``sensor(name, device_library, ring_cell, prescaler=4, ring_supply="VRING", counter_supply="VCOUNT", ground="VSS", tap="OUT", tap_inverters=3, first_stage=None)`` in ``maads.blocks.sensor`` draws a component sensor from a gate-level description of the same connections as the schematics ``netlist/sensor_ktd.spice`` and ``netlist/sensor_op.spice``, with the ring as a parameter. ``make layouts`` builds ``sensor_ktd`` with ``ring_ktd``, the tap at ``OUT`` and three tap inverters, and ``sensor_op`` with ``ring_op``, the tap at ``LEAD``, five tap inverters and ``first_stage`` of Wn/Wp/L 600/1000/130 nm. It refuses a ring cell that states no odd loop of three stages or more, no stage kind or no sizes of its devices, a ring without the port OUT or LEAD, a tap other than OUT or LEAD or one fewer than three stages after the enable stage, an even tap buffer or one shorter than three, first stage sizes that the library does not take, and a prescaler of other than four stages. The six delay stages of the stopped-ring logic are the ring's own stage with its devices, and every other gate outside the ring has Wn 0.15 um, Wp 0.30 um and L 0.13 um, except the first stage row where ``first_stage`` is given.
 
-The cell is eight rows, one size of gate to a row. From the top they are the ring alone, the enable buffer and enable latch on the ring pin, and on the counter pin the counter-input row, the six delay inverters and the four toggle stages of the prescaler, one to a row. The counter-input row holds from left to right the clear logic, the counter-input gate, the reset device, the grounded-gate NMOS, the NAND2 and inverter of the stopped-ring signal, the rest detector and the tap buffer. Each row has its own tap rows and n-well, and neighbouring rows keep their wells NW.b1 apart, so the ring-pin and counter-pin wells never meet. Within a row the gates are wired on Metal2 drops and Metal3 tracks below their pins (document Layout primitives, section Gate row and router). The rows are aligned on their right edges. The nets between rows, OUT, LEAD, the latch output, the rest detector's output and its delayed copy, the counter-input node, both senses of the clear and the prescaler bits Q0 to Q2, leave their rows on the right and run on vertical Metal2 spines, and VSS, VRING and VCOUNT join the rows' rails on Metal2 spines on the left. A drop from LEAD would cross the ring's loop back, so LEAD leaves the ring on Metal3 over the ring to its right edge. Every wire on OUT and LEAD loads the ring, so the gates on them sit at the right ends of their rows, the spine of OUT is the one nearest the rows with a free track beside it, and the spine of LEAD comes next.
+The cell is eight rows, one size of gate to a row. From the top they are the ring alone, the enable buffer and enable latch on the ring pin, and on the counter pin the counter-input row, the six delay stages and the four toggle stages of the prescaler, one to a row. The counter-input row holds from left to right the clear logic, the counter-input gate, the reset device, the grounded-gate NMOS, the NAND2 and inverter of the stopped-ring signal, the rest detector and the tap buffer. Where ``first_stage`` is given, the last two tap inverters, the counter-input gate and the reset and hold devices leave the counter-input row for the right end of the first toggle stage's row, which is drawn at that size, and the tap buffer's third output, ``open`` and ``stop`` run to it on spines. Each row has its own tap rows and n-well, and neighbouring rows keep their wells NW.b1 apart, so the ring-pin and counter-pin wells never meet. Within a row the gates are wired on Metal2 drops and Metal3 tracks below their pins (document Layout primitives, section Gate row and router). The rows are aligned on their right edges. The nets between rows, OUT, LEAD, the latch output, the rest detector's output and its delayed copy, the counter-input node, both senses of the clear and the prescaler bits Q0 to Q2, leave their rows on the right and run on vertical Metal2 spines, and VSS, VRING and VCOUNT join the rows' rails on Metal2 spines on the left. A drop from LEAD would cross the ring's loop back, so LEAD leaves the ring on Metal3 over the ring to its right edge. Every wire on OUT and LEAD loads the ring, so the gates on them sit at the right ends of their rows, the spine of OUT is the one nearest the rows with a free track beside it, and the spine of LEAD comes next, or first where OUT is not the tap.
 
-The nets OUT, tap, open, stop and ck, which the ``hold`` bench probes, carry Metal1 text labels in the top cell, so that the extracted netlist names them. They are labels and not ports.
+The nets OUT, tap, open, stop and ck, which the ``hold`` bench probes, carry Metal1 text labels in the top cell, so that the extracted netlist names them. They are labels and not ports. Where OUT is not the tap it is labelled on the ring's OUT port.
 
-The OP sensor is not built yet. Its ports are to be the same.
+Both sensors have the ports below.
 
 .. list-table::
    :header-rows: 1

@@ -426,3 +426,60 @@ The extracted KTD sensor drew 172.5 pJ on its ring pin at ff and -55 C over the 
      - Sensor design, sections Enable windows and Top cell. Top cell LVS and views (``build:cell:dependence_sensor``, ``build:view:symbol``, ``build:view:lef``), not built yet.
 
 The reader found these sound. The KTD energy at 3.0 us is at most 103.6 pJ, at ff and -55 C, by the change's own figures. Each count is still compared with its own previous sample under its own window. The KTD count at 3.0 us stays far inside 13 bits. Starting both windows together matters little because each count depends on its window's length, not its start, and the down level shifters still carry two signals. It did not check the extracted OP sensor, mismatch, level-shifter delays, coupling through the common ground while only the OP ring runs, the hold over the longer wait on the extracted cell, or the OP energy at 1.2 V after extraction, which its stand-in puts near 130 pJ.
+
+Review of the OP ring after extraction
+--------------------------------------
+
+Extracted inside the OP sensor, the chosen OP ring's tempco at ss, 1.2 V, 120 to 125 C fell to -0.0325 %/C, so the change OP ring after extraction (Changes to the plan) lengthens its PMOS to 0.21 um, T_EN_HIGH to 3.3 us and T_EN_LOW to 11.0 us, and draws the first prescaler stage at 0.6/1.0 um. One fresh reader had only the plan and the change. It ran a schematic stand-in of the re-centred ring with 4 fF on each node, in 10 C steps at ss, tt and ff, both settings, with 20 mismatch samples at ss, 1.2 V, 120 to 125 C and at ff, 0.9 V, -55 to -50 C. Its stand-in ran at 0.78 of the extracted frequency, and it corrected its tempcos by the offsets it saw at the change's two extracted points. Its eight findings and the fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - medium
+     - At 1.2 V the weakest step is ss, 115 to 125 C, about 0.0532 %/C corrected, and with a sigma of 0.0006 %/C the mean less three sigma is about 0.051 %/C, a margin the size of the switching-load effect.
+     - None beyond the change. The figure is measured on the extracted sensor with 30 samples.
+     - OP sensor study, rows ``op_tempco`` and ``op_tempco_mc`` on the extracted cell. The ``op_sweep`` bench with 5 C steps at every corner (``build:bench:op_sweep``), not built yet.
+   * - 2
+     - high
+     - At 0.9 V, ff and -55 C to -15 C the stand-in is flat, -0.0007 to +0.0001 %/C, about +0.007 %/C corrected, and 9 of 20 mismatch samples at -55 to -50 C came out ND. The ring's insensitive supply reaches 0.9 V there.
+     - No PMOS length meets both settings (OP sensor study, section Re-centring after extraction). The longer PMOS is kept, because ``op_tempco`` is a row of the specification and the 0.9 V figures are the project's. The sign at ff and -55 C is measured on the extracted cell.
+     - OP sensor study, ``sign_ff_0.9v`` on the extracted cell. ``op_low_sign`` at ff_cold (``build:bench:op_sign``) and a mismatch sign run at ff, -55 C, 0.9 V, not built yet.
+   * - 3
+     - high
+     - At 11 us and -55 C one count spans about 2.5 C at ss, 1.9 C at tt and 4.5 C at ff, corrected. The change's 1.52 C holds only at ff from about 55 C up.
+     - ``op_resolution_low`` stays on the pending list with its best figure from the extracted cell. A window long enough for ff and -55 C would break the 150 pJ energy bound at 0.9 V.
+     - OP sensor study, ``op_resolution_low`` and ``op_resolution_low_mc`` on the extracted cell. Project row ``op_resolution_low`` (``build:bench:op_sweep``), pending.
+   * - 4
+     - medium
+     - At 0.9 V the stand-in moves 0.23 to 0.46 % per mV, which reads as 4 to 46 C per mV corrected, against 3 to 7 C per mV in the plan.
+     - The datasheet states the supply stability per corner from the extracted cell.
+     - A step of VOP by 0.1 mV at one temperature, with the count change at most one, at every corner, and the datasheet (``build:view:datasheet``), not built yet.
+   * - 5
+     - low
+     - No row judged the OP ring-pin energy at 0.9 V, whose worst case is ff and 125 C.
+     - Project row ``op_energy_low``, the ``op_energy`` bench at 0.9 V over T_EN_LOW at every corner.
+     - ``signoff run``, row ``op_energy_low``. A whole 11 us run at ff and 125 C outside CI, not run yet.
+   * - 6
+     - low
+     - The 13-bit bound holds, about 3400 counts at 0.9 V and 11 us, but no case checks a window applied at the wrong setting, 6500 counts at 1.2 V.
+     - None needed for the bound.
+     - Counter model case with window and setting swapped (``build:model:counter``), not built yet.
+   * - 7
+     - low
+     - The first prescaler stage was checked at ff, -55 C, 1.2 V only. By a proxy ring of its gates its margin over the OP ring falls from about 2.3 to about 2.05 at ss, -55 C, 0.9 V.
+     - The ``prescaler_op`` bench checks the stage at 1.2 times the fastest extracted sample at ff_cold.
+     - ``signoff run``, rows ``prescaler_clock_ratio`` and ``prescaler_count_error``. Short counts at ss, -55 C and ff, 125 C at 0.9 V (``build:bench:hold``), not built yet.
+   * - 8
+     - low
+     - An 11 us window halves the sample rate at 0.9 V, lengthens the span in which a setting change voids a sample, and must hold the supply steady for longer.
+     - Sensor design, sections Sample sequence and Enable windows, give the new windows and read delays. The hold bench reads the count 9 us after Enable falls, the 8.0 us between the windows and 1 us.
+     - ``hold`` bench rows ``hold_count_error`` and ``hold_gap``. Counter model, Verilog and datasheet (``build:model:counter``, ``build:view:verilog``, ``build:view:datasheet``), not built yet.
+
+The reader found these sound. At 1.2 V and 3.3 us the resolution is about 1.59 C per count nominal and 1.7 C at the mean less three sigma of the tempco. The ring-pin energy is about 130 pJ at 1.2 V and 129 pJ at 0.9 V, and about 134 pJ for the fastest sample at 1.2 V. It did not check the extracted cell, the enable buffer, latch and tap buffer, the real prescaler, the hold on the counter-input node at ff and 125 C, 5 C steps, the sf and fs corners, mismatch at ss and 0.9 V, the step test and reversal rows, the KTD ring or the level shifters.

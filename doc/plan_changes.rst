@@ -95,6 +95,19 @@ The extracted KTD sensor draws 172.5 pJ on its ring pin at ff and -55 C over the
 
 The change was reviewed before it was built (Design review, section Review of the KTD window of its own), and its fixes are written into the points above and into the document Sensor design.
 
+OP ring after extraction
+------------------------
+
+The OP ring of the section OP ring and Enable window was laid out inside the OP sensor and extracted with wiring resistance and capacitance. The extracted sensor runs at 0.60 to 0.65 of its schematic frequency, the ring alone at 0.76 to 0.79, and the wiring moves the tempco towards RD by about 0.02 %/C at both settings. At ss, 1.2 V, 120 to 125 C the tempco fell from -0.0550 %/C to -0.0325 %/C, so op_tempco fails on the extracted cell (Verification record, section OP sensor). A schematic ring with a grounded capacitor on each node moves the same way, from -0.0565 %/C with none to -0.0395 %/C with 4 fF per node, so the load on the ring's nodes, and not the extraction tool, makes the shift. Wider devices would dilute the wiring, but the ring-pin energy grows with the devices' current and already reaches 140.7 pJ at ff and -55 C.
+
+The ring is re-centred towards ND with a longer PMOS, and the windows follow.
+
+- Every PMOS of the OP ring, and of the six delay stages that copy the ring's stage, has L 0.21 um in place of 0.16 um. The OP ring study records the four lengths tried on the extracted sensor (section Re-centring after extraction).
+- T_EN_HIGH is 3.3 us in place of 3.0 us, which brings the 1.2 V resolution at ss and 125 C to about 1.6 C per count and the ring-pin energy at ff and -55 C to about 130 pJ.
+- T_EN_LOW is 11.0 us in place of 5.0 us. The RD tempco at 0.9 V falls to about +0.02 %/C at ff, and resolution at that setting needs the longer window. The ring-pin energy at 0.9 V over 11 us is about 129 pJ, and the largest count about 3600.
+- T_EN_KTD stays 3.0 us at both settings, so the KTD Enable falls 8.0 us before the OP Enable at the 0.9 V setting, and the KTD count is held that long before the read.
+- The first prescaler stage, the last two inverters of the tap buffer, the counter-input gate and the reset and hold devices on its output are drawn at Wn/Wp 0.6/1.0 um beside the first stage. With minimum gates the extracted sensor miscounted with its ring clocked at 945 MHz at ff and -55 C, because a minimum transmission gate drove the long wire to the prescaler.
+
 Review
 ------
 

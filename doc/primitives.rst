@@ -21,17 +21,21 @@ Each generator accepts the sizes and names below and refuses any other with a ``
      - 1 to 4, where the primitive has fingers
    * - Devices in a row
      - 1 to 8
+   * - PMOS length against NMOS length
+     - equal, except in the stacked stages, which take Ln <= Lp
    * - Inverters in a ring
      - an even whole number, 2 or more
+   * - Stages in a stacked ring
+     - an odd whole number, 3 or more
    * - Cell, port and net names
      - ASCII letters, digits and underscores, starting with a letter or underscore
 
-A width or length off the 10 nm grid is refused because the PCells then draw a finger with no contacts. A boolean, a string or a float is refused as a size, a finger count or an inverter count. A device that the library passed to a generator does not hold is refused with its name, since ``build_library`` must be given every size first. A name of any other form is refused because GDS, LVS and SPICE do not all read it alike. ``Cell`` applies the same rule to every cell and port it makes.
+A width or length off the 10 nm grid is refused because the PCells then draw a finger with no contacts. A stacked stage with a PMOS shorter than its NMOS is refused with both lengths, because the gate line between the devices is as wide as the NMOS gate and would end below the PMOS drain, which is not drawn or signed off. A boolean, a string or a float is refused as a size, a finger count, an inverter count or a stage count. A device that the library passed to a generator does not hold is refused with its name, since ``build_library`` must be given every size first. A name of any other form is refused because GDS, LVS and SPICE do not all read it alike. ``Cell`` applies the same rule to every cell and port it makes.
 
 Ring stages and ring
 --------------------
 
-``ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING")`` draws a NAND2 with Enable followed by the inverters, each stage a column with the NMOS over a substrate tap row and the PMOS under a well tap row. The forward chain runs on Metal1 at the gate contacts and the loop returns on Metal2 along the ground rail. A drop from the node two stages before OUT would cross the loop back, so that node rises through a Via1 and a Via2 on its output strap and runs on Metal3 over the ring to its right edge. On an inverter's strap a Metal2 bar up the strap meets the Mn.d area rule. ``supply`` names the VRING port. It is refused where it is ENABLE, OUT, LEAD or VSS in any case of letters, since SPICE reads names without case. The cell states its loop's stage count and the sizes of its devices, which the component sensor reads.
+``ring(name, device_library, wn_nm, wp_nm, l_nm, inverters, supply="VRING")`` draws a NAND2 with Enable followed by the inverters, each stage a column with the NMOS over a substrate tap row and the PMOS under a well tap row. The forward chain runs on Metal1 at the gate contacts and the loop returns on Metal2 along the ground rail. A drop from the node two stages before OUT would cross the loop back, so that node rises through a Via1 and a Via2 on its output strap and runs on Metal3 over the ring to its right edge. On an inverter's strap a Metal2 bar up the strap meets the Mn.d area rule. ``supply`` names the VRING port. It is refused where it is ENABLE, OUT, LEAD or VSS in any case of letters, since SPICE reads names without case. The cell states its loop's stage count, the sizes of its devices (Wn, Wp and L) and the kind of its stages (``inverter``), which the component sensor reads.
 
 .. list-table::
    :header-rows: 1
@@ -55,16 +59,79 @@ Ring stages and ring
      - Metal1
      - ground and substrate tap
 
-A short gate cannot hold its contact within Cnt.d, so the gate contact sits on a poly head and moves towards the source until its Metal1 pad keeps M1.b from the drain strap. Where one device is narrower than 300 nm and the other is not, the PCells put the two gates 30 nm apart, and the column offsets both devices so that each stays inside the column.
+A short gate cannot hold its contact within Cnt.d, so the gate contact sits on a poly head and moves towards the source until its Metal1 pad keeps M1.b from the drain strap. Where one device is narrower than 300 nm and the other is not, the PCells put the two gates 30 nm apart, and the column offsets both devices so that each stays inside the column. The column puts the left edges of both gates on one line, and the gate line between the devices is as wide as the NMOS gate.
+
+Stacked ring
+~~~~~~~~~~~~
+
+``stacked_ring(name, device_library, wn_nm, wp_nm, ln_nm, lp_nm, stages=5, supply="VRING")`` draws the stacked enable stage followed by ``stages`` - 1 stacked inverters (section Gate stages), the enable stage in three columns and each inverter in two. Tap rows, well, forward chain, loop back, LEAD exit and ``supply`` are as in ``ring``, so ``block_row`` takes either ring. The loop lands at the source end of the enable stage's A pad. The via that starts the loop back on the last output strap reaches up to the gate wire, since on a short NMOS its pad would otherwise leave a notch narrower than M1.b below it. The cell states its stage count, the sizes Wn, Wp, Ln and Lp and the stage kind ``stacked_inverter``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ENABLE
+     - Metal1
+     - enable stage input EN
+   * - OUT
+     - Metal1
+     - last stacked inverter's output, which also closes the loop
+   * - LEAD
+     - Metal1
+     - the output two stages before OUT, the enable stage's in a ring of three stages, leaving on Metal3 at the ring's right edge
+   * - VRING
+     - Metal1
+     - ring supply and n-well tap
+   * - VSS
+     - Metal1
+     - ground and substrate tap
+
+``maads.build`` draws ``ring_op`` with Wn 230 nm, Wp 350 nm, Ln 130 nm, Lp 160 nm and five stages.
 
 Gate stages
 -----------
 
-The sensor's gates are drawn on the column of the ring stages. Each input is a column with its NMOS over the substrate tap row, its PMOS under the well tap row and one gate poly between them with a single contact, and a stage's wiring stays on Metal1 wherever the column leaves room. Every stage takes ``(name, geometry, nmos_cell, pmos_cell)``, where ``geometry`` is ``StageGeometry.of`` the two devices, and draws no tap rows, which the gate row adds (section Gate row and router). ``inverter_stage`` and ``nand2_stage`` are the ring's stages.
+The sensor's gates are drawn on the column of the ring stages. Each input is a column with its NMOS over the substrate tap row, its PMOS under the well tap row and one gate poly between them with a single contact, and a stage's wiring stays on Metal1 wherever the column leaves room. Every stage takes ``(name, geometry, nmos_cell, pmos_cell)``, where ``geometry`` is ``StageGeometry.of`` the two devices, and draws no tap rows, which the gate row adds (section Gate row and router). ``inverter_stage`` and ``nand2_stage`` are the ring's stages, and ``stacked_enable_stage`` and ``stacked_inverter_stage`` those of the stacked ring.
 
 A gate pad that stands alone is widened along the gate wire towards the source to the Metal1 area rule M1.d. In the ring the forward chain already covers that part of each inverter's pad, so the ring's shapes are unchanged.
 
 Every pin is a Metal1 port with a landing, the point where the router starts a Metal2 drop: the middle of a gate pad, a via on an output strap at the gate wire, or Metal2 that the stage draws there for its own output. The landings of a stage lie at least 410 nm apart (Mn.a with Mn.b). Below the gate wire a stage has Metal2 only on its output, where that output's drop starts.
+
+Stacked inverter
+~~~~~~~~~~~~~~~~
+
+``stacked_inverter_stage`` draws two columns with A on both gates, the two gate pads joined by a Metal1 bar along the gate wire. The NMOS of column 0 runs from the ground rail to the series node and that of column 1 from the series node to the output, and the PMOS pair runs likewise from the supply rail. The output strap stands at the right of column 1, as an inverter's. The series joins keep M1.e from the gate bar, which runs beside them for more than 1 um at wide pitches.
+
+With a PMOS longer than the NMOS the two drains of column 1 stand apart. The strap then runs up the NMOS drain to the gate wire, along the gate wire to the PMOS drain and up that drain, and keeps off the PMOS gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+   * - A
+     - gate bar of both columns
+   * - Y
+     - output strap
+
+Stacked enable stage
+~~~~~~~~~~~~~~~~~~~~
+
+``stacked_enable_stage`` draws the first stage of the stacked ring in three columns. Column 0 holds EN, with its NMOS from the ground rail to the NMOS series node and its PMOS from the supply rail to the output. Column 1 holds A, with its NMOS from the series node to the output strap and its PMOS from the output to the PMOS series node. Metal2 joins the PMOS drains between these columns to a via at the top of the strap, as in the NAND2. Column 2 holds only the PMOS from the PMOS series node to the supply rail. Its gate has no contact or Metal1 pad and joins the gate of column 1 through a poly bridge at the contact head, under the output strap, so that the ring's forward chain passes over column 2 on Metal1 at the gate wire. Where a PMOS gate longer than the gate line ends less than Gat.b above the bridge, the bridge reaches up to it. The output strap runs as in the stacked inverter, up to the gate wire only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Net
+   * - A
+     - input, gates of columns 1 and 2
+   * - EN
+     - gate of column 0, the stage drives while EN is high
+   * - Y
+     - output strap, landing on the Metal2 at the strap via
 
 NOR2
 ~~~~
@@ -152,7 +219,7 @@ Single NMOS
 Gate row and router
 -------------------
 
-``gate_row(name, device_library, wn_nm, wp_nm, l_nm, instances, supply="VDD", ground="VSS", ports=(), exits=())`` draws a row of gates from a gate-level description. ``instances`` lists ``(instance, kind, {pin: net})``, with every pin of the kind connected. The row places the gates from left to right one column pitch apart, over one substrate tap row on ``ground`` and under one well tap row on ``supply``, with one n-well along the row. A pin on a rail net is refused, since the row routes no rail. ``ports`` labels nets on their rail or on the first pin of the net. The result holds the cell, its width, the rails, one pin of each net, the exits, the lowest and highest drawn y and the n-well.
+``gate_row(name, device_library, wn_nm, wp_nm, l_nm, instances, supply="VDD", ground="VSS", ports=(), exits=(), lp_nm=None)`` draws a row of gates from a gate-level description. ``instances`` lists ``(instance, kind, {pin: net})``, with every pin of the kind connected. The row places the gates from left to right one column pitch apart, over one substrate tap row on ``ground`` and under one well tap row on ``supply``, with one n-well along the row. A pin on a rail net is refused, since the row routes no rail. ``ports`` labels nets on their rail or on the first pin of the net. The result holds the cell, its width, the rails, one pin of each net, the exits, the lowest and highest drawn y and the n-well. ``lp_nm`` gives the PMOS length where it is not ``l_nm``. Only a row of stacked inverters takes it, with Ln <= Lp, and a row that holds any other kind is refused with the kind and both lengths.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +260,10 @@ Gate row and router
      - ``nmos_stage`` with ``tied=True``
      - 1
      - D
+   * - ``stacked_inverter``
+     - ``stacked_inverter_stage``
+     - 2
+     - A, Y
 
 The router wires every net with two pins or more, and every net in ``exits``. Each pin gets a vertical Metal2 drop from its landing down to the net's horizontal Metal3 track, with a Via1 at a landing that has no Metal2 and a Via2 at the track. The tracks lie below every landing of the row, the first 430 nm below the lowest landing and each further one 410 nm lower, and nets take them by left-edge assignment, so that two nets share a track only where their pieces keep Mn.b apart. An exit's track runs on to the row's right edge, where the caller carries it further.
 
@@ -322,7 +393,13 @@ Test cells
    * - static toggle stage
      - 8
      - Wn, Wp 150 and 1000 nm, L 130 and 1000 nm
+   * - stacked inverter
+     - 12
+     - Wn, Wp 150 and 1000 nm, Ln and Lp 130 and 130, 130 and 1000, and 1000 and 1000 nm
+   * - stacked ring
+     - 12
+     - the sizes of the stacked inverters, three stages
 
 Each gate cell is a gate row of one gate with every pin on a port of its own name and the rails VDD and VSS. The toggle cell is a gate row of the sensor's toggle stage (document Sensor design, section Prescaler), eight gates in 16 columns with their nets routed. A single NMOS cell keeps VDD, its well tap, as a port although no device sits in the well.
 
-A ring drawn alone holds no device, and sign-off's LVS refuses a schematic with no device, so each kind of ring is signed off round a device row or a transmission gate. The schematics list each dummy with all four terminals on its rail. ``ring_ktd`` keeps its hand-written schematic in ``netlist/``.
+A ring drawn alone holds no device, and sign-off's LVS refuses a schematic with no device, so each kind of ring is signed off round a device row or a transmission gate. The schematics list each dummy with all four terminals on its rail. ``ring_ktd`` and ``ring_op`` keep their hand-written schematics in ``netlist/``.

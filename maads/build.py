@@ -4,11 +4,11 @@ from pathlib import Path
 
 import gdstk
 
-from maads.blocks.ring import ring, ring_devices
+from maads.blocks.ring import ring, ring_devices, stacked_ring, stacked_ring_devices
 from maads.blocks.sensor import TOGGLE, TOGGLE_PORTS, sensor, sensor_devices
 from maads.devices import build_library
 from maads.primitives.device_row import device_row, device_row_devices
-from maads.primitives.gate_row import PINS, gate_devices, gate_row
+from maads.primitives.gate_row import PINS, gate_devices, gate_row, stacked_devices
 from maads.primitives.guard_ring import guarded
 from maads.primitives.transmission_gate import transmission_gate, transmission_gate_devices
 
@@ -18,9 +18,15 @@ RINGS = {
     "ring_ktd": {"wn_nm": 150, "wp_nm": 300, "l_nm": 500, "inverters": 6},
 }
 
-# each component sensor and its ring
+STACKED_RINGS = {
+    "ring_op": {"wn_nm": 230, "wp_nm": 350, "ln_nm": 130, "lp_nm": 210, "stages": 5},
+}
+
+# each component sensor: its ring, the ring port it taps, the inverters of its tap buffer and the size of the
+# first prescaler stage where it differs from the other gates
 SENSORS = {
-    "sensor_ktd": "ring_ktd",
+    "sensor_ktd": ("ring_ktd", "OUT", 3, None),
+    "sensor_op": ("ring_op", "LEAD", 5, (600, 1000, 130)),
 }
 
 
@@ -69,6 +75,16 @@ def draw_gate(kind):
     return draw
 
 
+def draw_stacked_inverter(entry, library):
+    pins = {pin: pin for pin in PINS["stacked_inverter"]}
+    return gate_row(entry["name"], library, entry["wn"], entry["wp"], entry["ln"], [("X", "stacked_inverter", pins)],
+                    ports=list(PINS["stacked_inverter"]) + ["VDD", "VSS"], lp_nm=entry["lp"]).cell
+
+
+def draw_stacked_ring(entry, library):
+    return stacked_ring(entry["name"], library, entry["wn"], entry["wp"], entry["ln"], entry["lp"], entry["stages"])
+
+
 def draw_toggle(entry, library):
     return gate_row(entry["name"], library, entry["wn"], entry["wp"], entry["l"], TOGGLE,
                     ports=list(TOGGLE_PORTS) + ["VDD", "VSS"]).cell
@@ -95,6 +111,8 @@ KINDS = {
     "single_nmos": (gate_sizes, draw_gate("nmos")),
     "single_nmos_tied": (gate_sizes, draw_gate("nmos_tied")),
     "toggle": (gate_sizes, draw_toggle),
+    "stacked_inverter": (lambda e: stacked_devices(e["wn"], e["wp"], e["ln"], e["lp"]), draw_stacked_inverter),
+    "stacked_ring": (lambda e: stacked_ring_devices(e["wn"], e["wp"], e["ln"], e["lp"]), draw_stacked_ring),
 }
 
 
@@ -119,16 +137,25 @@ def main(argv=None):
         print("\n".join(entry["name"] for kind, entry in cells if kind.startswith("guarded_")))
         return
     devices = [d for sizes in RINGS.values() for d in ring_devices(sizes["wn_nm"], sizes["wp_nm"], sizes["l_nm"])]
+    devices += [d for sizes in STACKED_RINGS.values()
+                for d in stacked_ring_devices(sizes["wn_nm"], sizes["wp_nm"], sizes["ln_nm"], sizes["lp_nm"])]
     devices += sensor_devices()
+    devices += [device for *_, sizes in SENSORS.values() if sizes for device in gate_devices(*sizes)]
     for kind, entry in cells:
         devices += KINDS[kind][0](entry)
     library = load_devices(build_library(devices, args.out / "devices" / "devices.gds"))
 
     for name, sizes in RINGS.items():
         write_cell(ring(name, library, **sizes), args.out / "gds" / f"{name}.gds")
-    for name, ring_name in SENSORS.items():
-        ring_cell = ring(ring_name, library, **RINGS[ring_name])
-        write_cell(sensor(name, library, ring_cell), args.out / "gds" / f"{name}.gds")
+    for name, sizes in STACKED_RINGS.items():
+        write_cell(stacked_ring(name, library, **sizes), args.out / "gds" / f"{name}.gds")
+    for name, (ring_name, tap, tap_inverters, first_stage) in SENSORS.items():
+        if ring_name in RINGS:
+            ring_cell = ring(ring_name, library, **RINGS[ring_name])
+        else:
+            ring_cell = stacked_ring(ring_name, library, **STACKED_RINGS[ring_name])
+        cell = sensor(name, library, ring_cell, tap=tap, tap_inverters=tap_inverters, first_stage=first_stage)
+        write_cell(cell, args.out / "gds" / f"{name}.gds")
     for kind, entry in cells:
         write_cell(KINDS[kind][1](entry, library), args.out / "gds" / f"{entry['name']}.gds")
 

@@ -22,7 +22,8 @@ PHASE_WINDOW = 20
 PHASE_CORNERS = ("ff_hot",)
 CYCLE_WINDOW = 30
 READ_SHORT = 30
-READ_LONG = 3000
+# The KTD Enable falls 8 us before the OP Enable at the 0.9 V setting, and the counts are read up to 1 us later.
+READ_LONG = 9000
 EDGE = 0.05
 
 # The latches make the operating point fail at some corners, so the supplies ramp up from 0 V with uic and the
@@ -32,6 +33,10 @@ EDGE = 0.05
 # of up to 10 ns. The counts and margins agree with runs at trtol=1 and at a 1 ns step limit, which take two to
 # three times as long.
 OPTIONS = ".option reltol=1e-4"
+
+# The trapezoidal rule stopped with "timestep too small" on a prescaler latch of the extracted OP sensor while the
+# supplies ramped up, so its decks take Gear integration, which is slower.
+METHODS = ("trap", "gear")
 
 
 class HoldError(ValueError):
@@ -80,17 +85,20 @@ def reads(samples):
     return found
 
 
-def deck(case, corner, header, netlist, cell, samples, vdd):
+def deck(case, corner, header, netlist, cell, samples, vdd, ring_vdd=None, method="trap"):
+    if method not in METHODS:
+        raise HoldError(f"integration method {method!r} is not one of {METHODS}")
     clear, enable = stimulus(samples, vdd)
+    ring = f"{POWER_UP}n {vdd}" if ring_vdd is None else f"{POWER_UP}n {vdd} {2 * POWER_UP}n {ring_vdd}"
     stop = samples[-1].read_at + 1
     measures = "\n".join(f".meas tran {name} find v(q{name[1]}) at={time:.4f}n" for name, time in reads(samples).items())
     probes = " ".join(f"v({probe})" for probe in PROBES)
     return f"""hold {case} at {corner}
 .include {header}
 .include {netlist}
-{OPTIONS}
+{OPTIONS} method={method}
 xdut enable clear reset q0 q1 q2 q3 vring vcount 0 {cell}
-vring vring 0 pwl(0 0 {POWER_UP}n {vdd})
+vring vring 0 pwl(0 0 {ring})
 vcount vcount 0 pwl(0 0 {POWER_UP}n {vdd})
 vreset reset 0 0
 vclear clear 0 pwl({clear})
@@ -257,12 +265,12 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def simulate(plan, setting, cell, vdd, workers):
+def simulate(plan, setting, cell, vdd, workers, ring_vdd=None, method="trap"):
     jobs = []
     folder = Path(setting["SIGNOFF_DIR"])
     for case, samples in plan.items():
         text = deck(case, setting["SIGNOFF_CORNER"], setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"], cell,
-                    samples, vdd)
+                    samples, vdd, ring_vdd, method)
         expect = tuple(reads(samples))
         jobs.append(Job(folder / case, text, expect))
     results = run_all(jobs, workers)
@@ -275,21 +283,31 @@ def main(argv=None):
     parser.add_argument("--stages", type=int, default=7, help="stages in the ring's loop")
     parser.add_argument("--phase-corners", nargs="+", default=list(PHASE_CORNERS), metavar="CORNER",
                         help="corners that step the end of Enable across one period")
+    parser.add_argument("--ring-supply", type=float, metavar="VOLTS",
+                        help="ring pin level in place of the corner's supply, so that the ring clocks the counter pin "
+                             "faster than it can run at that supply")
+    parser.add_argument("--method", choices=METHODS, default="trap", help="integration method of the decks")
+    parser.add_argument("--reference-mhz", type=float, metavar="MHZ",
+                        help="frequency that the ring's is compared with, printed as clock_ratio")
     add_workers_option(parser)
     args = parser.parse_args(argv)
 
     try:
+        for name, value in (("ring supply", args.ring_supply), ("reference frequency", args.reference_mhz)):
+            if value is not None and not value > 0:
+                raise HoldError(f"{name} {value} is not positive")
         setting = environment()
         vdd = float(setting["SIGNOFF_VDD"])
         corner = setting["SIGNOFF_CORNER"]
 
         # the margins run gives the period that the phases step across
-        first = simulate(cases(corner), setting, args.cell, vdd, args.workers)
+        first = simulate(cases(corner), setting, args.cell, vdd, args.workers, args.ring_supply, args.method)
         base = judge(first["margins"].values, read_waves(first["margins"].folder / WAVES),
                      cases(corner)["margins"], vdd, args.stages)[0]
         every = cases(corner, base["period"] * 1e9, args.stages, args.phase_corners)
         plan = {case: samples for case, samples in every.items() if case not in first}
-        results = dict(first, **simulate(plan, setting, args.cell, vdd, args.workers)) if plan else first
+        rest = simulate(plan, setting, args.cell, vdd, args.workers, args.ring_supply, args.method) if plan else {}
+        results = dict(first, **rest)
 
         figures = {case: judge(results[case].values, read_waves(results[case].folder / WAVES), samples, vdd,
                                args.stages)
@@ -301,6 +319,8 @@ def main(argv=None):
     found = [figure for runs in figures.values() for figure in runs]
     print(f"period_ns = {base['period'] * 1e9:.4f}")
     print(f"stage_delay_ps = {base['stage_delay'] * 1e12:.3f}")
+    if args.reference_mhz is not None:
+        print(f"clock_ratio = {1e-6 / base['period'] / args.reference_mhz:.4f}")
     print(f"open_margin_stages = {min(f['open_margin'] for f in found):.3f}")
     print(f"close_margin_stages = {min(f['close_margin'] for f in found):.3f}")
     print(f"count_error = {max(f['count_error'] for f in found)}")

@@ -2,11 +2,11 @@ import argparse
 import tomllib
 from pathlib import Path
 
-from maads.blocks.ring import check_inverters, ring_devices
+from maads.blocks.ring import check_inverters, check_stages, ring_devices, stacked_ring_devices
 from maads.devices import MODELS
 from maads.draw import check_name
 from maads.primitives.device_row import check_count, device_row_devices
-from maads.primitives.gate_row import gate_devices
+from maads.primitives.gate_row import gate_devices, stacked_devices
 from maads.primitives.transmission_gate import transmission_gate_devices
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,6 +50,26 @@ def ring(entry):
     for index, (node_in, node_out) in enumerate(zip(nodes, nodes[1:]), start=2):
         lines.append(device(f"P{index}", "pmos", node_out, node_in, "VRING", "VRING", wp, l))
         lines.append(device(f"N{index}", "nmos", node_out, node_in, "VSS", "VSS", wn, l))
+    return "ENABLE OUT LEAD VRING VSS", lines
+
+
+# the enable stage, then stacked inverters, with the node two stages before OUT brought out as LEAD
+def stacked_ring(entry):
+    nmos, pmos = checked(entry, stacked_ring_devices, "wn", "wp", "ln", "lp")
+    checked(entry, check_stages, "stages")
+    wn, wp, ln, lp, stages = nmos.w_nm, pmos.w_nm, nmos.l_nm, pmos.l_nm, entry["stages"]
+    nodes = [f"n{index}" for index in range(1, stages)] + ["OUT"]
+    nodes[-3] = "LEAD"
+    lines = [
+        device("N1A", "nmos", nodes[0], "OUT", "x1", "VSS", wn, ln),
+        device("N1B", "nmos", "x1", "ENABLE", "VSS", "VSS", wn, ln),
+        device("P1A", "pmos", nodes[0], "OUT", "y1", "VRING", wp, lp),
+        device("P1B", "pmos", "y1", "OUT", "VRING", "VRING", wp, lp),
+        device("P1E", "pmos", nodes[0], "ENABLE", "VRING", "VRING", wp, lp),
+    ]
+    for index, (node_in, node_out) in enumerate(zip(nodes, nodes[1:]), start=2):
+        lines += stacked_inverter_devices(index, node_in, node_out, (wn, wp, ln, lp), (f"x{index}", f"y{index}"),
+                                          "VRING")
     return "ENABLE OUT LEAD VRING VSS", lines
 
 
@@ -150,6 +170,22 @@ def transmission_pair_devices(prefix, a, b, en, enb, sizes):
             device(f"{prefix}P", "pmos", a, enb, b, "VDD", wp, l)]
 
 
+# two series devices of each kind on A, the one next to Y first, with the series nodes named by the caller
+def stacked_inverter_devices(number, a, y, sizes, series, supply="VDD"):
+    wn, wp, ln, lp = sizes
+    n_node, p_node = series
+    return [device(f"N{number}A", "nmos", y, a, n_node, "VSS", wn, ln),
+            device(f"N{number}B", "nmos", n_node, a, "VSS", "VSS", wn, ln),
+            device(f"P{number}A", "pmos", y, a, p_node, supply, wp, lp),
+            device(f"P{number}B", "pmos", p_node, a, supply, supply, wp, lp)]
+
+
+def stacked_inverter(entry):
+    nmos, pmos = checked(entry, stacked_devices, "wn", "wp", "ln", "lp")
+    sizes = nmos.w_nm, pmos.w_nm, nmos.l_nm, pmos.l_nm
+    return "A Y VDD VSS", stacked_inverter_devices("", "A", "Y", sizes, ("na", "pa"))
+
+
 def nor2(entry):
     return "A B Y VDD VSS", nor2_devices("", "A", "B", "Y", gate_sizes(entry))
 
@@ -204,6 +240,8 @@ KINDS = {
     "single_nmos": single_nmos,
     "single_nmos_tied": single_nmos_tied,
     "toggle": toggle,
+    "stacked_inverter": stacked_inverter,
+    "stacked_ring": stacked_ring,
 }
 
 

@@ -139,6 +139,55 @@ def test_row_outside_the_size_range_refused(library, sizes):
         gate_row("row", library, *sizes, lone("inverter"))
 
 
+# a PMOS length of its own
+
+@pytest.fixture(scope="module")
+def stacked_library(tmp_path_factory):
+    devices = gate_devices(150, 300, 130, 160) + gate_devices(1000, 150, 130, 1000)
+    path = build_library(devices, tmp_path_factory.mktemp("stacked_devices") / "devices.gds")
+    return {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+
+
+@pytest.mark.parametrize("sizes", [(150, 300, 130, 160), (1000, 150, 130, 1000)])
+def test_stacked_inverter_row_takes_a_longer_pmos(stacked_library, sizes):
+    *row_sizes, lp = sizes
+    row = gate_row("row", stacked_library, *row_sizes, lone("stacked_inverter"), ports=("A", "Y", "VDD", "VSS"),
+                   lp_nm=lp)
+    assert set(row.cell.ports) == {"A", "Y", "VDD", "VSS"}
+    assert set(row.pins) == {"A", "Y"}
+
+
+def test_stacked_inverter_row_routes_like_any_gate(stacked_library):
+    instances = [("X", "stacked_inverter", {"A": "a", "Y": "b"}), ("Z", "stacked_inverter", {"A": "b", "Y": "c"})]
+    row = gate_row("row", stacked_library, 150, 300, 130, instances, lp_nm=160)
+    nmos, pmos = (stacked_library[device.name] for device in gate_devices(150, 300, 130, 160))
+    assert row.width == 3 * StageGeometry.of(nmos, pmos).pitch + StageGeometry.of(nmos, pmos).width
+    assert len(rects_on(row.cell.gds, layers.drawing("Metal3"))) == 1
+
+
+@pytest.mark.parametrize("kind", sorted(set(GATES) - {"stacked_inverter"}))
+def test_row_with_a_pmos_length_of_its_own_refused_for_a_one_length_kind(kind):
+    with pytest.raises(ValueError, match=re.escape(f"instance X is a {kind}, which takes one length, and the row's "
+                                                   f"PMOS length 160 nm is not its NMOS length 130 nm")):
+        gate_row("row", {}, 150, 300, 130, lone(kind), lp_nm=160)
+
+
+def test_row_with_a_pmos_length_of_the_nmos_drawn_for_every_kind(library):
+    for kind in sorted(GATES):
+        gate_row("row", library, *SIZES[0], lone(kind), lp_nm=SIZES[0][2])
+
+
+def test_stacked_inverter_with_shorter_pmos_refused():
+    with pytest.raises(ValueError, match="PMOS length 130 nm is shorter than NMOS length 160 nm"):
+        gate_row("row", {}, 150, 300, 160, lone("stacked_inverter"), lp_nm=130)
+
+
+@pytest.mark.parametrize("lp", [True, "160", 160.0, 165, 1010])
+def test_row_with_garbled_pmos_length_refused(library, lp):
+    with pytest.raises(ValueError, match="pmos"):
+        gate_row("row", library, *SIZES[0], lone("stacked_inverter"), lp_nm=lp)
+
+
 # a block in a row
 
 RING_RAILS = {"VSS": "VSS", "VRING": "VRING"}

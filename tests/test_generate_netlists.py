@@ -220,3 +220,60 @@ def test_toggle_inner_nodes_named_after_their_gate():
     lines = devices(generate.schematics({"toggle": [GATE]})["gate_test"])
     inner = {node for line in lines for node in line[1:5] if "_" in node}
     assert inner == {"MNAND_na", "MKEEP_pa", "MKEEP_na", "SNOR_pa", "SKEEP_pa", "SKEEP_na"}
+
+
+# stacked stages
+
+STACKED = {"name": "stacked_test", "wn": 230, "wp": 350, "ln": 130, "lp": 160}
+STACKED_RING = dict(STACKED, stages=5)
+
+
+def test_stacked_ring_of_five_is_the_op_ring():
+    generated = devices(generate.schematics({"stacked_ring": [STACKED_RING]})["stacked_test"])
+    written = devices((ROOT / "netlist" / "ring_op.spice").read_text())
+    assert sorted(generated) == sorted(written)
+
+
+@pytest.mark.parametrize("stages, driver", [(3, "XP1E"), (5, "XP3A"), (7, "XP5A")])
+def test_stacked_ring_brings_out_the_node_two_stages_before_out(stages, driver):
+    lines = devices(generate.schematics({"stacked_ring": [dict(STACKED_RING, stages=stages)]})["stacked_test"])
+    assert driver in {line[0] for line in lines if line[1] == "LEAD"}
+    assert len(lines) == 5 + 4 * (stages - 1)
+
+
+def test_stacked_inverter_stacks_both_pairs_on_a():
+    text = generate.schematics({"stacked_inverter": [STACKED]})["stacked_test"]
+    assert ".subckt stacked_test A Y VDD VSS\n" in text
+    lines = devices(text)
+    assert [line[1:5] for line in lines] == [["Y", "A", "na", "VSS"], ["na", "A", "VSS", "VSS"],
+                                             ["Y", "A", "pa", "VDD"], ["pa", "A", "VDD", "VDD"]]
+    assert all("l=0.13u" in line for line in lines[:2]) and all("l=0.16u" in line for line in lines[2:])
+
+
+@pytest.mark.parametrize("kind", ["stacked_inverter", "stacked_ring"])
+@pytest.mark.parametrize("key, value, reason", [
+    ("lp", 140, "PMOS length 140 nm is shorter than NMOS length 150 nm, and a stacked stage takes Ln <= Lp only"),
+    ("ln", 170, "PMOS length 160 nm is shorter than NMOS length 170 nm, and a stacked stage takes Ln <= Lp only"),
+    ("lp", 120, "pmos 350/120 nm is below the kit's 150/130 nm minimum"),
+    ("lp", 1010, "pmos 350/1010 nm is above the library's 1000/1000 nm maximum"),
+    ("lp", True, "pmos length True nm is not a positive whole number of nm"),
+    ("ln", "130", "nmos length '130' nm is not a positive whole number of nm"),
+    ("wn", 235, "nmos width 235 nm is not a multiple of 10 nm"),
+    ("lp", None, "pmos length None nm is not a positive whole number of nm"),
+])
+def test_stacked_size_past_the_layout_range_refused(kind, key, value, reason):
+    # an NMOS length of 150 nm leaves room for a shorter PMOS inside the kit's range
+    entry = dict(STACKED_RING if kind == "stacked_ring" else STACKED, ln=150)
+    entry[key] = value
+    with pytest.raises(ValueError) as refused:
+        generate.schematics({kind: [entry]})
+    assert str(refused.value).startswith("test cell 'stacked_test', ")
+    assert str(refused.value).endswith(reason)
+
+
+@pytest.mark.parametrize("stages, reason", [(4, "odd number of stages, 3 or more, not 4"),
+                                            (1, "odd number of stages, 3 or more, not 1"),
+                                            (5.0, "stage count 5.0 is not a whole number")])
+def test_stacked_ring_stage_count_refused(stages, reason):
+    with pytest.raises(ValueError, match=re.escape(reason)):
+        generate.schematics({"stacked_ring": [dict(STACKED_RING, stages=stages)]})

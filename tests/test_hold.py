@@ -240,3 +240,34 @@ def test_the_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert hold.main(["--workers", "1"]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+# ring pin raised for the prescaler run, and the integration method
+
+def deck_text(**options):
+    return hold.deck("margins", "ff_cold", "header.spice", "cells.spice", "sensor_op", [SAMPLE], VDD, **options)
+
+
+def test_ring_pin_follows_the_counter_pin_unless_raised():
+    assert "vring vring 0 pwl(0 0 1n 1.2)" in deck_text()
+    raised = deck_text(ring_vdd=1.45)
+    assert "vring vring 0 pwl(0 0 1n 1.2 2n 1.45)" in raised
+    assert "vcount vcount 0 pwl(0 0 1n 1.2)" in raised
+
+
+@pytest.mark.parametrize("method", ["trap", "gear"])
+def test_deck_takes_the_integration_method(method):
+    assert f".option reltol=1e-4 method={method}" in deck_text(method=method)
+
+
+@pytest.mark.parametrize("method", ["euler", "", None])
+def test_unknown_integration_method_refused(method):
+    with pytest.raises(HoldError, match="integration method"):
+        deck_text(method=method)
+
+
+@pytest.mark.parametrize("option", ["--ring-supply", "--reference-mhz"])
+@pytest.mark.parametrize("value", ["0", "-1.2"])
+def test_bench_refuses_a_level_or_reference_that_is_not_positive(capsys, option, value):
+    assert hold.main(["--cell", "sensor_op", "--stages", "5", option, value]) == 1
+    assert "is not positive" in capsys.readouterr().err

@@ -4,10 +4,11 @@ import gdstk
 import pytest
 
 from maads import layers
-from maads.blocks.ring import ring, ring_devices
-from maads.devices import build_library
+from maads.blocks.ring import ring, ring_devices, stacked_ring, stacked_ring_devices
+from maads.devices import Device, build_library
 from maads.draw import NM, Cell, Rect, rects_on
-from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
+from maads.primitives.stage import (StageGeometry, inverter_stage, nand2_stage, stacked_enable_stage,
+                                    stacked_inverter_stage)
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row, tap_row
 from maads.rules import GRID, on_grid, rule
 
@@ -246,3 +247,137 @@ def test_tap_row_garbled_kind_refused(kind):
 @pytest.mark.parametrize("kind, substrate", [("ptap", True), ("ntap", False)])
 def test_tap_row_marks_a_substrate_tap(kind, substrate):
     assert tap_row("tap", kind, 2000, "RAIL").ports["RAIL"].substrate is substrate
+
+
+# stacked stages and the stacked ring
+
+OP_SIZES = (230, 350, 130, 210)
+STACKED_SIZES = [OP_SIZES, (150, 150, 130, 1000), (1000, 150, 130, 1000), (150, 1000, 1000, 1000)]
+
+
+@pytest.fixture(scope="module")
+def stacked_library(tmp_path_factory):
+    devices = [d for sizes in STACKED_SIZES for d in stacked_ring_devices(*sizes)]
+    devices += [Device("nmos", 230, 160), Device("pmos", 350, 130)]
+    path = build_library(devices, tmp_path_factory.mktemp("stacked") / "devices.gds")
+    return {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+
+
+def stacked_geometry(library, sizes):
+    nmos, pmos = (library[device.name] for device in stacked_ring_devices(*sizes))
+    return StageGeometry.of(nmos, pmos), nmos, pmos
+
+
+@pytest.mark.parametrize("sizes", STACKED_SIZES)
+@pytest.mark.parametrize("stage, pins", [(stacked_inverter_stage, {"A", "Y"}),
+                                         (stacked_enable_stage, {"A", "EN", "Y"})])
+def test_stacked_stage_ports(stacked_library, sizes, stage, pins):
+    geometry, nmos, pmos = stacked_geometry(stacked_library, sizes)
+    cell = stage("stage", geometry, nmos, pmos)
+    assert set(cell.ports) == pins
+    ports_on_grid(cell)
+    assert all(port.landing is not None for port in cell.ports.values())
+
+
+@pytest.mark.parametrize("stage", [stacked_inverter_stage, stacked_enable_stage])
+def test_stacked_stage_with_shorter_pmos_refused(stacked_library, stage):
+    nmos, pmos = stacked_library["nmos_w230_l160"], stacked_library["pmos_w350_l130"]
+    with pytest.raises(ValueError, match="PMOS length 130 nm is shorter than NMOS length 160 nm"):
+        stage("stage", StageGeometry.of(nmos, pmos), nmos, pmos)
+
+
+# the third column's PMOS takes its gate over the poly bridge and has no contact of its own
+@pytest.mark.parametrize("sizes", STACKED_SIZES)
+def test_enable_stage_contacts_only_its_two_gate_pads(stacked_library, sizes):
+    geometry, nmos, pmos = stacked_geometry(stacked_library, sizes)
+    cell = stacked_enable_stage("stage", geometry, nmos, pmos)
+    contacts = [p for p in cell.gds.polygons if (p.layer, p.datatype) == layers.drawing("Cont")]
+    assert len(contacts) == 2
+
+
+@pytest.mark.parametrize("stage", [stacked_inverter_stage, stacked_enable_stage])
+def test_stacked_stage_garbled_name_refused(stacked_library, stage):
+    geometry, nmos, pmos = stacked_geometry(stacked_library, OP_SIZES)
+    with pytest.raises(ValueError, match="not a plain name"):
+        stage("stage 1", geometry, nmos, pmos)
+
+
+def test_stacked_ring_states_its_stages(stacked_library):
+    cell = stacked_ring("ring_op", stacked_library, *OP_SIZES)
+    assert set(cell.ports) == RING_PORTS
+    ports_on_grid(cell)
+    assert (cell.loop_stages, cell.stage_sizes, cell.stage_kind) == (5, OP_SIZES, "stacked_inverter")
+    assert {port.name for port in cell.ports.values() if port.substrate} == {"VSS"}
+    assert cell.ports["ENABLE"].landing is not None and cell.ports["OUT"].landing is not None
+
+
+def test_ring_states_its_stage_kind(device_library):
+    assert ring("ring_test", device_library, 150, 300, 500, 2).stage_kind == "inverter"
+
+
+# LEAD is the second stacked inverter's output in a ring of five and the enable stage's in a ring of three
+@pytest.mark.parametrize("stages, column", [(5, 6), (3, 1), (7, 10)])
+def test_stacked_ring_lead_leaves_on_metal3_at_the_right_edge(stacked_library, stages, column):
+    cell = stacked_ring("ring_test", stacked_library, *OP_SIZES, stages=stages)
+    geometry, _, _ = stacked_geometry(stacked_library, OP_SIZES)
+    lead = cell.ports["LEAD"]
+    via_x, via_y = geometry.strap_via_center()
+    assert lead.exit.x == cell.ports["VSS"].rect.x1 and lead.exit.y == via_y
+    vias = rects_on(cell.gds, layers.drawing("Via2"))
+    assert [(via.cx, via.cy) for via in vias] == [(via_x + column * geometry.pitch, via_y)]
+    assert cell.ports["VSS"].rect.x1 == 2 * stages * geometry.pitch + geometry.width
+
+
+@pytest.mark.parametrize("sizes", STACKED_SIZES)
+def test_stacked_ring_at_the_corners_drawn(stacked_library, sizes):
+    cell = stacked_ring("ring_test", stacked_library, *sizes, stages=3)
+    assert set(cell.ports) == RING_PORTS
+    ports_on_grid(cell)
+
+
+@pytest.mark.parametrize("stages", [4, 2, 1, 0, -3])
+def test_stacked_ring_with_even_or_too_few_stages_refused(stacked_library, stages):
+    with pytest.raises(ValueError, match=f"odd number of stages, 3 or more, not {stages}"):
+        stacked_ring("ring_test", stacked_library, *OP_SIZES, stages=stages)
+
+
+@pytest.mark.parametrize("stages", [5.0, "5", True, None])
+def test_stacked_ring_with_garbled_stage_count_refused(stacked_library, stages):
+    with pytest.raises(ValueError, match=re.escape(f"stage count {stages!r} is not a whole number")):
+        stacked_ring("ring_test", stacked_library, *OP_SIZES, stages=stages)
+
+
+def test_stacked_ring_with_shorter_pmos_refused(stacked_library):
+    with pytest.raises(ValueError, match="PMOS length 130 nm is shorter than NMOS length 160 nm"):
+        stacked_ring("ring_test", stacked_library, 230, 350, 160, 130)
+
+
+@pytest.mark.parametrize("index", range(4))
+@pytest.mark.parametrize("bad", [True, "160", 160.0])
+def test_stacked_ring_with_garbled_size_refused(stacked_library, index, bad):
+    sizes = list(OP_SIZES)
+    sizes[index] = bad
+    with pytest.raises(ValueError, match=re.escape(f"{bad!r} nm is not a positive whole number")):
+        stacked_ring("ring_test", stacked_library, *sizes)
+
+
+@pytest.mark.parametrize("sizes, bad", [((140, 350, 130, 160), "minimum"), ((230, 1010, 130, 160), "maximum"),
+                                        ((230, 350, 120, 160), "minimum"), ((230, 350, 130, 1010), "maximum"),
+                                        ((230, 350, 130, 165), "multiple of 10 nm")])
+def test_stacked_ring_outside_the_size_range_refused(stacked_library, sizes, bad):
+    with pytest.raises(ValueError, match=bad):
+        stacked_ring("ring_test", stacked_library, *sizes)
+
+
+def test_stacked_ring_with_missing_device_refused(stacked_library):
+    with pytest.raises(ValueError, match="pmos_w350_l170 is not in the device library"):
+        stacked_ring("ring_test", stacked_library, 230, 350, 130, 170)
+
+
+@pytest.mark.parametrize("name, supply, bad", [("ring op", "VRING", "ring name 'ring op' is not a plain name"),
+                                                ("ring_test", "VDD-1", "ring supply 'VDD-1' is not a plain name"),
+                                                ("ring_test", "out", "ring supply 'out' is the name of the ring's "
+                                                                     "output port")])
+def test_stacked_ring_garbled_names_refused(stacked_library, name, supply, bad):
+    with pytest.raises(ValueError, match=re.escape(bad)):
+        stacked_ring(name, stacked_library, *OP_SIZES, supply=supply)

@@ -19,29 +19,59 @@ ENABLE_CORRECTION = [
     ("LT", "nand2", {"A": "q", "B": "lead", "Y": "t"}),
 ]
 
-COUNTER_INPUT = [
-    ("CLRN", "nor2", {"A": "CLEAR", "B": "RESET", "Y": "clrb"}),
-    ("CLR", "inverter", {"A": "clrb", "Y": "clr"}),
-    ("GATE", "transmission_pair", {"A": "tap", "B": "ck", "EN": "open", "ENB": "stop"}),
-    ("RESET", "nmos", {"G": "stop", "D": "ck"}),
-    ("HOLD", "nmos_tied", {"D": "ck"}),
-    ("STOP", "inverter", {"A": "open", "Y": "stop"}),
-    ("OPEN", "nand2", {"A": "rest", "B": "d6", "Y": "open"}),
-    ("REST", "nor2", {"A": "q", "B": "tap1", "Y": "rest"}),
-    ("TAP3", "inverter", {"A": "tap2", "Y": "tap"}),
-    ("TAP2", "inverter", {"A": "tap1", "Y": "tap2"}),
-    ("TAP1", "inverter", {"A": "OUT", "Y": "tap1"}),
-]
+TAP_INVERTERS = 3
 
-# six inverters of the ring's own devices, so that the delay follows the ring's stage delay
-DELAY = [
-    ("D1", "inverter", {"A": "rest", "Y": "d1"}),
-    ("D2", "inverter", {"A": "d1", "Y": "d2"}),
-    ("D3", "inverter", {"A": "d2", "Y": "d3"}),
-    ("D4", "inverter", {"A": "d3", "Y": "d4"}),
-    ("D5", "inverter", {"A": "d4", "Y": "d5"}),
-    ("D6", "inverter", {"A": "d5", "Y": "d6"}),
-]
+# the ring's port each tap may take, and its net in the sensor
+TAPS = {"OUT": "OUT", "LEAD": "lead"}
+
+
+def counter_input(tap="OUT", tap_inverters=TAP_INVERTERS, split=False):
+    # the tap buffer from its last inverter to its first, which sits at the row's right end on the ring's net
+    buffer = []
+    kept = tap_inverters - 2 if split else tap_inverters
+    for number in range(kept, 0, -1):
+        source = TAPS[tap] if number == 1 else f"tap{number - 1}"
+        output = "tap" if number == tap_inverters else f"tap{number}"
+        buffer.append((f"TAP{number}", "inverter", {"A": source, "Y": output}))
+    gate = [] if split else [
+        ("GATE", "transmission_pair", {"A": "tap", "B": "ck", "EN": "open", "ENB": "stop"}),
+        ("RESET", "nmos", {"G": "stop", "D": "ck"}),
+        ("HOLD", "nmos_tied", {"D": "ck"}),
+    ]
+    return [
+        ("CLRN", "nor2", {"A": "CLEAR", "B": "RESET", "Y": "clrb"}),
+        ("CLR", "inverter", {"A": "clrb", "Y": "clr"}),
+    ] + gate + [
+        ("STOP", "inverter", {"A": "open", "Y": "stop"}),
+        ("OPEN", "nand2", {"A": "rest", "B": "d6", "Y": "open"}),
+        ("REST", "nor2", {"A": "q", "B": "tap1", "Y": "rest"}),
+    ] + buffer
+
+
+# The last two tap inverters, the counter-input gate and its reset and hold devices can sit beside the first
+# toggle stage at its size, so that a strong inverter drives the long wire and the clock stays local.
+def clock_path(tap_inverters):
+    last = tap_inverters
+    toggle = [(instance, kind, {pin: "ck" if net == "CK" else net for pin, net in nets.items()})
+              for instance, kind, nets in TOGGLE]
+    return toggle + [
+        ("HOLD", "nmos_tied", {"D": "ck"}),
+        ("RESET", "nmos", {"G": "stop", "D": "ck"}),
+        ("GATE", "transmission_pair", {"A": "tap", "B": "ck", "EN": "open", "ENB": "stop"}),
+        (f"TAP{last}", "inverter", {"A": f"tap{last - 1}", "Y": "tap"}),
+        (f"TAP{last - 1}", "inverter", {"A": f"tap{last - 2}", "Y": f"tap{last - 1}"}),
+    ]
+
+
+# six copies of the ring's own stage, so that the delay follows the ring's stage delay
+def delay(kind="inverter"):
+    nets = ["rest"] + [f"d{number}" for number in range(1, 7)]
+    return [(f"D{number}", kind, {"A": source, "Y": output})
+            for number, (source, output) in enumerate(zip(nets, nets[1:]), start=1)]
+
+
+COUNTER_INPUT = counter_input()
+DELAY = delay()
 
 # static toggle stage: Q toggles on each falling edge of CK, and CLR high with CLRB low holds Q low
 TOGGLE = [
@@ -65,6 +95,10 @@ def sensor_devices():
 PROBED = ("OUT", "tap", "open", "stop", "ck")
 
 
+# the sizes each kind of ring stage states: Wn, Wp and L, or Wn, Wp, Ln and Lp, in nm
+STAGE_SIZES = {"inverter": 3, "stacked_inverter": 4}
+
+
 def check_ring(ring_cell, ring_supply, ground):
     if not isinstance(ring_cell, RingCell):
         raise ValueError(f"ring {ring_cell!r} is not a ring cell that states its loop's stage count")
@@ -76,9 +110,38 @@ def check_ring(ring_cell, ring_supply, ground):
                        (ground, "ground")):
         if port not in ring_cell.ports:
             raise ValueError(f"ring {ring_cell.name} has no {role} port {port}")
+    kind = ring_cell.stage_kind
+    if kind not in STAGE_SIZES:
+        raise ValueError(f"ring {ring_cell.name} has stages of kind {kind!r}, not one of {sorted(STAGE_SIZES)}")
     sizes = ring_cell.stage_sizes
-    if not isinstance(sizes, tuple) or len(sizes) != 3:
-        raise ValueError(f"ring {ring_cell.name} states its stage devices as {sizes!r}, not as Wn, Wp and L in nm")
+    if not isinstance(sizes, tuple) or len(sizes) != STAGE_SIZES[kind]:
+        names = "Wn, Wp and L" if STAGE_SIZES[kind] == 3 else "Wn, Wp, Ln and Lp"
+        raise ValueError(f"ring {ring_cell.name} states its stage devices as {sizes!r}, not as {names} in nm")
+
+
+def check_tap(ring_cell, tap, tap_inverters):
+    if not isinstance(tap, str) or tap not in TAPS:
+        raise ValueError(f"tap {tap!r} is not one of the ring's ports {sorted(TAPS)}")
+
+    # LEAD lies two stages before OUT, and the first edge must pass three stages before it reaches the tap
+    after_enable = ring_cell.loop_stages - (2 if tap == "LEAD" else 0)
+    if after_enable < 3:
+        raise ValueError(f"tap {tap} of ring {ring_cell.name} lies {after_enable} stages after the enable stage, "
+                         f"fewer than three")
+
+    # The tap rests high, and the counter-input gate's input must rest low.
+    if isinstance(tap_inverters, bool) or not isinstance(tap_inverters, int) or tap_inverters < 3 \
+            or tap_inverters % 2 == 0:
+        raise ValueError(f"tap buffer of {tap_inverters!r} inverters: it takes an odd count of three or more")
+
+
+def delay_row(name, device_library, ring_cell, supply, ground):
+    kind, sizes = ring_cell.stage_kind, ring_cell.stage_sizes
+    if kind == "stacked_inverter":
+        wn, wp, ln, lp = sizes
+        return gate_row(name, device_library, wn, wp, ln, delay(kind), supply=supply, ground=ground,
+                        exits=("rest", "d6"), lp_nm=lp)
+    return gate_row(name, device_library, *sizes, delay(kind), supply=supply, ground=ground, exits=("rest", "d6"))
 
 
 def toggle_nets(stage):
@@ -86,29 +149,53 @@ def toggle_nets(stage):
     return {"CK": clock, "CLR": "clr", "CLRB": "clrb", "Q": f"Q{stage}"}
 
 
+def check_sizes(sizes):
+    if sizes is None:
+        return
+    if not isinstance(sizes, tuple) or len(sizes) != 3:
+        raise ValueError(f"first stage sizes {sizes!r} are not Wn, Wp and L in nm")
+    gate_devices(*sizes)
+
+
 def sensor(name, device_library, ring_cell, prescaler=PRESCALER_STAGES, ring_supply="VRING",
-           counter_supply="VCOUNT", ground="VSS"):
+           counter_supply="VCOUNT", ground="VSS", tap="OUT", tap_inverters=TAP_INVERTERS, first_stage=None):
     check_name("sensor name", name)
     for argument, value in (("ring_supply", ring_supply), ("counter_supply", counter_supply), ("ground", ground)):
         check_name(f"sensor {argument}", value)
     check_ring(ring_cell, ring_supply, ground)
+    check_tap(ring_cell, tap, tap_inverters)
+    check_sizes(first_stage)
     if isinstance(prescaler, bool) or prescaler != PRESCALER_STAGES:
         raise ValueError(f"prescaler of {prescaler!r} stages: the sensor's ports carry a prescaler of "
                          f"{PRESCALER_STAGES} stages only")
 
+    # OUT leaves the ring only where it is the tap
+    ring_nets = {"ENABLE": "q"} | ({"OUT": "OUT"} if tap == "OUT" else {}) | {"LEAD": "lead"}
+    tap_net = TAPS[tap]
+
     # rows from the top, each with the nets that leave it on the right and their names in the sensor
-    ring_row = block_row(f"{name}_ring_row", ring_cell, {"ENABLE": "q", "OUT": "OUT", "LEAD": "lead"},
-                         {ground: ground, ring_supply: ring_supply}, exits=("q", "OUT", "lead"))
+    ring_row = block_row(f"{name}_ring_row", ring_cell, ring_nets, {ground: ground, ring_supply: ring_supply},
+                         exits=tuple(ring_nets.values()))
     enable_row = gate_row(f"{name}_enable", device_library, *GATE_SIZES, ENABLE_CORRECTION, supply=ring_supply,
                           ground=ground, exits=("q", "lead"))
-    counter_row = gate_row(f"{name}_counter_input", device_library, *GATE_SIZES, COUNTER_INPUT,
-                           supply=counter_supply, ground=ground, exits=("OUT", "q", "ck", "clr", "clrb", "rest", "d6"))
-    delay_row = gate_row(f"{name}_delay", device_library, *ring_cell.stage_sizes, DELAY, supply=counter_supply,
-                         ground=ground, exits=("rest", "d6"))
+    split = first_stage is not None
+    clock_input = f"tap{tap_inverters - 2}"
+    leaving = (clock_input, "open", "stop") if split else ("ck",)
+    counter_row = gate_row(f"{name}_counter_input", device_library, *GATE_SIZES,
+                           counter_input(tap, tap_inverters, split), supply=counter_supply, ground=ground,
+                           exits=tuple(dict.fromkeys((tap_net, "q") + leaving + ("clr", "clrb", "rest", "d6"))))
+    delay = delay_row(f"{name}_delay", device_library, ring_cell, counter_supply, ground)
     toggle_row = gate_row(f"{name}_toggle", device_library, *GATE_SIZES, TOGGLE, supply=counter_supply,
                           ground=ground, exits=TOGGLE_PORTS)
-    rows = [(row, {net: net for net in row.exits}) for row in (ring_row, enable_row, counter_row, delay_row)]
-    rows += [(toggle_row, toggle_nets(stage)) for stage in range(prescaler)]
+    rows = [(row, {net: net for net in row.exits}) for row in (ring_row, enable_row, counter_row, delay)]
+    if split:
+        first_row = gate_row(f"{name}_first_stage", device_library, *first_stage, clock_path(tap_inverters),
+                             supply=counter_supply, ground=ground,
+                             exits=(clock_input, "open", "stop", "CLR", "CLRB", "Q"))
+        nets = {clock_input: clock_input, "open": "open", "stop": "stop", "CLR": "clr", "CLRB": "clrb", "Q": "Q0"}
+        rows += [(first_row, nets)] + [(toggle_row, toggle_nets(stage)) for stage in range(1, prescaler)]
+    else:
+        rows += [(toggle_row, toggle_nets(stage)) for stage in range(prescaler)]
 
     cell = Cell(name)
     places = stack(cell, [row for row, _ in rows])
@@ -118,9 +205,9 @@ def sensor(name, device_library, ring_cell, prescaler=PRESCALER_STAGES, ring_sup
     for (row, nets), (x, y) in zip(rows, places):
         for net, (exit_x, track) in row.exits.items():
             ends.setdefault(nets[net], []).append((x + exit_x, y + track))
-    ring_nets = ("OUT", "lead")
+    order = ("OUT", "lead")
     spines = sorted((net for net, points in ends.items() if len(points) > 1),
-                    key=lambda net: ring_nets.index(net) if net in ring_nets else len(ring_nets))
+                    key=lambda net: order.index(net) if net in order else len(order))
     first = up(max(x + row.width for (row, _), (x, _) in zip(rows, places)) + rule("Mn.b") + WIRE // 2)
 
     # The ring output's spine comes first with a free track beside it and the lead's next, since every fF on
@@ -141,15 +228,20 @@ def sensor(name, device_library, ring_cell, prescaler=PRESCALER_STAGES, ring_sup
     cell.port("ENABLE", "Metal1", enable_row.pins["ENABLE"].moved(*enable))
     cell.port("CLEAR", "Metal1", counter_row.pins["CLEAR"].moved(*counter))
     cell.port("RESET", "Metal1", counter_row.pins["RESET"].moved(*counter))
-    for stage, place in enumerate(places[4:]):
-        cell.port(f"Q{stage}", "Metal1", toggle_row.pins["Q"].moved(*place))
+    for stage, ((row, _), place) in enumerate(zip(rows[4:], places[4:])):
+        cell.port(f"Q{stage}", "Metal1", row.pins["Q"].moved(*place))
     cell.port(ring_supply, "Metal1", enable_row.rails[ring_supply].moved(*enable))
     cell.port(counter_supply, "Metal1", counter_row.rails[counter_supply].moved(*counter))
     cell.port(ground, "Metal1", enable_row.rails[ground].moved(*enable), substrate=True)
 
-    # probed nets named on a pin of the counter-input row
+    # probed nets named on a pin of the counter-input or first stage row, or OUT on the ring where it is not the tap
     for net in PROBED:
-        cell.label(net, "Metal1", counter_row.pins[net].moved(*counter))
+        if net in counter_row.pins:
+            cell.label(net, "Metal1", counter_row.pins[net].moved(*counter))
+        elif split and net in first_row.pins:
+            cell.label(net, "Metal1", first_row.pins[net].moved(*places[4]))
+        else:
+            cell.label(net, "Metal1", ring_cell.ports[net].rect.moved(*places[0]))
 
     x0 = min([-(rule("Mn.b") + WIRE // 2) - (len(supplies) - 1) * TRACK_PITCH - VIA2_END]
              + [x + row.nwell.x0 for (row, _), (x, _) in zip(rows, places)])

@@ -6,7 +6,8 @@ from maads.devices import Device, library_cell
 from maads.draw import Cell, Rect, bounding_rect, check_name, rects_on
 from maads.primitives.gates import (clocked_inverter_stage, nmos_stage, nor2_stage, nor3_stage,
                                     transmission_pair_stage)
-from maads.primitives.stage import StageGeometry, inverter_stage, nand2_stage
+from maads.primitives.stage import (StageGeometry, check_stacked_lengths, inverter_stage, nand2_stage,
+                                    stacked_inverter_stage)
 from maads.primitives.tap_row import TAP_HEIGHT, ntap_row, ptap_row
 from maads.rules import down, rule, up
 
@@ -20,6 +21,7 @@ GATES = {
     "transmission_pair": (2, transmission_pair_stage),
     "nmos": (1, nmos_stage),
     "nmos_tied": (1, partial(nmos_stage, tied=True)),
+    "stacked_inverter": (2, stacked_inverter_stage),
 }
 
 # the pins of each gate kind
@@ -32,7 +34,11 @@ PINS = {
     "transmission_pair": ("A", "B", "EN", "ENB"),
     "nmos": ("D", "G"),
     "nmos_tied": ("D",),
+    "stacked_inverter": ("A", "Y"),
 }
+
+# the only kind drawn with a PMOS length of its own
+UNEQUAL_LENGTHS = ("stacked_inverter",)
 
 WIRE = rule("Mn.a")
 TRACK_PITCH = rule("Mn.a") + rule("Mn.b")
@@ -51,8 +57,14 @@ class Row:
     nwell: Rect
 
 
-def gate_devices(wn_nm, wp_nm, l_nm):
-    return Device("nmos", wn_nm, l_nm), Device("pmos", wp_nm, l_nm)
+def gate_devices(wn_nm, wp_nm, l_nm, lp_nm=None):
+    return Device("nmos", wn_nm, l_nm), Device("pmos", wp_nm, l_nm if lp_nm is None else lp_nm)
+
+
+def stacked_devices(wn_nm, wp_nm, ln_nm, lp_nm):
+    nmos, pmos = Device("nmos", wn_nm, ln_nm), Device("pmos", wp_nm, lp_nm)
+    check_stacked_lengths(nmos.l_nm, pmos.l_nm)
+    return nmos, pmos
 
 
 def drops(landings, exits):
@@ -137,12 +149,23 @@ def label_ports(cell, ports, rails, pins, ground):
             raise ValueError(f"port {net} is on no pin or rail of {cell.name}")
 
 
+# a PMOS length of its own only for the kinds drawn and signed off with one
+def check_lengths(instances, ln_nm, lp_nm):
+    for instance, kind, _ in instances:
+        if kind in UNEQUAL_LENGTHS:
+            check_stacked_lengths(ln_nm, lp_nm)
+        elif kind in GATES and lp_nm != ln_nm:
+            raise ValueError(f"instance {instance} is a {kind}, which takes one length, and the row's PMOS length "
+                             f"{lp_nm} nm is not its NMOS length {ln_nm} nm")
+
+
 def gate_row(name, device_library, wn_nm, wp_nm, l_nm, instances, supply="VDD", ground="VSS", ports=(),
-             exits=()):
+             exits=(), lp_nm=None):
     check_name("gate_row name", name)
     check_name("gate_row supply", supply)
     check_name("gate_row ground", ground)
-    nmos, pmos = gate_devices(wn_nm, wp_nm, l_nm)
+    nmos, pmos = gate_devices(wn_nm, wp_nm, l_nm, lp_nm)
+    check_lengths(instances, nmos.l_nm, pmos.l_nm)
     nmos_cell, pmos_cell = library_cell(device_library, nmos), library_cell(device_library, pmos)
     geometry = StageGeometry.of(nmos_cell, pmos_cell)
     cell = Cell(name)

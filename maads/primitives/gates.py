@@ -1,5 +1,5 @@
 from maads.draw import Cell, Landing, Rect, check_name
-from maads.primitives.stage import column, gate_landing, lone_gate_pad, to_rail
+from maads.primitives.stage import column, gate_landing, join, lone_gate_pad, to_rail
 from maads.primitives.tap_row import TAP_HEIGHT
 from maads.rules import down, rule, up
 
@@ -26,10 +26,6 @@ def p_column(cell, geometry, pmos_cell, x):
     cell.rect("GatPoly", head.moved(x, 0))
     cell.rect("Cont", geometry.gate_contact.moved(x, 0))
     return cell.rect("Metal1", geometry.gate_pad().moved(x, 0))
-
-
-def join(cell, left, right):
-    return cell.box("Metal1", left.x0, left.y0, right.x1, left.y1)
 
 
 def pads(geometry, x):

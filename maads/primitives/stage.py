@@ -200,19 +200,114 @@ def nand2_stage(name, geometry, nmos_cell, pmos_cell):
 
     # output strap from the B nmos drain up to the gate wire level
     strap = cell.rect("Metal1", geometry.strap(geometry.gate_pad().y1).moved(pitch, 0))
+    landing = drains_to_strap(cell, geometry, drains, pitch)
+
+    pads = [lone_gate_pad(cell, gate) for gate in (gate_a, gate_b)]
+    cell.port("A", "Metal1", pads[0], label=False, landing=gate_landing(pads[0]))
+    cell.port("B", "Metal1", pads[1], label=False, landing=gate_landing(pads[1]))
+    cell.port("Y", "Metal1", strap, label=False, landing=landing)
+    return cell
+
+
+def drains_to_strap(cell, geometry, drains, x):
+    # Metal2 from a via on the pmos drains across and down to a via at the top of the strap of the column at x
     strap_x, strap_y = geometry.strap_via_center()
     drains_x, drains_y = down(drains.cx), down(drains.cy)
     drains_via = cell.via1(drains_x, drains_y, vertical=False)
-    strap_via = cell.via1(strap_x + pitch, strap_y, vertical=True)
+    strap_via = cell.via1(strap_x + x, strap_y, vertical=True)
     cell.rect("Metal1", strap_via["Metal1"])
     cell.rect("Metal2", drains_via["Metal2"])
     cell.rect("Metal2", strap_via["Metal2"])
     wire = rule("Mn.a")
     cell.box("Metal2", drains_via["Metal2"].x0, drains_y - wire // 2, strap_via["Metal2"].x1, drains_y + wire // 2)
     cell.box("Metal2", strap_via["Metal2"].x0, strap_via["Metal2"].y0, strap_via["Metal2"].x1, drains_y + wire // 2)
+    return Landing(strap_x + x, strap_y, via=False)
 
-    pads = [lone_gate_pad(cell, gate) for gate in (gate_a, gate_b)]
-    cell.port("A", "Metal1", pads[0], label=False, landing=gate_landing(pads[0]))
-    cell.port("B", "Metal1", pads[1], label=False, landing=gate_landing(pads[1]))
-    cell.port("Y", "Metal1", strap, label=False, landing=Landing(strap_x + pitch, strap_y, via=False))
+
+def check_stacked_lengths(ln_nm, lp_nm):
+    # The gate line between the devices is as wide as the NMOS gate, so with a shorter PMOS it would end
+    # below the PMOS drain, which the stacked stages are neither drawn nor signed off for.
+    if lp_nm < ln_nm:
+        raise ValueError(f"PMOS length {lp_nm} nm is shorter than NMOS length {ln_nm} nm, and a stacked stage "
+                         f"takes Ln <= Lp only")
+
+
+def join(cell, left, right):
+    return cell.box("Metal1", left.x0, left.y0, right.x1, left.y1)
+
+
+# A longer PMOS puts its drain right of the NMOS drain. The strap then joins the two along the gate wire and
+# keeps off the PMOS gate, and where the PMOS drain is not the output it stops at the gate wire.
+def stacked_strap(cell, geometry, x, pmos):
+    n, p, gate = geometry.n_pad("right"), geometry.p_pad("right"), geometry.gate_pad()
+    cell.box("Metal1", n.x0 + x, n.y0, n.x1 + x, gate.y1)
+    bar = cell.box("Metal1", min(n.x0, p.x0) + x, gate.y0, max(n.x1, p.x1) + x, gate.y1)
+    if pmos:
+        cell.box("Metal1", p.x0 + x, gate.y0, p.x1 + x, p.y1)
+    return bar
+
+
+def stacked_inverter_stage(name, geometry, nmos_cell, pmos_cell):
+    check_name("stacked_inverter_stage name", name)
+    check_stacked_lengths(geometry.nmos.channel.width, geometry.pmos.channel.width)
+    cell = Cell(name)
+    pitch = geometry.pitch
+    gates = [column(cell, geometry, nmos_cell, pmos_cell, x) for x in (0, pitch)]
+
+    # The gate bar runs beside the series joins for more than 1 um at wide pitches, so the joins keep M1.e
+    # from it.
+    gate = join(cell, gates[0], gates[1])
+    to_rail(cell, geometry.n_pad("left"), 0, TAP_HEIGHT, 0)
+    to_rail(cell, geometry.p_pad("left"), geometry.top_tap_y, geometry.height, 0)
+    n_left, n_right = geometry.n_pad("right"), geometry.n_pad("left").moved(pitch, 0)
+    cell.box("Metal1", n_left.x0, n_left.y0, n_right.x1, min(n_left.y1, gate.y0 - rule("M1.e")))
+    p_left, p_right = geometry.p_pad("right"), geometry.p_pad("left").moved(pitch, 0)
+    cell.box("Metal1", p_left.x0, max(p_left.y0, gate.y1 + rule("M1.e")), p_right.x1, p_left.y1)
+    strap = stacked_strap(cell, geometry, pitch, pmos=True)
+    x, y = geometry.strap_via_center()
+    cell.port("A", "Metal1", gate, label=False, landing=gate_landing(gates[0]))
+    cell.port("Y", "Metal1", strap, label=False, landing=Landing(x + pitch, y))
+    return cell
+
+
+def stacked_enable_stage(name, geometry, nmos_cell, pmos_cell):
+    check_name("stacked_enable_stage name", name)
+    check_stacked_lengths(geometry.nmos.channel.width, geometry.pmos.channel.width)
+    cell = Cell(name)
+    pitch = geometry.pitch
+    gate_en = column(cell, geometry, nmos_cell, pmos_cell, 0)
+    gate_in = column(cell, geometry, nmos_cell, pmos_cell, pitch)
+
+    # The third column holds only the supply-side input PMOS. Its gate joins column 1's on poly at the
+    # contact head, under the output strap, and it has no contact, so that the ring's forward chain on
+    # Metal1 passes over it.
+    cell.place(pmos_cell, 2 * pitch + geometry.p_x, geometry.p_y)
+    line, head = geometry.gate_poly()
+    cell.box("GatPoly", line.x0 + 2 * pitch, head.y0, line.x1 + 2 * pitch, line.y1)
+
+    # A PMOS gate longer than the line may end less than Gat.b above the bridge, which then reaches up to it.
+    top = head.y1
+    pmos_gate_bottom = geometry.p_y + geometry.pmos.poly.y0
+    if head.y1 < pmos_gate_bottom < head.y1 + rule("Gat.b"):
+        top = pmos_gate_bottom
+    cell.box("GatPoly", line.x0 + pitch, head.y0, line.x1 + 2 * pitch, top)
+
+    # series nmos: EN to ground, the input to the output
+    to_rail(cell, geometry.n_pad("left"), 0, TAP_HEIGHT, 0)
+    join(cell, geometry.n_pad("right"), geometry.n_pad("left").moved(pitch, 0))
+
+    # pmos: EN from the supply to the output, the input pair from the output to the supply
+    to_rail(cell, geometry.p_pad("left"), geometry.top_tap_y, geometry.height, 0)
+    drains = join(cell, geometry.p_pad("right"), geometry.p_pad("left").moved(pitch, 0))
+    join(cell, geometry.p_pad("right").moved(pitch, 0), geometry.p_pad("left").moved(2 * pitch, 0))
+    to_rail(cell, geometry.p_pad("right"), geometry.top_tap_y, geometry.height, 2 * pitch)
+
+    # output strap up to the gate wire, joined to the pmos drains on Metal2
+    strap = stacked_strap(cell, geometry, pitch, pmos=False)
+    landing = drains_to_strap(cell, geometry, drains, pitch)
+
+    pads = [lone_gate_pad(cell, gate) for gate in (gate_en, gate_in)]
+    cell.port("A", "Metal1", pads[1], label=False, landing=gate_landing(pads[1]))
+    cell.port("EN", "Metal1", pads[0], label=False, landing=gate_landing(pads[0]))
+    cell.port("Y", "Metal1", strap, label=False, landing=landing)
     return cell

@@ -15,7 +15,7 @@ make test
 
 | Target | Builds |
 |---|---|
-| `make layouts` | the kit's single devices in `build/devices/devices.gds`, and `build/gds/CELL.gds` for `ring_ktd`, `sensor_ktd` and each test cell in `maads/test_cells.toml` |
+| `make layouts` | the kit's single devices in `build/devices/devices.gds`, and `build/gds/CELL.gds` for `ring_ktd`, `ring_op`, `sensor_ktd`, `sensor_op` and each test cell in `maads/test_cells.toml` |
 | `make schematics` | the test cells' schematics in `build/netlist/`, from the same table by `netlist/generate.py` |
 | `make tables` | the insensitive-supply table from device sweeps in `build/vins/` |
 | `make check-guard-rings` | the layouts, then the project's guard-ring check on every test cell inside a ring |
