@@ -153,16 +153,16 @@ Each sensor counts over a fixed window of its own, timed by the digital side on 
      - about 4.35, KTD ring-pin energy of the extracted sensor at ff and -55 C
    * - T_EN_HIGH
      - OP, 1.2 V
-     - 3.0
-     - 1.720, OP resolution at the mismatch mean plus three sigma, ss, 120 to 125 C
-     - 4.199, OP ring-pin energy at ff and -55 C
+     - 3.3
+     - LOWHIGH
+     - 3.79, OP ring-pin energy of the extracted sensor at ff and -55 C
    * - T_EN_LOW
      - OP, 0.9 V
-     - 5.0
-     - 4.815, OP resolution at the mismatch mean plus three sigma, ff, 55 to 60 C
-     - the 13-bit counter and the OP ring-pin energy at 0.9 V, both to be measured on the extracted OP sensor
+     - 11.0
+     - LOWLOW
+     - 12.78, OP ring-pin energy of the extracted sensor at ff and 125 C
 
-The OP bounds come from the full run of the OP ring study (section Enable window), at schematic level with the sensor's loads as stand-ins and the KTD ring's extraction ratio. An OP energy bound keeps 20 pJ of the 150 pJ row for the enable buffer and the latch, a share that grows with the window because the latch's input toggles every period. The KTD bounds come from that study's unloaded ring and from the ``ktd_energy`` bench on the extracted sensor (Verification record, section KTD sensor). A shared 5.0 us window drew 172.5 pJ on the KTD ring pin at ff and -55 C, which is why the KTD sensor has a window of its own (Changes to the plan, section A window of its own for the KTD sensor). Both OP windows are fixed again from the extracted OP sensor.
+The OP bounds come from the extracted OP sensor, its resolution from the OP sensor study and its energy from the ``op_energy`` bench (Verification record, section OP sensor). The ring-pin energy includes the enable buffer and the latch. The KTD bounds come from the OP ring study's unloaded ring and from the ``ktd_energy`` bench on the extracted sensor (Verification record, section KTD sensor). A shared 5.0 us window drew 172.5 pJ on the KTD ring pin at ff and -55 C, which is why the KTD sensor has a window of its own (Changes to the plan, section A window of its own for the KTD sensor). The OP windows grew from 3.0 us and 5.0 us when the ring was re-centred on the extracted cell (Changes to the plan, section OP ring after extraction).
 
 Resolution in C per count is 1/(f T_EN \|tc\|), with f the ring frequency and tc the relative frequency change per degree. The energy of one sample is P T_EN on the ring pin, with P the average ring-pin power, because ring power is close to C V^2/(2 t_d) per stage whatever the stage count.
 
@@ -211,12 +211,12 @@ The schematic is ``netlist/ring_ktd.spice``, the layout comes from ``maads.block
      - 2804
      - ff, -55 C
 
-These come from the full run of the OP ring study (KTD rows), at schematic level with Enable held high and no tap load, the frequencies scaled by the extraction ratio of the section Extraction ratio. Inside the extracted sensor the ring runs slower and draws more, and the Verification record (section KTD sensor) gives those figures.
+These come from the full run of the OP ring study (KTD rows), at schematic level with Enable held high and no tap load, the frequencies scaled by the KTD ring's extraction ratio of that time, 0.815 for resolution and 0.848 for the fastest point. Inside the extracted sensor the ring runs slower and draws more, and the Verification record (section KTD sensor) gives those figures.
 
 OP ring
 -------
 
-The OP ring has to follow the island's minimum-length logic. It must be RD at 0.9 V, as the insensitive-supply table predicts for minimum-length devices at every corner, and ND with at least 0.05 %/C at 1.2 V. Its own insensitive supply therefore lies between the two settings. No plain inverter ring of one length meets both settings (OP ring study, attempt 1), and the ring below was chosen in attempt 9 of that study with the sensor's loads in place.
+The OP ring has to follow the island's minimum-length logic. It must be RD at 0.9 V, as the insensitive-supply table predicts for minimum-length devices at every corner, and ND with at least 0.05 %/C at 1.2 V. Its own insensitive supply therefore lies between the two settings. No plain inverter ring of one length meets both settings (OP ring study, attempt 1). The OP ring study chose the topology and sizes below with the sensor's loads as stand-ins, and the OP sensor study re-centred its PMOS length on the extracted sensor (Changes to the plan, section OP ring after extraction).
 
 .. list-table::
    :header-rows: 1
@@ -238,56 +238,25 @@ The OP ring has to follow the island's minimum-length logic. It must be RD at 0.
    * - Loads on the loop input ``OUT``
      - none but the enable stage
 
-With the gated Enable low the enable stage's output is held high and every stage rests at a fixed level. The stack steepens the tempco on both sides of the ring's insensitive supply. The longer PMOS holds ND at 1.2 V at the hot end at ss, and the NMOS is as wide as RD at 0.9 V at ff allows. Every bench of the OP ring starts with Enable low and raises it after t = 0, because a ring held enabled from t = 0 can settle at its metastable operating point.
+With the gated Enable low the enable stage's output is held high and every stage rests at a fixed level. The stack steepens the tempco on both sides of the ring's insensitive supply. The PMOS is as long as ND at 1.2 V at the hot end at ss needs on the extracted cell, and the NMOS is as wide as RD at 0.9 V at ff allows. Every bench of the OP ring starts with Enable low and raises it after t = 0, because a ring held enabled from t = 0 can settle at its metastable operating point.
 
-The table gives the ring's weakest figure for each row at the window of its setting, from the full run of the OP ring study (section Recommendation). Runs are at schematic level with the loads as stand-ins and the extraction ratio below. Mismatch is 30 fixed-seed samples at the weakest 5 C step of each point.
+The schematic is ``netlist/ring_op.spice`` and the layout comes from ``maads.blocks.ring.stacked_ring`` (document Layout primitives, section Stacked ring). Its ports are those of the KTD ring.
 
-.. list-table::
-   :header-rows: 1
+Extraction
+~~~~~~~~~~
 
-   * - Row
-     - Nominal
-     - With mismatch
-     - Where
-   * - op_tempco on 5 C steps
-     - 0.0544 %/C
-     - mean 0.0540 %/C, sigma 0.0011 %/C, mean less three sigma 0.0508 %/C, smallest 0.0520 %/C
-     - ss, 1.2 V, 120 to 125 C
-   * - sign at 0.9 V on 5 C steps
-     - RD, +0.0248 %/C
-     - smallest +0.0215 %/C
-     - ff, 0.9 V, 60 to 65 C nominal, 55 to 60 C with mismatch
-   * - op_resolution at T_EN_HIGH on 5 C steps
-     - 1.05 C per count
-     - mean plus three sigma 1.15 C, largest 1.12 C
-     - ss, 1.2 V, 120 to 125 C
-   * - op_resolution_low at T_EN_LOW on 5 C steps
-     - 1.67 C per count
-     - mean plus three sigma 1.93 C, largest 1.85 C
-     - ff, 0.9 V, 55 to 60 C
-   * - op_energy at T_EN_HIGH, ring pin
-     - 92.9 pJ
-     -
-     - ff, -55 C, 1.2 V
-   * - largest count at T_EN_HIGH
-     - 2924
-     - 3013 in the fastest sample
-     - ff, -55 C, 1.2 V
-   * - sign at tt
-     - ND at 1.2 V, RD at 0.9 V
-     - every sample keeps its sign, smallest -0.0556 %/C at 1.2 V, 120 to 125 C, and +0.0430 %/C at 0.9 V, 10 to 15 C
-     - tt
+The wiring on the ring's nodes slows the ring and moves its tempco towards RD. Inside the extracted sensor the ring runs at 0.60 to 0.65 of its schematic frequency, and its tempco moves by about +0.02 %/C at both settings, so a PMOS of 0.16 um, which gave 0.055 %/C at ss, 1.2 V, 120 to 125 C in the schematic, gave 0.0325 %/C extracted. A longer PMOS moves the ring towards ND at both settings. No length meets both settings on the extracted cell (OP sensor study, section Re-centring after extraction). The design takes 0.21 um, the shortest length at which ``op_tempco``, a row of the specification, holds, and leaves the project's own 0.9 V resolution row short at ff and the cold end.
 
-The thinnest margins are op_tempco at the mismatch mean less three sigma and op_resolution_low at the mean plus three sigma. Two effects that the study left out, switching loads in place of gate-tied ones and an extraction shift that grows with temperature, each take more than the op_tempco margin (Design review, section Review of the chosen OP ring and its Enable windows, findings 10 and 11). The OP ring is therefore laid out and extracted with its real loads before any block is built on it, and is re-centred towards ND if the extracted cell lacks margin.
+Figures
+~~~~~~~
 
-The ring's own insensitive supply is 0.961 V at ff, 0.995 V at tt and 1.007 V at ss (OP ring study, section Crossing supply). Rings of the kit's ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` cells, which stand for the island's logic, cross at 1.069 V to 1.106 V (study Minimum-length logic as a reference ring). The sensor therefore reports the island's dependence at 0.9 V and 1.2 V and at no setting between about 0.95 V and 1.15 V.
+The table gives the ring's weakest figure for each row at the window of its setting, from the OP sensor study on the extracted sensor. Mismatch is 30 fixed-seed samples at the binding 5 C step of each point.
 
-Each setting holds its rows only over a narrow supply range. The review of the re-centred ring found that at ff and 5.0 us the 0.9 V resolution reaches 2 C per count at about 0.910 V, and that at ss and 125 C the 1.2 V tempco reaches 0.05 %/C at about 1.186 V (Design review, review of the re-centred OP ring, findings 2 and 3). Near its insensitive supply the ring reads supply far more than temperature. At ff, 0.9 V and 50 C it moves 0.266 % per mV and 0.026 % per C, so 1 mV of supply change between two compared samples reads as about 10 C (same review, finding 5). These are the reviewer's runs. The project measures them again on the extracted cell, and the datasheet states the supply range of each setting and the temperature that 1 mV reads as at each corner.
+FIGURES
 
-Extraction ratio
-~~~~~~~~~~~~~~~~
+Near its insensitive supply the ring reads supply far more than temperature. At 0.9 V the re-centred ring lies closer to its insensitive supply than before, and the review of the change found 4 to 46 C per mV of supply change between two compared samples with a stand-in ring (Design review, section Review of the OP ring after extraction, finding 4). The datasheet states the supply range of each setting and the temperature that 1 mV reads as at each corner, from the extracted cell.
 
-Until the OP ring is extracted, the study scales its schematic frequencies by the KTD ring's extraction ratio from the Verification record, 0.815 for resolution and 0.848 for the fastest point. The measured ratios run from 0.8147 at ss and -55 C to 0.8478 at ff and 125 C. A single ratio leaves every tempco at its schematic value, while the KTD ring's ratio rises with temperature and moved its tempco towards RD (Design review, section Review of the chosen OP ring and its Enable windows, finding 10).
+The ring's own insensitive supply lies between the settings at ss and tt, and near 0.9 V at ff and -55 C. Rings of the kit's ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` cells, which stand for the island's logic, cross at 1.069 V to 1.106 V (study Minimum-length logic as a reference ring). The sensor therefore reports the island's dependence at 0.9 V and 1.2 V and at no setting between about 0.95 V and 1.15 V.
 
 Component sensor
 ----------------

@@ -142,6 +142,108 @@ The ``ktd_energy`` bench runs a 100 ns sample and adds the settled ring-pin powe
 
 The 3.0 us column is from ``signoff sim signoff/dependence_sensor.toml ktd_energy`` with the bench as committed, at a 100 ps step limit. The 5.0 us column is from the same bench at a 10 ps step limit before the window changed, whose settled powers agree within 0.2 %. At schematic level the sensor drew 137.1 pJ over 5.0 us at ff_cold, and the enable buffer and latch about 16 pJ of it over the ring with a tap load alone (13.3 % more ring-pin charge in a 100 ns run of both). Extraction adds 26 % to the settled power at ff_cold. A whole-window run at schematic level outside CI, the bench's deck with Enable held for 5.0 us at a 20 ps step limit, drew 137.23 pJ on the ring pin from Enable's rise to the ring's rest at ff_cold, against 137.1 pJ from the short bench on the same schematic, which rules out a factor of two or a lost start-up in the short bench. It took 1847 CPU s.
 
+OP sensor
+---------
+
+``sensor_op`` is drawn by ``maads.blocks.sensor.sensor`` with ``ring_op`` from ``maads.blocks.ring.stacked_ring`` (Sensor design, sections OP ring and Component sensor) and signed off with wiring capacitance and resistance. It holds 187 devices in 1097.0 um2 (28.88 by 37.98 um) with 254.6 fF of wiring, of which ``LEAD`` carries 7.83 fF, ``OUT`` 2.36 fF and the prescaler clock ``ck`` 11.28 fF, summed from the extracted netlist's capacitors on each net. ``ring_op`` alone holds 35.4 um2 with 8.66 fF of wiring. These figures are from ``signoff run signoff/dependence_sensor.toml`` at ec943cc.
+
+Extraction and re-centring
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Inside the extracted sensor the OP ring runs at 0.60 to 0.65 of its schematic frequency, and alone at 0.76 to 0.79. The wiring moves its tempco towards RD by about 0.02 %/C at both settings, far more than the 0.0038 %/C of the KTD ring. The table gives the ring with the PMOS length of the OP ring study and the ring as re-centred, each from ``signoff sim`` of the ``op_frequency`` bench at two temperatures 5 C apart, extracted and with ``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS L
+     - Point
+     - Schematic (MHz)
+     - Extracted (MHz)
+     - Schematic tempco (%/C)
+     - Extracted tempco (%/C)
+   * - 0.16 um
+     - ss, 1.2 V, 120 and 125 C
+     - 750.58, 748.52
+     - 449.38, 448.65
+     - -0.0550
+     - -0.0325
+   * - 0.16 um
+     - ff, 0.9 V, 55 and 60 C
+     - 618.27, 619.03
+     - 375.61, 376.56
+     - +0.0246
+     - +0.0506
+   * - 0.21 um
+     - ss, 1.2 V, 120 and 125 C
+     - 580.65, 578.51
+     - 358.83, 357.88
+     - -0.0738
+     - -0.0531
+
+A schematic ring_op at ss, 1.2 V with a grounded capacitor on each of its five nodes and a minimum inverter on ``LEAD`` gave -0.0565 %/C with none, -0.0449 %/C with 2 fF and -0.0395 %/C with 4 fF per node from 120 to 125 C, so the load on the ring's nodes makes the shift. Ring_op alone gave -0.0567 %/C in the schematic and -0.0441 %/C extracted at the same point.
+
+The OP sensor study (section Re-centring after extraction) records the four PMOS lengths tried on the extracted sensor. The design takes 0.21 um, the shortest length at which ``op_tempco`` holds nominal (Changes to the plan, section OP ring after extraction).
+
+Margins on the extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MARGINS
+
+Prescaler
+~~~~~~~~~
+
+The ``prescaler_op`` bench runs the ``hold`` bench's margins deck on the extracted sensor at ff_cold with the ring pin raised to 1.45 V and the counter pin at 1.2 V, so that the ring clocks the counter pin faster than it runs at 1.2 V, with Gear integration. It prints ``clock_ratio``, the ring frequency over the fastest extracted mismatch sample's at ff, -55 C and 1.2 V, which the OP sensor study gives, and ``count_error``.
+
+PRESCALER
+
+Before the first stage was enlarged, every gate of the sensor had the minimum size and the tap buffer's last inverter drove the clock through a minimum transmission gate and 18.4 fF of wiring. At ff_cold with PMOS 0.16 um that drawing counted correctly at 1.2 V (752 MHz) and miscounted with the ring pin at 1.35, 1.40 and 1.50 V (945, 1018 and 1114 MHz) by 8, 3 and 2 counts, though not at 1.45 V (1065 MHz). With the first stage row at 0.6/1.0 um it counted correctly at 1.35, 1.45, 1.50, 1.60 and 1.70 V, up to 1352 MHz. These were ``signoff sim`` runs of the bench on scratch configurations, outside CI.
+
+Energy
+~~~~~~
+
+The ``op_energy`` bench is the ``ktd_energy`` bench on ``sensor_op``, with the window T_EN_HIGH of 3.3 us at 1.2 V and T_EN_LOW of 11.0 us at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled ring-pin power at 1.2 V (uW)
+     - Energy at 1.2 V over 3.3 us (pJ)
+     - Settled ring-pin power at 0.9 V (uW)
+     - Energy at 0.9 V over 11.0 us (pJ)
+   * - tt
+     - 30.26
+     - 99.9
+     - 8.12
+     - 89.4
+   * - ss_cold
+     - 26.82
+     - 88.6
+     - 5.81
+     - 63.9
+   * - ss_hot
+     - 23.36
+     - 77.2
+     - 6.41
+     - 70.6
+   * - ff_cold
+     - 39.52
+     - 130.5
+     - 10.96
+     - 120.6
+   * - ff_hot
+     - 36.63
+     - 121.0
+     - 11.73
+     - 129.1
+
+The figures are from ``signoff run signoff/dependence_sensor.toml`` at ec943cc. CI runs the 0.9 V energy at ff_hot only, its largest. The bench's arithmetic was read again by hand at ff_cold and 1.2 V: the 100 ns sample drew 4.011 pJ, and 4.011 pJ plus 39.52 uW times the remaining 3.2 us is 130.47 pJ, as printed. The energy bound of each window follows from the same figures, 3.79 us at 1.2 V and 12.78 us at 0.9 V.
+
+Hold at ff_cold
+~~~~~~~~~~~~~~~
+
+The ``hold`` bench was run once on the extracted sensor at ff_cold and 1.2 V, with Gear integration, outside CI. The period was 1.7018 ns (587.6 MHz), the stage delay 170.2 ps, the open margin 3.26 and the close margin 9.42 stage delays, and every count equal to the edges. The trapezoidal rule stopped there with "timestep too small" on a prescaler latch while the supplies ramped up. The OP sensor's hold runs at the other corners and at 0.9 V are not built (``build:bench:hold``).
+
 Run time
 --------
 

@@ -224,7 +224,7 @@ def test_toggle_inner_nodes_named_after_their_gate():
 
 # stacked stages
 
-STACKED = {"name": "stacked_test", "wn": 230, "wp": 350, "ln": 130, "lp": 160}
+STACKED = {"name": "stacked_test", "wn": 230, "wp": 350, "ln": 130, "lp": 210}
 STACKED_RING = dict(STACKED, stages=5)
 
 
@@ -247,13 +247,13 @@ def test_stacked_inverter_stacks_both_pairs_on_a():
     lines = devices(text)
     assert [line[1:5] for line in lines] == [["Y", "A", "na", "VSS"], ["na", "A", "VSS", "VSS"],
                                              ["Y", "A", "pa", "VDD"], ["pa", "A", "VDD", "VDD"]]
-    assert all("l=0.13u" in line for line in lines[:2]) and all("l=0.16u" in line for line in lines[2:])
+    assert all("l=0.13u" in line for line in lines[:2]) and all("l=0.21u" in line for line in lines[2:])
 
 
 @pytest.mark.parametrize("kind", ["stacked_inverter", "stacked_ring"])
 @pytest.mark.parametrize("key, value, reason", [
     ("lp", 140, "PMOS length 140 nm is shorter than NMOS length 150 nm, and a stacked stage takes Ln <= Lp only"),
-    ("ln", 170, "PMOS length 160 nm is shorter than NMOS length 170 nm, and a stacked stage takes Ln <= Lp only"),
+    ("ln", 220, "PMOS length 210 nm is shorter than NMOS length 220 nm, and a stacked stage takes Ln <= Lp only"),
     ("lp", 120, "pmos 350/120 nm is below the kit's 150/130 nm minimum"),
     ("lp", 1010, "pmos 350/1010 nm is above the library's 1000/1000 nm maximum"),
     ("lp", True, "pmos length True nm is not a positive whole number of nm"),

@@ -316,12 +316,13 @@ def test_last_run_is_cleared(tmp_path, layout):
 
 def test_sign_off_cells_read():
     cells = lvs_klayout.cells(ROOT / "signoff" / "dependence_sensor.toml")
-    assert len(cells) == 121
+    assert len(cells) == 122
     assert cells[0] == ("ring_wn150_wp150_l130_i2", Path("build/gds/ring_wn150_wp150_l130_i2.gds"),
                         Path("netlist/test_cells/ring_wn150_wp150_l130_i2.spice"))
-    assert cells[-3] == ("ring_ktd", Path("build/gds/ring_ktd.gds"), Path("netlist/ring_ktd.spice"))
-    assert cells[-2] == ("ring_op", Path("build/gds/ring_op.gds"), Path("netlist/ring_op.spice"))
-    assert cells[-1] == ("sensor_ktd", Path("build/gds/sensor_ktd.gds"), Path("netlist/sensor_ktd.spice"))
+    assert cells[-4] == ("ring_ktd", Path("build/gds/ring_ktd.gds"), Path("netlist/ring_ktd.spice"))
+    assert cells[-3] == ("ring_op", Path("build/gds/ring_op.gds"), Path("netlist/ring_op.spice"))
+    assert cells[-2] == ("sensor_ktd", Path("build/gds/sensor_ktd.gds"), Path("netlist/sensor_ktd.spice"))
+    assert cells[-1] == ("sensor_op", Path("build/gds/sensor_op.gds"), Path("netlist/sensor_op.spice"))
 
 
 @pytest.mark.parametrize("text, says", [

@@ -67,7 +67,7 @@ def test_resolution_takes_no_extraction_ratio(study):
     entry = sweep_entry(study, "ss", study.HIGH, (105, 125), [-0.0005])
     made = study.resolution_row("op_resolution", study.HIGH, [entry])
     middle = entry[1][0]["frequency_hz"]
-    assert made["figure"] == pytest.approx(1 / (middle * 3.0e-6 * 0.0005), rel=1e-9)
+    assert made["figure"] == pytest.approx(1 / (middle * study.ENABLE_TIMES[study.HIGH] * 0.0005), rel=1e-9)
 
 
 @pytest.mark.parametrize("magnitude, verdict", [(0.0499, "miss"), (0.0501, "pass")])
@@ -80,10 +80,11 @@ def test_tempco_row_at_its_limit(study, magnitude, verdict):
     assert made["where"] == "ss, 1.2 V, 110 to 115 C, 5 C step"
 
 
-@pytest.mark.parametrize("name, supply, window, resolution, verdict", [
-    ("op_resolution", 1.2, 3.0e-6, 1.99, "pass"), ("op_resolution", 1.2, 3.0e-6, 2.01, "miss"),
-    ("op_resolution_low", 0.9, 5.0e-6, 1.99, "pass"), ("op_resolution_low", 0.9, 5.0e-6, 2.01, "miss")])
-def test_resolution_rows_at_their_limit(study, name, supply, window, resolution, verdict):
+@pytest.mark.parametrize("name, supply, resolution, verdict", [
+    ("op_resolution", 1.2, 1.99, "pass"), ("op_resolution", 1.2, 2.01, "miss"),
+    ("op_resolution_low", 0.9, 1.99, "pass"), ("op_resolution_low", 0.9, 2.01, "miss")])
+def test_resolution_rows_at_their_limit(study, name, supply, resolution, verdict):
+    window = study.ENABLE_TIMES[supply]
     tempco = 0.0005 if supply == study.LOW else -0.0005
     middle = 1 / (resolution * window * 0.0005)
     sweep = study.Sweep("ff", supply, "fine", (45, 50))
@@ -96,14 +97,15 @@ def test_resolution_rows_at_their_limit(study, name, supply, window, resolution,
 
 @pytest.mark.parametrize("count, verdict", [(8190.9, "pass"), (8191.1, "miss")])
 def test_counter_at_its_limit(study, count, verdict):
-    made = study.counter_row("counter_width", study.HIGH, [("ff", -55, count / 3.0e-6, RUN)])
+    made = study.counter_row("counter_width", study.HIGH, [("ff", -55, count / study.ENABLE_TIMES[study.HIGH], RUN)])
     assert made["figure"] == pytest.approx(count, rel=1e-12)
     assert made["verdict"] == verdict
 
 
 def test_low_setting_counted_in_its_own_window(study):
     made = study.counter_row("counter_width_low", study.LOW, [("ff", 125, 600e6, RUN)])
-    assert made["figure"] == pytest.approx(3000, rel=1e-12)
+    assert made["figure"] == pytest.approx(600e6 * study.ENABLE_TIMES[study.LOW], rel=1e-12)
+    assert study.ENABLE_TIMES[study.LOW] != study.ENABLE_TIMES[study.HIGH]
 
 
 @pytest.mark.parametrize("supply, tempcos, verdict", [
@@ -192,14 +194,14 @@ def test_fastest_sample_found_in_either_order(study, fastest_first):
     made = {entry["row"]: entry for entry in study.fastest_rows(rows, seeds)}
     assert made["fastest_frequency_mc"]["figure"] == pytest.approx(1.21)
     assert made["prescaler_check_frequency"]["figure"] == pytest.approx(1.452)
-    assert made["counter_width_mc"]["figure"] == pytest.approx(3630)
+    assert made["counter_width_mc"]["figure"] == pytest.approx(1.21e9 * study.ENABLE_TIMES[study.HIGH])
 
 
 @pytest.mark.parametrize("largest_first", [True, False])
 def test_largest_count_found_in_either_order(study, largest_first):
     points = [("ff", -55, 1.2e9, "cold"), ("ff", 125, 1.1e9, "hot")]
     made = study.counter_row("counter_width", study.HIGH, points if largest_first else points[::-1])
-    assert made["figure"] == pytest.approx(3600)
+    assert made["figure"] == pytest.approx(1.2e9 * study.ENABLE_TIMES[study.HIGH])
     assert made["run"] == "cold"
     assert made["where"].startswith("ff, -55 C, 1.2 V")
 
@@ -208,9 +210,10 @@ def test_largest_count_found_in_either_order(study, largest_first):
 
 def test_tempco_mismatch_by_hand(study):
     # magnitudes 0.052, 0.054 and 0.056 %/C: mean 0.054, sigma 0.002, mean less three sigma 0.048
-    # f |tc| is 1/(1.0 C 3.0 us) in every sample, so every resolution is 1.0 C
+    # f |tc| is 1/(1.0 C T_EN_HIGH) in every sample, so every resolution is 1.0 C
     magnitudes = (0.00052, 0.00054, 0.00056)
-    steps = [step(study, 1 / (1.0 * 3.0e-6 * magnitude), -magnitude) for magnitude in magnitudes]
+    window = study.ENABLE_TIMES[study.HIGH]
+    steps = [step(study, 1 / (1.0 * window * magnitude), -magnitude) for magnitude in magnitudes]
     made = {entry["row"]: entry for entry in study.tempco_mismatch(steps, steps[1], "here", RUN)}
     assert made["mc_ss_1.2v_nominal"]["figure"] == pytest.approx(0.054, rel=1e-9)
     assert made["mc_ss_1.2v_mean"]["figure"] == pytest.approx(0.054, rel=1e-9)
@@ -225,8 +228,9 @@ def test_tempco_mismatch_by_hand(study):
 
 
 def test_resolution_mismatch_by_hand(study):
-    # resolutions 1.0, 1.4 and 1.8 C at 0.025 %/C and 5.0 us: mean 1.4, sigma 0.4, mean plus three sigma 2.6
-    steps = [step(study, 1 / (resolution * 5.0e-6 * 0.00025), 0.00025, 45, 50) for resolution in (1.0, 1.4, 1.8)]
+    # resolutions 1.0, 1.4 and 1.8 C at 0.025 %/C and T_EN_LOW: mean 1.4, sigma 0.4, mean plus three sigma 2.6
+    window = study.ENABLE_TIMES[study.LOW]
+    steps = [step(study, 1 / (resolution * window * 0.00025), 0.00025, 45, 50) for resolution in (1.0, 1.4, 1.8)]
     made = {entry["row"]: entry for entry in study.resolution_mismatch(steps, steps[0], "here", RUN)}
     assert made["mc_ff_0.9v_mean"]["figure"] == pytest.approx(0.025, rel=1e-9)
     assert made["mc_ff_0.9v_smallest"]["verdict"] == "pass"
@@ -432,7 +436,7 @@ def test_two_temperature_run_measured(study):
     rows = study.tagged(study.op_ring.collect(batch.run()), netlist)
     assert [entry["temperature_c"] for entry in rows] == [-55, 125]
     cold, hot = (float(entry["frequency_hz"]) for entry in rows)
-    assert 0.8e9 < hot < cold < 1.2e9
+    assert 0.5e9 < hot < cold < 1.0e9
     assert rows[0]["netlist"] == "schematic" and rows[0]["netlist_sha256"] == netlist.digest
 
 
