@@ -154,13 +154,13 @@ Each sensor counts over a fixed window of its own, timed by the digital side on 
    * - T_EN_HIGH
      - OP, 1.2 V
      - 3.3
-     - LOWHIGH
+     - 2.93, OP resolution at the mismatch mean plus three sigma, ss, 120 to 125 C
      - 3.79, OP ring-pin energy of the extracted sensor at ff and -55 C
    * - T_EN_LOW
      - OP, 0.9 V
      - 11.0
-     - LOWLOW
-     - 12.78, OP ring-pin energy of the extracted sensor at ff and 125 C
+     - none that meets the row, 18.2 nominal at ff, -35 to -30 C, above the upper bound
+     - 12.78, OP ring-pin energy of the extracted sensor at ff and 125 C, below the 13-bit counter's 26.8
 
 The OP bounds come from the extracted OP sensor, its resolution from the OP sensor study and its energy from the ``op_energy`` bench (Verification record, section OP sensor). The ring-pin energy includes the enable buffer and the latch. The KTD bounds come from the OP ring study's unloaded ring and from the ``ktd_energy`` bench on the extracted sensor (Verification record, section KTD sensor). A shared 5.0 us window drew 172.5 pJ on the KTD ring pin at ff and -55 C, which is why the KTD sensor has a window of its own (Changes to the plan, section A window of its own for the KTD sensor). The OP windows grew from 3.0 us and 5.0 us when the ring was re-centred on the extracted cell (Changes to the plan, section OP ring after extraction).
 
@@ -252,7 +252,47 @@ Figures
 
 The table gives the ring's weakest figure for each row at the window of its setting, from the OP sensor study on the extracted sensor. Mismatch is 30 fixed-seed samples at the binding 5 C step of each point.
 
-FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Nominal
+     - With mismatch
+     - Where
+   * - op_tempco on 5 C steps
+     - 0.0532 %/C
+     - mean 0.0533 %/C, sigma 0.0015 %/C, mean less three sigma 0.0488 %/C, smallest 0.0500 %/C
+     - ss, 1.2 V, 120 to 125 C
+   * - sign at 1.2 V
+     - ND at ss, tt and ff, weakest -0.0532 %/C
+     -
+     - ss, 1.2 V, 120 to 125 C
+   * - sign at 0.9 V
+     - RD at tt and ff, weakest +0.0093 %/C
+     - smallest +0.0045 %/C
+     - ff, 0.9 V, -35 to -30 C
+   * - op_resolution at T_EN_HIGH
+     - 1.59 C per count
+     - mean plus three sigma 1.78 C, largest 1.75 C
+     - ss, 1.2 V, 120 to 125 C
+   * - op_resolution_low at T_EN_LOW
+     - 3.31 C per count
+     - mean plus three sigma 7.24 C, largest 6.75 C
+     - ff, 0.9 V, -35 to -30 C
+   * - op_energy at T_EN_HIGH, ring pin
+     - 130.5 pJ
+     -
+     - ff, -55 C, 1.2 V
+   * - op_energy_low at T_EN_LOW, ring pin
+     - 129.1 pJ
+     -
+     - ff, 125 C, 0.9 V
+   * - largest count
+     - 1962 at T_EN_HIGH, 3357 at T_EN_LOW
+     - 2007 in the fastest sample, 608.1 MHz
+     - ff, -55 C, 1.2 V, and ff, 125 C, 0.9 V
+
+``op_tempco`` holds nominal at every corner, but its mean less three sigma misses by 0.0012 %/C, and one of the 30 samples lies 0.00002 %/C under the row. ``op_resolution_low`` misses at ff below about -15 C, where the ring's insensitive supply reaches 0.9 V, and the ss ring at 0.9 V gave 2.35 C per count from -55 C to -35 C in a run outside the study. Both stay on the pending list with these figures. The energy figures come from the ``op_energy`` bench (Verification record, section OP sensor).
 
 Near its insensitive supply the ring reads supply far more than temperature. At 0.9 V the re-centred ring lies closer to its insensitive supply than before, and the review of the change found 4 to 46 C per mV of supply change between two compared samples with a stand-in ring (Design review, section Review of the OP ring after extraction, finding 4). The datasheet states the supply range of each setting and the temperature that 1 mV reads as at each corner, from the extracted cell.
 
@@ -385,7 +425,7 @@ Top cell
 Verification
 ------------
 
-Sign-off is the ``signoff`` command with ``signoff/dependence_sensor.toml``. Its corners are tt at 27 C and ss and ff at -55 C and 125 C, all at 1.2 V, with worst-case resistors and capacitors at ss and best-case at ff. The benches that feed the specification's rows are these.
+Sign-off is the ``signoff`` command with ``signoff/dependence_sensor.toml``. Its corners are tt at 27 C and ss and ff at -55 C and 125 C, all at 1.2 V, with worst-case resistors and capacitors at ss and best-case at ff. A row at the 0.9 V setting runs the same corners at 0.9 V. The benches that feed the specification's rows are these.
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +437,7 @@ Sign-off is the ``signoff`` command with ``signoff/dependence_sensor.toml``. Its
      - monotonic, tempco, resolution, ``op_resolution_low``
      - one deck per temperature from -55 C to 125 C in 5 C steps at the corner's process, counting edges so that a ring that does not oscillate gives a count of 0, monotonic 0 and a resolution of 180 C
    * - ``ktd_energy``, ``op_energy``
-     - energy
+     - energy, and the project row ``op_energy_low`` at 0.9 V and T_EN_LOW
      - start-up energy plus P T_EN from about 20 settled periods on the ring pin
    * - ``ktd_sign``, ``op_sign``
      - sign rows with 30 mismatch samples
@@ -407,7 +447,13 @@ Sign-off is the ``signoff`` command with ``signoff/dependence_sensor.toml``. Its
      - the Enable width aimed at the first temperature so that Enable ends within one stage delay before a count edge, then 1 C steps with at most 15 periods
    * - ``hold``
      - project rows ``hold_open_margin``, ``hold_close_margin``, ``hold_count_error``, ``hold_gap`` and ``hold_cycles``
-     - short runs of the sensor cell. At every corner one sample of 60 ns gives the gate margins in stage delays and the count against the edges. At ff and 125 C a sample after a 5 us Clear-to-Enable gap read 1 us after Enable falls and three samples in a row give equal counts. At ff, 125 C and ss, -55 C samples of 20 ns are lengthened in 4N steps of half a stage delay across one ring period and read at 30 ns and 1 us
+     - short runs of the sensor cell. At every corner one sample of 60 ns gives the gate margins in stage delays and the count against the edges. At ff and 125 C a sample after a 5 us Clear-to-Enable gap read 9 us after Enable falls and three samples in a row give equal counts. At ff and 125 C, and at ss and -55 C when the bench is told to, samples of 20 ns are lengthened in 4N steps of half a stage delay across one ring period and read at 30 ns and 9 us. The KTD sensor runs in CI, the OP sensor not yet
+   * - ``prescaler_op``
+     - project rows ``prescaler_clock_ratio`` and ``prescaler_count_error``
+     - the ``hold`` margins deck of the OP sensor at ff and -55 C with the ring pin at 1.45 V and the counter pin at 1.2 V, so that the ring clocks the prescaler at 1.2 times the fastest extracted mismatch sample or more, with Gear integration
+   * - ``ring_frequency``, ``op_frequency``
+     - stretch rows ``ring_ktd_frequency`` and ``op_ring_frequency``, records
+     - the KTD ring alone and the OP ring inside the OP sensor, Enable high, a few periods
    * - ``mux``
      - on-resistance and leakage
      - a transient with the generator settled, the input swept 0 to 1.2 V in 20 mV steps

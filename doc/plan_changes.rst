@@ -102,11 +102,13 @@ The OP ring of the section OP ring and Enable window was laid out inside the OP 
 
 The ring is re-centred towards ND with a longer PMOS, and the windows follow.
 
-- Every PMOS of the OP ring, and of the six delay stages that copy the ring's stage, has L 0.21 um in place of 0.16 um. The OP ring study records the four lengths tried on the extracted sensor (section Re-centring after extraction).
+- Every PMOS of the OP ring, and of the six delay stages that copy the ring's stage, has L 0.21 um in place of 0.16 um. The OP sensor study records the four lengths tried on the extracted sensor (section Re-centring after extraction).
 - T_EN_HIGH is 3.3 us in place of 3.0 us, which brings the 1.2 V resolution at ss and 125 C to about 1.6 C per count and the ring-pin energy at ff and -55 C to about 130 pJ.
 - T_EN_LOW is 11.0 us in place of 5.0 us. The RD tempco at 0.9 V falls to about +0.02 %/C at ff, and resolution at that setting needs the longer window. The ring-pin energy at 0.9 V over 11 us is about 129 pJ, and the largest count about 3600.
 - T_EN_KTD stays 3.0 us at both settings, so the KTD Enable falls 8.0 us before the OP Enable at the 0.9 V setting, and the KTD count is held that long before the read.
 - The first prescaler stage, the last two inverters of the tap buffer, the counter-input gate and the reset and hold devices on its output are drawn at Wn/Wp 0.6/1.0 um beside the first stage. With minimum gates the extracted sensor miscounted with its ring clocked at 945 MHz at ff and -55 C, because a minimum transmission gate drove the long wire to the prescaler.
+
+The change was reviewed before it was built (Design review, section Review of the OP ring after extraction). The reader found the 0.9 V setting nearly insensitive at ff and the cold end, which the extracted sensor confirmed: ``op_resolution_low`` misses there at any window the 0.9 V energy allows, and the mismatch margin of ``op_tempco`` misses by 0.0012 %/C. No PMOS length meets both, since a longer PMOS turns the ring ND at ff, -55 C and 0.9 V. Both rows stay on the pending list with their best figures (Verification record, section OP sensor).
 
 Review
 ------

@@ -101,7 +101,7 @@ Hold bench
      - 7.81
      - 0
 
-The figures are from ``signoff sim signoff/dependence_sensor.toml hold`` on the extracted cell, with the 4N phase sweep at ff_hot and at ss_cold and the counts read 1 us after Enable fell. At ff_hot the gap run and the three samples in a row gave equal counts. CI runs the phase sweep at ff_hot only, reads 3 us after Enable falls, and takes three samples of 30 ns. A rerun with those settings, ``signoff sim signoff/dependence_sensor.toml hold`` again, gave the same figures at every corner but ss_cold, whose margins without the phase sweep are 7.22 and 9.79 stage delays, and equal counts at ff_hot.
+The figures are from ``signoff sim signoff/dependence_sensor.toml hold`` on the extracted cell, with the 4N phase sweep at ff_hot and at ss_cold and the counts read 1 us after Enable fell. At ff_hot the gap run and the three samples in a row gave equal counts. CI runs the phase sweep at ff_hot only, reads 9 us after Enable falls since the OP window at 0.9 V grew to 11.0 us, and takes three samples of 30 ns. The clean-clone CI run at 22a79aa with those settings gave the same figures at every corner but ss_cold, whose margins without the phase sweep are 7.22 and 9.79 stage delays, and tt, whose close margin was 8.77, with equal counts at ff_hot.
 
 Second measurement. The stage delay at tt was read again from the waveform file of that corner's margins run, apart from the bench's code, by linear interpolation between the two points on each side of two crossings. ``OUT`` crosses 0.6 V rising between 34.8398 ns (0.4309 V) and 34.9675 ns (0.6752 V), at 34.928 ns by linear interpolation, and between 47.5997 ns (0.3699 V) and 47.7168 ns (0.6116 V), at 47.711 ns, four periods later. That is a period of 3.196 ns and a stage delay of 228.3 ps, against the bench's 3.1967 ns and 228.33 ps.
 
@@ -145,7 +145,7 @@ The 3.0 us column is from ``signoff sim signoff/dependence_sensor.toml ktd_energ
 OP sensor
 ---------
 
-``sensor_op`` is drawn by ``maads.blocks.sensor.sensor`` with ``ring_op`` from ``maads.blocks.ring.stacked_ring`` (Sensor design, sections OP ring and Component sensor) and signed off with wiring capacitance and resistance. It holds 187 devices in 1097.0 um2 (28.88 by 37.98 um) with 254.6 fF of wiring, of which ``LEAD`` carries 7.83 fF, ``OUT`` 2.36 fF and the prescaler clock ``ck`` 11.28 fF, summed from the extracted netlist's capacitors on each net. ``ring_op`` alone holds 35.4 um2 with 8.66 fF of wiring. These figures are from ``signoff run signoff/dependence_sensor.toml`` at ec943cc.
+``sensor_op`` is drawn by ``maads.blocks.sensor.sensor`` with ``ring_op`` from ``maads.blocks.ring.stacked_ring`` (Sensor design, sections OP ring and Component sensor) and signed off with wiring capacitance and resistance. It holds 187 devices in 1097.0 um2 (28.88 by 37.98 um) with 254.6 fF of wiring, of which ``LEAD`` carries 7.83 fF, ``OUT`` 2.36 fF and the prescaler clock ``ck`` 11.28 fF, summed from the extracted netlist's capacitors on each net. ``ring_op`` alone holds 35.4 um2 with 8.66 fF of wiring. The area and wiring are from the figures of sign-off's pex check on the committed drawing, and the net capacitances from ``signoff extract signoff/dependence_sensor.toml sensor_op`` on the same drawing.
 
 Extraction and re-centring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -187,14 +187,73 @@ The OP sensor study (section Re-centring after extraction) records the four PMOS
 Margins on the extracted cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-MARGINS
+The OP sensor study ran the extracted sensor at 101 decks, one ngspice thread each, in 22128 CPU s, and the schematic in the same way. Its tables are ``study/op_sensor/summary.csv`` and ``results.csv`` (extracted netlist digest deb108a43dc61f4c, schematic 344a6b37ca4d6508). Mismatch is 30 fixed-seed samples at the binding 5 C step. The schematic study took 4069 CPU s. ``run_study.py --subset`` made the committed ``op_tempco`` row again from its pilot and ss deck on both netlists and matched every compared field (1110 CPU s extracted, 266 CPU s schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Where, extracted
+   * - op_tempco, nominal
+     - at least 0.05 %/C
+     - 0.0740 %/C
+     - 0.0532 %/C
+     - ss, 1.2 V, 120 to 125 C
+   * - op_tempco, mean less three sigma
+     - at least 0.05 %/C
+     - 0.0710 %/C
+     - 0.0488 %/C, sigma 0.0015 %/C, smallest sample 0.0500 %/C
+     - same
+   * - op_resolution at 3.3 us, mean plus three sigma
+     - at most 2 C
+     - 0.75 C
+     - 1.78 C, nominal 1.59 C
+     - same
+   * - sign at 0.9 V, weakest step
+     - RD
+     - ND at ff, -0.0129 %/C
+     - RD, +0.0093 %/C, smallest sample +0.0045 %/C
+     - ff, 0.9 V, -35 to -30 C
+   * - op_resolution_low at 11.0 us
+     - at most 2 C
+     - unbounded, the sign turns
+     - 3.31 C nominal, 7.24 C at the mean plus three sigma
+     - ff, 0.9 V, -35 to -30 C
+   * - fastest mismatch sample
+     -
+     - 939.4 MHz
+     - 608.1 MHz
+     - ff, -55 C, 1.2 V
+
+The extraction moves the tempco by +0.0208 %/C at ss, 1.2 V, 120 to 125 C in the study, from -0.0740 %/C to -0.0532 %/C. A second simulation through sign-off's own header and netlists, ``signoff sim`` of the ``op_frequency`` deck at 120 C and 125 C on scratch corners, gave -0.0738 %/C and -0.0531 %/C at the same point (table above), a shift of +0.0207 %/C. The KTD ring's extraction shift was 0.0038 %/C at ss.
+
+The re-centred ring holds ``op_tempco`` nominal at every corner and misses its margin for mismatch by 0.0012 %/C. It misses ``op_resolution_low`` at ff below about -15 C, where its insensitive supply reaches 0.9 V. A longer PMOS would restore the tempco margin and turn the ring ND at ff, -55 C and 0.9 V, which ``op_low_sign`` forbids. Both rows stay pending with these figures (OP sensor study, section Re-centring after extraction).
 
 Prescaler
 ~~~~~~~~~
 
 The ``prescaler_op`` bench runs the ``hold`` bench's margins deck on the extracted sensor at ff_cold with the ring pin raised to 1.45 V and the counter pin at 1.2 V, so that the ring clocks the counter pin faster than it runs at 1.2 V, with Gear integration. It prints ``clock_ratio``, the ring frequency over the fastest extracted mismatch sample's at ff, -55 C and 1.2 V, which the OP sensor study gives, and ``count_error``.
 
-PRESCALER
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring pin (V)
+     - Period (ns)
+     - Ring frequency (MHz)
+     - clock_ratio
+     - count_error
+   * - ff_cold
+     - 1.45
+     - 1.1949
+     - 836.9
+     - 1.376 over 608.1 MHz
+     - 0
+
+The figures are from the clean-clone CI run at 22a79aa, whose reference was 605 MHz (ratio 1.3831) before the study gave 608.1 MHz. The ratio was worked again by hand from the printed period: 1000 over 1.1949 ns is 836.9 MHz, and 836.9 over 608.1 is 1.376. The open and close margins that the bench also prints are not judged with the ring pin raised.
 
 Before the first stage was enlarged, every gate of the sensor had the minimum size and the tap buffer's last inverter drove the clock through a minimum transmission gate and 18.4 fF of wiring. At ff_cold with PMOS 0.16 um that drawing counted correctly at 1.2 V (752 MHz) and miscounted with the ring pin at 1.35, 1.40 and 1.50 V (945, 1018 and 1114 MHz) by 8, 3 and 2 counts, though not at 1.45 V (1065 MHz). With the first stage row at 0.6/1.0 um it counted correctly at 1.35, 1.45, 1.50, 1.60 and 1.70 V, up to 1352 MHz. These were ``signoff sim`` runs of the bench on scratch configurations, outside CI.
 
@@ -237,7 +296,7 @@ The ``op_energy`` bench is the ``ktd_energy`` bench on ``sensor_op``, with the w
      - 11.73
      - 129.1
 
-The figures are from ``signoff run signoff/dependence_sensor.toml`` at ec943cc. CI runs the 0.9 V energy at ff_hot only, its largest. The bench's arithmetic was read again by hand at ff_cold and 1.2 V: the 100 ns sample drew 4.011 pJ, and 4.011 pJ plus 39.52 uW times the remaining 3.2 us is 130.47 pJ, as printed. The energy bound of each window follows from the same figures, 3.79 us at 1.2 V and 12.78 us at 0.9 V.
+The figures are from a local ``signoff run signoff/dependence_sensor.toml`` of the committed drawing and bench, with the 0.9 V energy at every corner. CI runs the 0.9 V energy at ff_hot only, its largest, and the clean-clone CI run at 22a79aa gave the 1.2 V figures within 0.05 % and the same 129.1 pJ. The bench's arithmetic was read again by hand at ff_cold and 1.2 V: the 100 ns sample drew 4.011 pJ, and 4.011 pJ plus 39.52 uW times the remaining 3.2 us is 130.47 pJ, as printed. The energy bound of each window follows from the same figures, 3.79 us at 1.2 V and 12.78 us at 0.9 V.
 
 Hold at ff_cold
 ~~~~~~~~~~~~~~~
@@ -429,6 +488,9 @@ CI
    * - Run
      - Wall time
      - Verdict
+   * - ``bash .ci/run`` on a clean clone of main at 22a79aa, with the OP sensor, empty HOME, two cores (``taskset -c 6,7``) while a study ran on the other six, the interpreter on PATH (Python 3.11.7), the project's venv made from scratch
+     - 2250 s
+     - SIGNOFF OPEN, guard-ring check passed on 6 cells, KLayout LVS check passed on 122 cells, 1561 unit tests passed and 3 expected failures, rebuilt, lock, drc, lvs and pex passed on 122 cells, spec 11 of 27 items passed with every failing row pending, faults caught 3 of 3
    * - ``bash .ci/run`` on a clean clone of main at 3b8f937, empty HOME, two cores (``taskset -c 0,1``), the interpreter on PATH (Python 3.11.7), the project's venv made from scratch
      - 1295 s
      - SIGNOFF OPEN, guard-ring check passed on 6 cells, KLayout LVS check passed on 96 cells, 1347 unit tests passed and 3 expected failures, rebuilt, lock, drc, lvs and pex passed on 96 cells, spec 7 of 24 items passed with every failing row pending, faults caught 3 of 3
@@ -439,9 +501,11 @@ CI
      - 341 s and 321 s
      - SIGNOFF OPEN, 49 cells, 975 unit tests passed and 3 expected failures
 
-Both runs installed the venv's packages from the registry, which is part of their wall time. In the run at 3b8f937 the spec check took 894 s. Its benches used 1378 CPU s for ``hold`` (1149 at ff_hot), 251 for ``ktd_energy`` and 19.6 for ``ring_frequency``, read from the runs' logs.
+In the run at 22a79aa the spec check took 1773 s, and its benches used 2336 CPU s for ``hold``, 400 for ``op_energy``, 265 for ``op_frequency``, 262 for ``ktd_energy``, 177 for ``prescaler_op`` and 22 for ``ring_frequency``, read from the runs' logs. The runs at 3b8f937 installed the venv's packages from the registry, which is part of their wall time. In the run at 3b8f937 the spec check took 894 s. Its benches used 1378 CPU s for ``hold`` (1149 at ff_hot), 251 for ``ktd_energy`` and 19.6 for ``ring_frequency``, read from the runs' logs.
 
 Not verified
 ------------
 
 Mismatch, the fs and sf corners and supply other than 1.2 V were not simulated for ``ring_ktd`` or ``sensor_ktd``. The hold bench's phase sweep runs at ff_hot in CI and was run once at ss_cold, and never at ff_cold, where the review of the component sensor rules found the runt window of the latch clocked from ``OUT`` widest. The bisection of the Enable fall to 1 fs that the same review proposes is not built. A whole-window energy run at a 100 ps step limit stopped at 1.9 us with ngspice's "timestep too small", so the comparison above uses a 20 ps limit. No whole-window run was made on the extracted cell. The KTD sweep, sign and step benches do not exist yet. The primitives have no bench of their own yet, so none of their electrical figures (on-resistance, leakage, matching) was simulated. Antenna rules are not run by sign-off.
+
+For the OP sensor, the fs and sf corners were not simulated, mismatch only at the two binding steps and at the fastest point, and the ss corner at 0.9 V only in two runs outside the study. The hold bench ran on it once, at ff_cold and 1.2 V, and its margins at the other corners and at 0.9 V are not measured. The prescaler was checked at ff_cold and 1.2 V only. No whole 11 us window was simulated at 0.9 V, and the supply sensitivity at 0.9 V that the review of the change found was not measured on the extracted cell. The OP sweep, sign and step benches do not exist yet, so the study's figures stand in for their rows and gate nothing in CI.
