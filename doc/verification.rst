@@ -253,7 +253,7 @@ The ``prescaler_op`` bench runs the ``hold`` bench's margins deck on the extract
      - 1.376 over 608.1 MHz
      - 0
 
-The figures are from the clean-clone CI run at 22a79aa, whose reference was 605 MHz (ratio 1.3831) before the study gave 608.1 MHz. The ratio was worked again by hand from the printed period: 1000 over 1.1949 ns is 836.9 MHz, and 836.9 over 608.1 is 1.376. The open and close margins that the bench also prints are not judged with the ring pin raised.
+The figures are from the clean-clone CI run at 22a79aa, whose reference was 605 MHz (ratio 1.3831) before the study gave 608.1 MHz. The ratio was worked out again from the printed period, apart from the bench's code: 1000 over 1.1949 ns is 836.9 MHz, and 836.9 over 608.1 is 1.376. The open and close margins that the bench also prints are not judged with the ring pin raised.
 
 Before the first stage was enlarged, every gate of the sensor had the minimum size and the tap buffer's last inverter drove the clock through a minimum transmission gate and 18.4 fF of wiring. At ff_cold with PMOS 0.16 um that drawing counted correctly at 1.2 V (752 MHz) and miscounted with the ring pin at 1.35, 1.40 and 1.50 V (945, 1018 and 1114 MHz) by 8, 3 and 2 counts, though not at 1.45 V (1065 MHz). With the first stage row at 0.6/1.0 um it counted correctly at 1.35, 1.45, 1.50, 1.60 and 1.70 V, up to 1352 MHz. These were ``signoff sim`` runs of the bench on scratch configurations, outside CI.
 
@@ -296,7 +296,7 @@ The ``op_energy`` bench is the ``ktd_energy`` bench on ``sensor_op``, with the w
      - 11.73
      - 129.1
 
-The figures are from a local ``signoff run signoff/dependence_sensor.toml`` of the committed drawing and bench, with the 0.9 V energy at every corner. CI runs the 0.9 V energy at ff_hot only, its largest, and the clean-clone CI run at 22a79aa gave the 1.2 V figures within 0.05 % and the same 129.1 pJ. The bench's arithmetic was read again by hand at ff_cold and 1.2 V: the 100 ns sample drew 4.011 pJ, and 4.011 pJ plus 39.52 uW times the remaining 3.2 us is 130.47 pJ, as printed. The energy bound of each window follows from the same figures, 3.79 us at 1.2 V and 12.78 us at 0.9 V.
+The figures are from a local ``signoff run signoff/dependence_sensor.toml`` of the committed drawing and bench, with the 0.9 V energy at every corner. CI runs the 0.9 V energy at ff_hot only, its largest, and the clean-clone CI run at 22a79aa gave the 1.2 V figures within 0.05 % and the same 129.1 pJ. The bench's arithmetic was worked out again from its printed figures at ff_cold and 1.2 V: the 100 ns sample drew 4.011 pJ, and 4.011 pJ plus 39.52 uW times the remaining 3.2 us is 130.47 pJ, as printed. The energy bound of each window follows from the same figures, 3.79 us at 1.2 V and 12.78 us at 0.9 V.
 
 Hold at ff_cold
 ~~~~~~~~~~~~~~~
