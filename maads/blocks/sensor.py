@@ -184,10 +184,10 @@ def sensor(name, device_library, ring_cell, prescaler=PRESCALER_STAGES, ring_sup
     counter_row = gate_row(f"{name}_counter_input", device_library, *GATE_SIZES,
                            counter_input(tap, tap_inverters, split), supply=counter_supply, ground=ground,
                            exits=tuple(dict.fromkeys((tap_net, "q") + leaving + ("clr", "clrb", "rest", "d6"))))
-    delay = delay_row(f"{name}_delay", device_library, ring_cell, counter_supply, ground)
+    delay_stages = delay_row(f"{name}_delay", device_library, ring_cell, counter_supply, ground)
     toggle_row = gate_row(f"{name}_toggle", device_library, *GATE_SIZES, TOGGLE, supply=counter_supply,
                           ground=ground, exits=TOGGLE_PORTS)
-    rows = [(row, {net: net for net in row.exits}) for row in (ring_row, enable_row, counter_row, delay)]
+    rows = [(row, {net: net for net in row.exits}) for row in (ring_row, enable_row, counter_row, delay_stages)]
     if split:
         first_row = gate_row(f"{name}_first_stage", device_library, *first_stage, clock_path(tap_inverters),
                              supply=counter_supply, ground=ground,
