@@ -37,7 +37,7 @@ def text(value, what):
     return value
 
 
-def cells(config):
+def cells(config, waiting=None):
     try:
         with open(config, "rb") as handle:
             table = tomllib.load(handle)
@@ -70,6 +70,13 @@ def cells(config):
         for key in ("name", "layout", "schematic"):
             if key not in entry:
                 raise Fault(f"[[cell]] {entry.get('name', '?')} of {config} has no {key}")
+
+        # sign-off only notes a block whose layout is the empty string, and so does this check
+        if entry["layout"] == "" and waiting is not None:
+            text(entry["schematic"], f"[[cell]] schematic of {config}")
+            waiting.append(text(entry["name"], f"[[cell]] name of {config}"))
+            continue
+        for key in ("name", "layout", "schematic"):
             text(entry[key], f"[[cell]] {key} of {config}")
         found.append((entry["name"], Path(entry["layout"]), Path(entry["schematic"])))
 
@@ -294,10 +301,13 @@ def main(argv=None):
         deck = (args.deck or Path(os.environ["PDK_ROOT"]) / DECK).resolve()
         if not deck.is_file():
             raise Fault(f"deck {deck} does not exist")
-        listed = cells(args.config)
+        waiting = []
+        listed = cells(args.config, waiting)
     except Fault as fault:
         print(f"lvs_klayout FAIL: {fault}")
         sys.exit(1)
+    for name in waiting:
+        print(f"lvs_klayout note: {name} has no layout yet and is not compared")
 
     args.out.mkdir(parents=True, exist_ok=True)
     running, lock = set(), threading.Lock()

@@ -30,7 +30,7 @@ Blocks
      - ``sensor_op``
      - VOP ring pin and counter pin
      - the same generator with the OP ring
-     - not built
+     - layout built, DRC, LVS and PEX clean
    * - Level shifters
      - ``level_up``, ``level_down``
      - VOP and VDD
@@ -40,7 +40,7 @@ Blocks
      - ``test_mux``
      - VDD
      - one transmission gate per input, gate-drive generator, select decoder, guard ring, shielded output
-     - gate drive not chosen
+     - schematic and bench built, layout not built
    * - Counter, registers, comparators, XOR, Valid
      - behavioural Verilog
      - VDD
@@ -408,14 +408,132 @@ Level shifters
 Test mux
 --------
 
-Each of the two inputs, the KTD and OP ring pins each tapped by its own sense wire at the ring, has one transmission gate to the output net. A gate driven between 0 and 1.2 V cannot meet both the on-resistance and the leakage rows, so the mux generates gate levels beyond the rails inside the block, under these rules.
+``test_mux`` routes either ring pin, each tapped by its own sense wire at the ring, to one output net that goes to a pad. Each input has one transmission gate, an NMOS of W 1 um with its body on VSS and a PMOS of W 2 um in two fingers with its n-well on VDD, both L 0.13 um. A gate driven between 0 and 1.2 V cannot meet both the on-resistance and the leakage rows (gate-drive study, attempts 1 and 2), so each switch gate swings between VNEG and VPOS, which the block makes from VDD while EN is high. The schematic is ``netlist/test_mux.spice``. Its layout is not built.
 
-- No device sees more than the kit's limit between any two terminals, and no junction is forward biased.
-- A pull-down to a negative level is an NMOS in an isolated p-well or a PMOS in an n-well.
-- The levels are regulated inside a window of about 0.2 to 0.3 V beyond each rail over every corner and temperature, because a level referred to a threshold drifts about 0.12 V over -55 to 125 C.
-- The mux bench is a transient with the generator running and settled.
+.. list-table::
+   :header-rows: 1
 
-The switches sit inside a guard ring of substrate and well taps. The output net runs between grounded shield lines on its metal, over a grounded plane on the metal below. The gate-drive topology is not chosen yet.
+   * - Port
+     - Direction
+     - Function
+   * - EN
+     - in
+     - high runs the oscillator and pumps and turns the selected channel on
+   * - SEL
+     - in
+     - low selects IN_KTD, high selects IN_OP
+   * - IN_KTD, IN_OP
+     - analog
+     - the KTD and OP ring pins, 0 to 1.2 V
+   * - OUT
+     - analog
+     - to the test pad
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+Levels
+~~~~~~
+
+A five-stage ring of W 0.3 um, L 3 um devices, started by EN through its NAND, gives a clock of 30 to 60 ns period over the corners. A feed-forward circuit makes two phases A and B, high in turn and apart by the delay of four L 0.5 um inverters, with their complements and copies delayed by two inverters.
+
+A switched-capacitor divider clocked by A and B makes V2 = VDD/2 from VDD and VSS, V4 = V2/2 and V3 = (VDD + V2)/2, each with a flying PMOS capacitor of 6 by 3 um and a bypass capacitor. Four equal diode-connected PMOS of W 0.15 um and L 2 um, each in its own n-well on its source, hold the three levels near their values while the clock is stopped, so that the pumps start from them. The levels are ratios of VDD, so they do not drift with temperature as a level referred to a threshold would.
+
+The positive pump has two branches. Each is a flying PMOS capacitor of 12 by 6 um, gate on the top plate, n-well and source and drain on the bottom plate, which an inverter drives between 0 and VDD. Both bottom plates are high between the phases. A top plate goes to V4 through an NMOS gated by the delayed phase while its bottom plate is low, and to VPOS through a PMOS gated by the other branch's top plate. The negative pump is its mirror, with flying NMOS capacitors of 12 by 6 um in isolated p-wells, both plates low between the phases, the plate to V3 through a PMOS gated by the inverted delayed phase and to VNEG through an isolated NMOS gated by the other branch's plate. VPOS settles at V4 plus 1.2 V times the flying capacitor's share of its node's capacitance, VNEG at V3 less the same. Each has a 10 by 10 um reservoir capacitor in accumulation, a PMOS to VDD and an NMOS to VSS.
+
+While EN is low a PMOS in an n-well on VPOS ties VPOS to VDD and an NMOS in an isolated p-well on VNEG ties VNEG to VSS, each gated through a level shifter of EN, so that both switches are off at plain levels.
+
+Switch drive
+~~~~~~~~~~~~
+
+The decoder gives each channel an active-low OFF in the VDD domain. A level shifter into the VSS-VPOS domain (NMOS pull-downs, cross-coupled PMOS on VPOS) and one into the VNEG-VDD domain (PMOS pull-ups, cross-coupled isolated NMOS on VNEG) feed two cascoded drivers, one for each switch gate. A driver's pull-up is a PMOS from VPOS followed by a PMOS with its gate on VSS, and its pull-down an isolated NMOS from VNEG followed by an isolated NMOS with its gate on VDD. Each cascode device sits in its own well with its body on its source, so that no device of the driver carries the whole swing from VNEG to VPOS. Every isolated p-well's n-type isolation is tied to VDD.
+
+Device limit
+~~~~~~~~~~~~
+
+The SG13G2 Process Specification Rev. 1.2, sections 2.1, 2.2 and 2.3, states V_GS at most 1.65 V at 125 C as the condition of its thin-oxide NMOS, PMOS and isolated NMOS. The project's device-stress check (``maads.stress``) takes that as the largest voltage between any two terminals of a device at any time, and fails a junction forward biased by more than 0.1 V. Settled terminal voltages stay at 1.5 V or less at VDD 1.2 V.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest Ron (Ohm)
+     - Leakage at 125 C (nA)
+     - VPOS (V)
+     - VNEG (V)
+     - Settling (ns)
+     - VDD current (uA)
+     - Clock period (ns)
+     - Largest stress (V)
+     - Largest forward bias (V)
+   * - tt, 27 C
+     - 1044.9
+     - 0.696
+     - 1.474
+     - -0.276
+     - 679
+     - 6.94
+     - 41.4
+     - 1.656
+     - 0.320
+   * - ss, -55 C
+     - 1318.7
+     - 0.517
+     - 1.463
+     - -0.281
+     - 596
+     - 7.53
+     - 34.3
+     - 1.736
+     - 0.483
+   * - ss, 125 C
+     - 1304.0
+     - 0.517
+     - 1.474
+     - -0.276
+     - 908
+     - 4.85
+     - 59.0
+     - 1.565
+     - 0.349
+   * - ff, -55 C
+     - 785.7
+     - 1.307
+     - 1.473
+     - -0.276
+     - 455
+     - 10.40
+     - 29.6
+     - 1.615
+     - 0.383
+   * - ff, 125 C
+     - 858.6
+     - 1.307
+     - 1.449
+     - -0.248
+     - 679
+     - 7.97
+     - 50.7
+     - 1.494
+     - 0.340
+
+The leakage column of each corner is the run of that corner's process at 125 C. Settling is from EN rising to the last clock period whose mean VPOS or VNEG lay more than 10 mV from its settled level. The VDD current is the block's mean over whole clock periods once settled.
+
+The figures above are from the ``mux`` bench on the schematic, run by ``signoff sim`` with a scratch configuration that holds the locked limits and the cell ``test_mux`` and bench ``mux`` as ``signoff/dependence_sensor.toml`` states them, with the bench and netlist as committed. The largest Ron falls between 0.70 and 0.88 V of input. A DC run of the switch alone with its gates held at the bench's settled levels gives 1317.8 Ohm at ss_cold and 858.7 Ohm at ff_hot (gate-drive study, section Second measurement).
+
+The leakage is the current the output's source supplies with the off input at the opposite rail and the on channel's input at the output's level, so it holds everything on the output node. At ff and 125 C the off switch alone passes 0.65 nA at the settled levels, and the on channel's NMOS adds its gate tunnelling current of about 0.68 nA at 1.45 V on its gate, about half of which flows into the output. The row ``mux_leak`` misses at ff_hot by that current, and even ideal levels 0.3 V beyond each rail give about 1.2 nA on the output node.
+
+Special cases
+~~~~~~~~~~~~~
+
+A change of SEL kicks VNEG up by up to 0.5 V and VPOS down by about 0.1 V, because the level shifters and drivers of both channels switch at once and their cross-over currents flow from VPOS and VDD into VNEG. The levels recover within about 0.5 us, and the bench waits 1 us after a SEL change before it measures leakage. The transient puts up to 1.74 V across a level-shifter device at ss_cold, past the 1.65 V limit. At EN rise the pumps forward bias their switches' junctions by up to 0.48 V for a few clock periods, and during operation the clock edges kick inner nodes of the phase circuit and the divider up to about 0.35 V past a rail. Both are past the check's 0.1 V. Break-before-make drive of each driver's two level shifters, reservoirs in inversion and a pump start delayed until the divider has settled are the fixes (Design review, section Review of the test mux gate drive), and the rows stay on the pending list until they are built.
+
+While EN is low the switches are off at 0 and 1.2 V, and the second review of the drive found each channel leaking about 34 nA at ff and 125 C, which joins the two ring pins through the output. The levels follow VDD, and the same review found VPOS near 1.54 V at VDD 1.26 V. The datasheet is to state EN low as the normal state and VDD 1.2 V for the mux.
+
+The switches will sit inside a guard ring of substrate and well taps, and the output net will run between grounded shield lines on its metal, over a grounded plane on the metal below.
 
 Top cell
 --------
@@ -455,7 +573,7 @@ Sign-off is the ``signoff`` command with ``signoff/dependence_sensor.toml``. Its
      - stretch rows ``ring_ktd_frequency`` and ``op_ring_frequency``, records
      - the KTD ring alone and the OP ring inside the OP sensor, Enable high, a few periods
    * - ``mux``
-     - on-resistance and leakage
-     - a transient with the generator settled, the input swept 0 to 1.2 V in 20 mV steps
+     - ``mux_ron``, ``mux_leak``, on the schematic until the layout exists
+     - one transient per corner that raises EN from the operating point with EN low, waits 2 us for the levels, ramps each channel's input from 0 to 1.2 V with the output 10 mV from it and reads Ron at each 20 mV step over one clock period, then holds the four leakage cases over whole clock periods, and runs the device-stress check over every device terminal of the whole transient
 
 No bench in CI simulates a whole Enable window. The energy and hold benches are each compared once with a whole-window run outside CI.

@@ -483,3 +483,124 @@ Extracted inside the OP sensor, the chosen OP ring's tempco at ss, 1.2 V, 120 to
      - ``hold`` bench rows ``hold_count_error`` and ``hold_gap``. Counter model, Verilog and datasheet (``build:model:counter``, ``build:view:verilog``, ``build:view:datasheet``), not built yet.
 
 The reader found these sound. At 1.2 V and 3.3 us the resolution is about 1.59 C per count nominal and 1.7 C at the mean less three sigma of the tempco. The ring-pin energy is about 130 pJ at 1.2 V and 129 pJ at 0.9 V, and about 134 pJ for the fastest sample at 1.2 V. It did not check the extracted cell, the enable buffer, latch and tap buffer, the real prescaler, the hold on the counter-input node at ff and 125 C, 5 C steps, the sf and fs corners, mismatch at ss and 0.9 V, the step test and reversal rows, the KTD ring or the level shifters.
+
+Review of the test mux gate drive
+---------------------------------
+
+The change Test mux gate drive (Changes to the plan) was reviewed twice before it was built, each time by one fresh reader who had only the plan and the change and who built its own schematic stand-ins from the change's text. The first reading was of levels taken from a diode ladder's VDD/4 node by pumps with level-shifted clocks, the second of the divider and pumps as built. The pending list of sign-off names these as mux drive review findings and second mux drive review findings.
+
+First reading
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - high
+     - The ladder of four diode-connected PMOS carries 0.16 nA at ss and -55 C and 200 nA at ff and 125 C. The pumps draw their charge from its VDD/4 node, which fell to -0.29 V at ss and -55 C within 10 us, and VPOS to 0.85 V.
+     - A switched-capacitor divider makes VDD/2, VDD/4 and 3VDD/4 with a strength set by clock and capacitors at every corner. The ladder only holds the levels while the clock is stopped.
+     - Gate-drive study, attempt 3 (the ladder with level-shifted pumps) and attempt 5. The ``mux`` bench prints ``vpos_v`` and ``vneg_v`` at every corner.
+   * - 2
+     - high
+     - W_n 1 um and W_p 2 um pass at ideal levels 0.3 V beyond the rails and fail 0.1 V closer. A pump switch's level shifter took 0.66 uA of VPOS at each clock edge.
+     - The pumps' switches take their gates from the other branch's plate or from VDD-domain phases, with no level shifter. The levels are measured on the bench at every corner.
+     - ``mux`` bench, ``vpos_v``, ``vneg_v`` and rows ``mux_ron`` and ``mux_leak``.
+   * - 3
+     - high
+     - With EN low nothing holds VPOS and VNEG. A DC run put both at about 0.1 V at ff and 125 C, both PMOS switches on, and 129 uA from one ring pin to the other.
+     - While EN is low VPOS is tied to VDD and VNEG to VSS, so both switches are off at plain levels.
+     - The ``mux`` bench starts from the operating point with EN low. An EN-low bench after a long EN low and a fault that removes the clamps are not built (``build:bench:mux``).
+   * - 4
+     - medium
+     - The 1.65 V figure is the condition of the process specification's parameter tables, not a rating of every terminal pair, and at VDD 1.32 V the levels reach 1.65 V settled.
+     - Settled terminal voltages stay at 1.5 V or less at VDD 1.2 V, 1.65 V is the ceiling for transients, and the mux is stated at VDD 1.2 V.
+     - ``mux`` bench, ``stress_max_v`` over the whole transient. A run at the highest VDD is not built.
+   * - 5
+     - medium
+     - Transients put 1.59 to 1.61 V on the driver's lower NMOS and 1.66 V on a pump switch, and an early EN after power-up gives VPOS 1.68 V.
+     - The divider's ladder holds the levels before EN, the bench starts from EN low. The transients at SEL changes remain (second reading, finding 3).
+     - ``mux`` bench, ``stress_max_v``, which reads 1.74 V at ss_cold, a miss on the pending list.
+   * - 6
+     - medium
+     - The MOS capacitors are in depletion at 0.3 V across, about 3 fF/um2 against 12 to 15 fF/um2 in inversion.
+     - The flying capacitors are 72 um2 each, sized from their capacitance at their bias.
+     - ``mux`` bench, settled levels within 0.05 V of the ratios at every corner but ff and 125 C.
+   * - 7
+     - medium
+     - The ladder needs more than 100 us to settle at ss and -55 C, and the models carry no well or isolation diodes.
+     - The divider settles in under 1.3 us. Well and isolation junctions are judged from node voltages by the stress check.
+     - ``mux`` bench, ``settle_ns``. Well diodes in the bench netlist are not built.
+   * - 8
+     - low
+     - The forward-bias check needs a threshold, and a pair of driver edges draws up to 85 fC from VPOS.
+     - The check fails a junction above 0.1 V.
+     - Unit tests of ``maads.stress`` just past and under each limit.
+
+Second reading
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - high
+     - At ff and 125 C one channel alone leaks 0.62 nA, and the selected channel's NMOS adds 0.72 nA of gate tunnelling, about half into the output, 1.23 nA in all with the selected input at the output's level. Ideal levels of 1.5 V and -0.3 V give 1.17 nA.
+     - The bench measures everything on the output node, and ``mux_leak`` stays on the pending list with its best figure and the off switch's share.
+     - ``mux`` bench, ``leak_max_na`` 1.31 nA at ff_hot. Gate-drive study, section Second measurement, 0.65 nA for the switch alone.
+   * - 2
+     - high
+     - The flying capacitors give 126 to 225 fF at their bias, and each fF on a pump node moves a level by about 5 mV. With 5 fF more, the levels fell to 1.416 V and -0.165 V at ff and 125 C.
+     - The extracted netlist decides. Flying capacitors in inversion or larger ones are the fix if extraction moves the levels.
+     - ``mux`` bench on the extracted cell once the layout exists (``build:cell:test_mux``).
+   * - 3
+     - high
+     - A fast EN fall drives the ring's NAND nodes below VSS, the pump top plate peaks above 1.5 V each cycle, and level-shifter and driver nodes reach 1.60 to 1.70 V at a SEL change.
+     - Break-before-make drive of each driver's two level shifters, a minimum-length EN input to the ring, not built.
+     - ``mux`` bench, ``stress_max_v`` and ``forward_bias_max_v``, misses on the pending list.
+   * - 4
+     - high
+     - With EN tied high during power-up at ss and -55 C VNEG reached -0.424 V, with 1.69 V on a pump PMOS and 0.58 V forward bias. The ladder holds V2 at 0.471 V and V3 at 0.805 V while EN is low there.
+     - Release the pump plates after a fixed count of divider cycles, not built.
+     - A power-up bench at ss and -55 C, not built (``build:bench:mux``).
+   * - 5
+     - medium
+     - A SEL change lifts VNEG to +0.39 V and drops VPOS to 1.19 V at ss and -55 C, for 380 to 560 ns.
+     - The bench waits 1 us after a SEL change before it measures leakage, and each leakage window checks that both levels lie within 10 mV of their settled values. Break-before-make and inversion reservoirs are the fix, not built.
+     - ``mux`` bench, leakage windows, and the unit tests of ``maads.mux``.
+   * - 6
+     - medium
+     - The levels follow VDD. At VDD 1.26 V and ss and -55 C VPOS settles at 1.53 to 1.54 V.
+     - The mux is stated at VDD 1.2 V.
+     - The datasheet, not built (``build:view:datasheet``).
+   * - 7
+     - medium
+     - At EN rise the pump switches forward bias 0.30 to 0.40 V, and every cycle the plates pass VPOS and VNEG by 0.08 to 0.09 V.
+     - One junction limit, 0.1 V at any time, in ``maads.stress``.
+     - ``mux`` bench, ``forward_bias_max_v``, a miss on the pending list.
+   * - 8
+     - medium
+     - Neither the models nor the netlist carry n-well or isolation diodes, and the change did not name the isolation's net.
+     - The isolation of every isolated p-well is tied to VDD, and the stress check judges the p-well against it and every n-well against VSS from node voltages.
+     - Unit tests of ``maads.stress`` for both junctions.
+   * - 9
+     - low
+     - The 1.65 V ceiling relaxes the plan's 1.5 V rule for transients.
+     - Changes to the plan, section Test mux gate drive, adopts it.
+     - None beyond the change.
+   * - 10
+     - low
+     - With EN low the switches are off at 0 and 1.2 V and each channel leaks 34 nA at ff and 125 C between the ring pins. The block drew 716 nA from VDD with EN low at ff and 125 C in the reader's build.
+     - The datasheet states it.
+     - The datasheet, not built (``build:view:datasheet``).
+
+The readers found these sound. The ideal-level table reproduces. Ron at ss and -55 C is 1.29 to 1.46 kOhm at the change's levels. A single channel meets the leakage row at ss and tt at 125 C. Settled stress in the switches and drivers stays at 1.47 V or less at VDD 1.2 V. The divider converges from zero in about 1 us, the pumps cannot latch into a wrong state, and the unloaded ladder gives exact ratios. They did not check extraction, mismatch, the sf and fs corners, the T-switch attempt, whether Magic extracts the isolated p-wells as their own nets, or the phase 2 pad.

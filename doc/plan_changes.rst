@@ -110,6 +110,18 @@ The ring is re-centred towards ND with a longer PMOS, and the windows follow.
 
 The change was reviewed before it was built (Design review, section Review of the OP ring after extraction). The reader found the 0.9 V setting nearly insensitive at ff and the cold end, which the extracted sensor confirmed: ``op_resolution_low`` misses there at any window the 0.9 V energy allows, and the mismatch margin of ``op_tempco`` misses by 0.0012 %/C. No PMOS length meets both, since a longer PMOS turns the ring ND at ff, -55 C and 0.9 V. Both rows stay on the pending list with their best figures (Verification record, section OP sensor).
 
+Test mux gate drive
+-------------------
+
+The plan bounds every mux device at 1.5 V between any two terminals and lets each switch gate swing at most 1.5 V, for example from -0.2 V to 1.3 V on the NMOS gate and from 1.4 V to -0.1 V on the PMOS gate. Schematic runs with ideal gate levels give the product of the largest Ron and the off leakage, which does not depend on the switch's width and which the rows need at 2.0 kOhm nA or less before any margin (gate-drive study, section Figure of merit). The plan's example levels give 3.97 kOhm nA, levels 0.2 V beyond each rail 1.73 and levels 0.25 V beyond 0.81, so each switch gate must swing about 1.7 V or more.
+
+- The limit of a device is taken from the kit's process specification. The SG13G2 Process Specification Rev. 1.2, sections 2.1, 2.2 and 2.3, states V_GS at most 1.65 V at 125 C as the condition of its thin-oxide NMOS, PMOS and isolated NMOS. The project's device-stress check fails any device with more than 1.65 V between any two of its terminals at any time of the mux bench, and any junction forward biased by more than 0.1 V. Settled terminal voltages are held at 1.5 V or less at VDD 1.2 V, so 1.65 V is the ceiling for transients.
+- Each switch gate swings between VNEG and VPOS. A switched-capacitor divider makes VDD/2, VDD/4 and 3VDD/4 from VDD, and two charge pumps put 1.2 V of clock swing under and over them, so the levels follow VDD and capacitor ratios and not a threshold.
+- Cascoded drivers swing each gate, with each cascode device in its own well and its body on its source, so that no driver device sees the whole swing.
+- The block has an oscillator started by EN. While EN is low the clock stops, VPOS is tied to VDD and VNEG to VSS, and both switches are off.
+
+The change was reviewed twice before it was built, first with the levels taken from a diode ladder and then as the divider and pumps (Design review, section Review of the test mux gate drive). The first review found that the ladder could not feed the pumps, which left the levels drifting and collapsing at ss and -55 C. The gate-drive study records five attempts, and Sensor design, section Test mux, gives the drive as built.
+
 Review
 ------
 

@@ -337,6 +337,17 @@ Run time
 
 CPU seconds are read from the extracted runs' logs (``Total analysis time``) of the clean-clone CI run below, on two cores with one ngspice thread per run. The tt run took 12.8 s while sign-off's other checks shared its two cores, and 3.6 s in a run before the guard-ring faults were added. Steps per period were read from the earlier run with wiring capacitance only and were not read again.
 
+Test mux
+--------
+
+The ``mux`` bench ran on the schematic at every corner, with the figures in Sensor design, section Test mux. Ron meets ``mux_ron`` at every corner, 785.7 to 1318.7 Ohm. The leakage on the output node is 0.517 nA at ss and 0.696 nA at tt at 125 C, and 1.307 nA at ff and 125 C, past ``mux_leak``. The device-stress check failed at every corner. The largest terminal voltage is 1.736 V at ss_cold, across a level-shifter device of the channel whose SEL input changed, and 1.494 to 1.656 V at the other corners. Junctions are forward biased by up to 0.483 V at EN rise, where the pumps start, and by about 0.32 to 0.35 V at clock edges on inner nodes of the phase circuit and the divider. The bench therefore exits with a failure, and sign-off reads no value for the mux rows, which are on the pending list.
+
+Gear integration with its default truncation tolerance stopped with "timestep too small" at a SEL change or an EN edge in about two runs of five, and the bench repeats such a run once with trtol=1. In the runs above, ss_cold and ff_hot were repeated. The run at tt took 10374 time points over 8.42 us. Each run's command log gives the CPU time of its last ngspice run.
+
+The second measurement of Ron and leakage is the DC run of the switch alone at the bench's settled levels (gate-drive study, section Second measurement). It agrees with the bench within 0.1 % on Ron at ss_cold and ff_hot.
+
+The device-stress check's arithmetic was compared by hand at one point. In the tt run, over the settled stretch from 1.5 to 1.9 us, the negative pump's PMOS from plate qa to V3 reads 1.4908 V from gate to drain at 1539.44 ns, its gate 1.2094 V and its drain -0.2814 V, 8 mV below VNEG at that instant, read from the waves, and the check gives the same value, pair and time.
+
 Layout checks
 -------------
 

@@ -315,7 +315,7 @@ def test_last_run_is_cleared(tmp_path, layout):
 # set-up
 
 def test_sign_off_cells_read():
-    cells = lvs_klayout.cells(ROOT / "signoff" / "dependence_sensor.toml")
+    cells = lvs_klayout.cells(ROOT / "signoff" / "dependence_sensor.toml", [])
     assert len(cells) == 122
     assert cells[0] == ("ring_wn150_wp150_l130_i2", Path("build/gds/ring_wn150_wp150_l130_i2.gds"),
                         Path("netlist/test_cells/ring_wn150_wp150_l130_i2.spice"))
@@ -323,6 +323,34 @@ def test_sign_off_cells_read():
     assert cells[-3] == ("ring_op", Path("build/gds/ring_op.gds"), Path("netlist/ring_op.spice"))
     assert cells[-2] == ("sensor_ktd", Path("build/gds/sensor_ktd.gds"), Path("netlist/sensor_ktd.spice"))
     assert cells[-1] == ("sensor_op", Path("build/gds/sensor_op.gds"), Path("netlist/sensor_op.spice"))
+
+
+def test_sign_off_cell_without_layout_is_noted():
+    waiting = []
+    cells = lvs_klayout.cells(ROOT / "signoff" / "dependence_sensor.toml", waiting)
+    assert waiting == ["test_mux"]
+    assert "test_mux" not in [name for name, _, _ in cells]
+
+
+def test_cell_without_layout_is_noted_and_not_compared(tmp_path, layout):
+    code, lines, output = run(tmp_path, [(CELL, layout, SCHEMATIC), ("later", "", SCHEMATIC)], mode="match")
+    assert code == 0, output
+    assert "lvs_klayout note: later has no layout yet and is not compared" in lines
+    assert lines[-1] == "lvs_klayout PASS 1 cells"
+
+
+def test_cell_without_layout_and_schematic_fails(tmp_path):
+    path = tmp_path / "lvs.toml"
+    path.write_text('[[cell]]\nname = "a"\nlayout = ""\nschematic = ""\n')
+    with pytest.raises(lvs_klayout.Fault, match="is not a name or path"):
+        lvs_klayout.cells(path, [])
+
+
+def test_empty_layout_fails_where_no_waiting_list_is_kept(tmp_path):
+    path = tmp_path / "lvs.toml"
+    path.write_text('[[cell]]\nname = "a"\nlayout = ""\nschematic = "a.spice"\n')
+    with pytest.raises(lvs_klayout.Fault, match="is not a name or path"):
+        lvs_klayout.cells(path)
 
 
 @pytest.mark.parametrize("text, says", [

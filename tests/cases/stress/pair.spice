@@ -1,0 +1,5 @@
+* two NMOS, the one with the larger stress first
+.subckt pair A B VSS
+XHIGH A A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XLOW B B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends pair

@@ -1,0 +1,290 @@
+import re
+from math import cos, exp, log, pi
+from pathlib import Path
+
+import pytest
+
+from maads import mux, stress
+from maads.mux import Case, MuxError
+from maads.stress import StressError
+
+CASES = Path(__file__).parent / "cases" / "mux"
+VDD = 1.2
+SCHEDULE = mux.plan(VDD)
+WAVES = {net: wave for net, wave in SCHEDULE.waves.values()}
+INPUTS = {"ktd": "in_ktd", "op": "in_op"}
+OTHER = {"ktd": "op", "op": "ktd"}
+
+# limits of the rows mux_ron and mux_leak
+RON_MAX = 2000.0
+LEAK_MAX = 1e-9
+
+# the made-up runs sample every 1 ns and the clock rises at 4.5 ns and every 10 ns after
+CLOCK_PERIOD = 10
+EDGES = [(CLOCK_PERIOD * index + 4.5) * 1e-9 for index in range(int(SCHEDULE.stop) // CLOCK_PERIOD)]
+BASE_OHMS = 1000.0
+
+# A peak is held for 10 mV either side of its level, 15 ns of the ramp, so that the clock period read for the
+# peak's step lies on it and the periods of the steps 20 mV away do not.
+PLATEAU = 0.01
+
+
+def level_of(wave, time):
+    for (first_time, first_level), (last_time, last_level) in zip(wave.points, wave.points[1:]):
+        if first_time <= time <= last_time:
+            return first_level + (time - first_time) / (last_time - first_time) * (last_level - first_level)
+    return wave.points[-1][1]
+
+
+def settling(final):
+    def level(time):
+        if time < mux.EN_RISE:
+            return 0.0
+        return final * (1 - exp(-(time - mux.EN_RISE) / 100))
+    return level
+
+
+def peaked(peaks):
+    def ron(channel, level):
+        if channel in peaks and abs(level - peaks[channel][1]) <= PLATEAU:
+            return peaks[channel][0]
+        return BASE_OHMS
+    return ron
+
+
+def channel_current(time, ron):
+    # the level of the nearest ramp, held before and after it
+    def distance(pair):
+        segment = pair[1]
+        return max(segment.start - time, time - segment.end, 0.0)
+
+    pairs = [(channel, segment) for channel, segments in SCHEDULE.ramps.items() for segment in segments]
+    channel, segment = min(pairs, key=distance)
+    share = min(max((time - segment.start) / (segment.end - segment.start), 0.0), 1.0)
+    level = segment.low + share * (segment.high - segment.low)
+    return segment.sign * mux.OFFSET / ron(channel, level)
+
+
+def output_current(time, ron, leak):
+    for case in SCHEDULE.leaks:
+        if case.start - mux.LEAK_WAIT <= time <= case.end:
+            return leak(case.name)
+    return channel_current(time, ron)
+
+
+def run_waves(ron=peaked({}), leak=lambda name: 0.1e-9, vpos=settling(1.6), vneg=settling(-0.4)):
+    times = range(int(SCHEDULE.stop) + 1)
+    return {
+        "time": [time * 1e-9 for time in times],
+        "i(vout)": [output_current(time, ron, leak) for time in times],
+        "i(vdd)": [-20e-6 for _ in times],
+        mux.CLOCK: [VDD if time % CLOCK_PERIOD >= CLOCK_PERIOD / 2 else 0.0 for time in times],
+        "xdut.vpos": [vpos(time) for time in times],
+        "xdut.vneg": [vneg(time) for time in times],
+    }
+
+
+# schedule
+
+def test_no_wave_steps_twice_at_one_time():
+    for name, (_, wave) in SCHEDULE.waves.items():
+        fields = wave.text().split()
+        times = [float(field.removesuffix("n")) for field in fields[::2]]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+
+
+@pytest.mark.parametrize("channel", ["ktd", "op"])
+def test_ramps_sweep_the_input_with_the_output_10_mv_above_then_below(channel):
+    low, high = SCHEDULE.ramps[channel]
+    assert (low.low, low.high, high.low, high.high) == pytest.approx((0.0, 0.6, 0.6, 1.2))
+
+    # the output source delivers the current while above the input, so i(vout) is negative
+    assert (low.sign, high.sign) == (-1.0, 1.0)
+
+    for segment, above in ((low, 0.01), (high, -0.01)):
+        for share in (0.0, 0.25, 0.5, 0.75, 1.0):
+            time = segment.start + share * (segment.end - segment.start)
+            level = segment.low + share * (segment.high - segment.low)
+            assert level_of(WAVES[INPUTS[channel]], time) == pytest.approx(level)
+            assert level_of(WAVES["out"], time) - level == pytest.approx(above)
+
+
+def test_leakage_cases_put_output_and_off_input_at_opposite_rails():
+    found = set()
+    for case in SCHEDULE.leaks:
+        off = case.name.split("_")[0]
+        on = OTHER[off]
+        for time in (case.start, (case.start + case.end) / 2):
+            out = level_of(WAVES["out"], time)
+            assert level_of(WAVES[INPUTS[on]], time) == out
+            assert level_of(WAVES["sel"], time) == level_of(WAVES["sel"], SCHEDULE.ramps[on][0].start)
+            found.add((off, out, level_of(WAVES[INPUTS[off]], time)))
+    assert len(SCHEDULE.leaks) == 4
+    assert found == {(channel, out, VDD - out) for channel in ("ktd", "op") for out in (0.0, VDD)}
+
+
+def test_leakage_and_level_windows_lie_inside_the_run():
+    windows = [(SCHEDULE.settled - mux.LEVEL_WINDOW, SCHEDULE.settled)]
+    windows += [(case.start, case.end) for case in SCHEDULE.leaks]
+    for start, end in windows:
+        assert mux.EN_RISE < start < end <= SCHEDULE.stop
+
+
+MEASURING_WINDOWS = {"level": (SCHEDULE.settled - mux.LEVEL_WINDOW, SCHEDULE.settled)}
+MEASURING_WINDOWS.update({case.name: (case.start, case.end) for case in SCHEDULE.leaks})
+
+
+@pytest.mark.parametrize("window", ["level", "ktd_off_out_0", "ktd_off_out_1.2", "op_off_out_0", "op_off_out_1.2"])
+def test_no_wave_moves_inside_a_measuring_window(window):
+    start, end = MEASURING_WINDOWS[window]
+    for net, wave in WAVES.items():
+        levels = {level_of(wave, start), level_of(wave, end)}
+        levels |= {level for time, level in wave.points if start <= time <= end}
+        assert len(levels) == 1, net
+
+
+# crossings, means and periods
+
+def test_rising_interpolates_upward_crossings_only():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.2, 1.2, 0.0, 0.6, 1.2]
+    assert mux.rising(times, values, 0.6) == [pytest.approx(0.5), pytest.approx(4.0)]
+
+
+@pytest.mark.parametrize("start, end", [(0.5, 3.5), (1.2, 1.8), (0.0, 4.0), (1.0, 3.0)])
+def test_mean_is_exact_for_a_linear_signal(start, end):
+    times = [0.0, 1.0, 3.0, 4.0]
+    values = [1.0 + 2.0 * time for time in times]
+    assert mux.mean(times, values, start, end) == pytest.approx(1.0 + (start + end))
+
+
+def test_mean_follows_the_samples_inside_the_window():
+    # a triangle of 2 wide and 2 high inside a window of 2.5
+    assert mux.mean([0.0, 1.0, 2.0, 3.0], [0.0, 0.0, 2.0, 0.0], 0.5, 3.0) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("start, end, message", [
+    (-0.5, 2.0, "outside"),
+    (1.0, 4.5, "outside"),
+    (2.0, 2.0, "empty"),
+    (3.0, 1.0, "empty"),
+])
+def test_mean_over_a_window_outside_the_waves_or_empty_fails(start, end, message):
+    with pytest.raises(MuxError, match=message):
+        mux.mean([0.0, 1.0, 3.0, 4.0], [0.0, 1.0, 3.0, 4.0], start, end)
+
+
+def test_whole_periods_take_the_first_and_last_edge_inside():
+    edges = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert mux.whole_periods(edges, 1.5, 4.2) == (2.0, 4.0)
+    assert mux.whole_periods(edges, 2.0, 4.0) == (2.0, 4.0)
+
+
+@pytest.mark.parametrize("edges", [[], [3.0], [1.0, 3.0, 5.0]])
+def test_fewer_than_two_edges_in_the_window_fail(edges):
+    with pytest.raises(MuxError, match="no whole clock period"):
+        mux.whole_periods(edges, 1.5, 4.5)
+
+
+@pytest.mark.parametrize("time, period", [(12.0, (10.0, 20.0)), (26.0, (20.0, 30.0)), (35.0, (20.0, 30.0))])
+def test_period_around_takes_the_period_nearest_the_time(time, period):
+    assert mux.period_around([0.0, 10.0, 20.0, 30.0], time) == period
+
+
+def test_period_around_a_time_far_from_the_clock_fails():
+    with pytest.raises(MuxError, match="no clock period lies around"):
+        mux.period_around([0.0, 10.0, 20.0, 30.0], 45.0)
+    with pytest.raises(MuxError, match="no whole period"):
+        mux.period_around([10.0], 10.0)
+
+
+# Ron and leakage
+
+@pytest.mark.parametrize("channel, level", [("ktd", 0.3), ("op", 0.9)])
+@pytest.mark.parametrize("peak", [2001.0, 1999.0])
+def test_ron_sweep_finds_the_peak_and_its_level(channel, level, peak):
+    waves = run_waves(ron=peaked({channel: (peak, level)}))
+    ohms, at = max(mux.ron_sweep(waves, EDGES, SCHEDULE.ramps[channel]))
+    assert ohms == pytest.approx(peak, rel=1e-9)
+    assert (ohms > RON_MAX) == (peak > RON_MAX)
+    assert at == pytest.approx(level)
+
+
+def test_channel_current_of_the_wrong_sign_fails():
+    waves = run_waves(ron=lambda channel, level: -BASE_OHMS)
+    with pytest.raises(MuxError, match="no current through the channel at 0.00 V"):
+        mux.ron_sweep(waves, EDGES, SCHEDULE.ramps["ktd"])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("constant", [1.001e-9, 0.999e-9])
+def test_leakage_is_the_constant_under_a_ripple_of_the_clock(constant, sign):
+    # 100 nA of ripple on a 7 ns clock, of which the 150 ns window holds no whole number of periods
+    times = [index * 1e-9 for index in range(300)]
+    current = [sign * constant + 100e-9 * cos(2 * pi * index / 7) for index in range(300)]
+    edges = [index * 7e-9 for index in range(43)]
+    found = mux.leakage({"time": times, "i(vout)": current}, edges, Case("test", 100, 250))
+    assert found == pytest.approx(constant, rel=1e-6)
+    assert (found > LEAK_MAX) == (constant > LEAK_MAX)
+
+
+# whole run
+
+def test_measure_reads_levels_supply_settling_and_clock():
+    figures, _, _ = mux.measure(run_waves(), VDD)
+    assert figures["vpos_v"] == pytest.approx(1.6, abs=1e-4)
+    assert figures["vneg_v"] == pytest.approx(-0.4, abs=1e-4)
+    assert figures["supply_ua"] == pytest.approx(20.0)
+    assert figures["period_ns"] == pytest.approx(CLOCK_PERIOD)
+    assert figures["ron_max_ohm"] == pytest.approx(BASE_OHMS)
+    assert figures["leak_max_na"] == pytest.approx(0.1)
+
+    # vpos comes within 10 mV of 1.6 V 100 ln 160 ns after Enable, within a clock period
+    assert figures["settle_ns"] == pytest.approx(100 * log(160), abs=CLOCK_PERIOD)
+
+
+@pytest.mark.parametrize("ktd_ohms, op_ohms, channel", [(1500.0, 1800.0, "op"), (1800.0, 1500.0, "ktd")])
+def test_measure_takes_the_largest_ron_of_either_channel(ktd_ohms, op_ohms, channel):
+    peaks = {"ktd": (ktd_ohms, 0.3), "op": (op_ohms, 0.9)}
+    figures, found, _ = mux.measure(run_waves(ron=peaked(peaks)), VDD)
+    assert found == channel
+    assert figures["ron_max_ohm"] == pytest.approx(peaks[channel][0])
+    assert figures["ron_at_v"] == pytest.approx(peaks[channel][1])
+
+
+@pytest.mark.parametrize("largest", [case.name for case in SCHEDULE.leaks])
+def test_measure_takes_the_largest_leakage_of_the_four_cases(largest):
+    waves = run_waves(leak=lambda name: 0.7e-9 if name == largest else -0.3e-9)
+    figures, _, found = mux.measure(waves, VDD)
+    assert found == largest
+    assert figures["leak_max_na"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("name, column", [
+    ("lacking_current_waves.txt", "i(vout)"),
+    ("lacking_level_waves.txt", "xdut.vneg"),
+])
+def test_waves_lacking_a_column_fail(name, column):
+    waves = stress.read_waves(CASES / name)
+    with pytest.raises(MuxError, match=re.escape(f"the waves lack {column}")):
+        mux.measure(waves, VDD)
+
+
+def test_garbled_waves_fail_before_measuring():
+    with pytest.raises(StressError, match="line 3 is not numeric"):
+        stress.read_waves(CASES / "garbled_waves.txt")
+
+
+def test_levels_that_have_not_settled_fail():
+    # vpos still rises by 0.2 V/us when the levels are read
+    waves = run_waves(vpos=lambda time: 1.0 + 0.2e-3 * time)
+    with pytest.raises(MuxError, match="had not settled"):
+        mux.measure(waves, VDD)
+
+
+def test_the_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert mux.main([]) != 0
+    error = capsys.readouterr().err
+    assert "SIGNOFF_VDD" in error and "not set" in error

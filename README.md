@@ -49,13 +49,26 @@ make layouts schematics
 signoff run signoff/dependence_sensor.toml --only drc,lvs,pex -v
 ```
 
+Run the test mux's bench on its schematic at one corner, which takes a few CPU minutes:
+
+```
+signoff sim signoff/dependence_sensor.toml mux --schematic --corner tt
+```
+
+The device-stress check reads the waves that a bench wrote with ngspice's `wrdata` and fails any device past 1.65 V between two terminals or any junction forward biased past 0.1 V:
+
+```
+build/venv/bin/python -m maads.stress --netlist netlist/test_mux.spice --cell test_mux --instance xdut \
+    --nets "en sel in_ktd in_op out vdd 0" --waves WAVES --isolation vdd
+```
+
 `signoff extract signoff/dependence_sensor.toml CELL` matches one cell against its schematic in seconds and writes its extracted netlist to `build/extracted/CELL.spice`. A run with `--only` ends with SIGNOFF PARTIAL and is not a sign-off.
 
 ## Layout
 
 | Folder | Holds |
 |---|---|
-| `maads/` | layer map, rules, device generation, the ngspice runner, the studies' subset row check, device sweeps and the insensitive-supply table, primitives and blocks |
+| `maads/` | layer map, rules, device generation, the ngspice runner, the studies' subset row check, device sweeps and the insensitive-supply table, the hold and mux benches, the device-stress check, primitives and blocks |
 | `netlist/` | schematics of the cells as SPICE subcircuits, written apart from the layouts, and `generate.py`, which writes the test cells' schematics into `netlist/test_cells/` |
 | `benches/` | ngspice benches run by sign-off |
 | `checks/` | the project's own layout checks, run by `make` targets |
