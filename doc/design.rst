@@ -408,7 +408,7 @@ Level shifters
 Test mux
 --------
 
-``test_mux`` routes either ring pin, each tapped by its own sense wire at the ring, to one output net that goes to a pad. Each input has one transmission gate, an NMOS of W 1 um with its body on VSS and a PMOS of W 2 um in two fingers with its n-well on VDD, both L 0.13 um. A gate driven between 0 and 1.2 V cannot meet both the on-resistance and the leakage rows (gate-drive study, attempts 1 and 2), so each switch gate swings between VNEG and VPOS, which the block makes from VDD while EN is high. The schematic is ``netlist/test_mux.spice``. Its layout is not built.
+``test_mux`` routes either ring pin, each tapped by its own sense wire at the ring, to one output net that goes to a pad. Each input has one transmission gate, an NMOS of W 0.72 um with its body on VSS and a PMOS of W 1.44 um in two fingers with its n-well on VDD, both L 0.13 um. The width sits inside the narrow range where both rows hold, since Ron falls and the leakage rises with it. A gate driven between 0 and 1.2 V cannot meet both the on-resistance and the leakage rows (gate-drive study, attempts 1 and 2), so each switch gate swings between VNEG and VPOS, which the block makes from VDD while EN is high. The schematic is ``netlist/test_mux.spice``. Its layout is not built.
 
 .. list-table::
    :header-rows: 1
@@ -470,66 +470,66 @@ Figures
      - Largest stress (V)
      - Largest forward bias (V)
    * - tt, 27 C
-     - 1044.9
-     - 0.696
+     - 1442.6
+     - 0.489
      - 1.474
      - -0.276
      - 679
      - 6.94
      - 41.4
-     - 1.656
+     - 1.727
      - 0.320
    * - ss, -55 C
-     - 1318.7
-     - 0.517
-     - 1.463
+     - 1872.5
+     - 0.363
+     - 1.462
      - -0.281
-     - 596
-     - 7.53
+     - 597
+     - 7.54
      - 34.3
-     - 1.736
-     - 0.483
+     - 1.729
+     - 0.476
    * - ss, 125 C
-     - 1304.0
-     - 0.517
+     - 1812.2
+     - 0.363
      - 1.474
      - -0.276
      - 908
      - 4.85
      - 59.0
-     - 1.565
-     - 0.349
+     - 1.658
+     - 0.348
    * - ff, -55 C
-     - 785.7
-     - 1.307
+     - 1097.0
+     - 0.926
      - 1.473
      - -0.276
      - 455
-     - 10.40
+     - 10.46
      - 29.6
-     - 1.615
-     - 0.383
+     - 1.612
+     - 0.324
    * - ff, 125 C
-     - 858.6
-     - 1.307
+     - 1189.2
+     - 0.926
      - 1.449
      - -0.248
      - 679
-     - 7.97
+     - 7.96
      - 50.7
-     - 1.494
+     - 1.488
      - 0.340
 
 The leakage column of each corner is the run of that corner's process at 125 C. Settling is from EN rising to the last clock period whose mean VPOS or VNEG lay more than 10 mV from its settled level. The VDD current is the block's mean over whole clock periods once settled.
 
-The figures above are from the ``mux`` bench on the schematic, run by ``signoff sim`` with a scratch configuration that holds the locked limits and the cell ``test_mux`` and bench ``mux`` as ``signoff/dependence_sensor.toml`` states them, with the bench and netlist as committed. The largest Ron falls between 0.70 and 0.88 V of input. A DC run of the switch alone with its gates held at the bench's settled levels gives 1317.8 Ohm at ss_cold and 858.7 Ohm at ff_hot (gate-drive study, section Second measurement).
+The figures above are from ``signoff sim signoff/dependence_sensor.toml mux --schematic`` with the bench and netlist as committed. The largest Ron falls between 0.66 and 0.84 V of input. A DC run of the switch alone with its gates held at the bench's settled levels gives 1869.8 Ohm at ss_cold and 1189.3 Ohm at ff_hot (gate-drive study, section Second measurement).
 
-The leakage is the current the output's source supplies with the off input at the opposite rail and the on channel's input at the output's level, so it holds everything on the output node. At ff and 125 C the off switch alone passes 0.65 nA at the settled levels, and the on channel's NMOS adds its gate tunnelling current of about 0.68 nA at 1.45 V on its gate, about half of which flows into the output. The row ``mux_leak`` misses at ff_hot by that current, and even ideal levels 0.3 V beyond each rail give about 1.2 nA on the output node.
+The leakage is the current the output's source supplies with the off input at the opposite rail and the on channel's input at the output's level, so it holds everything on the output node. At ff and 125 C the off switch alone passes 0.49 nA at the settled levels, and the on channel's NMOS adds its gate tunnelling current of about 0.45 nA at 1.45 V on its gate, about half of which flows into the output. Both currents and Ron scale with the switch's width, and only widths between about 0.66 and 0.76 of 1 um and 2 um meet both rows, so the margins are 6 % on Ron at ss_cold and 7 % on leakage at ff_hot, before extraction.
 
 Special cases
 ~~~~~~~~~~~~~
 
-A change of SEL kicks VNEG up by up to 0.5 V and VPOS down by about 0.1 V, because the level shifters and drivers of both channels switch at once and their cross-over currents flow from VPOS and VDD into VNEG. The levels recover within about 0.5 us, and the bench waits 1 us after a SEL change before it measures leakage. The transient puts up to 1.74 V across a level-shifter device at ss_cold, past the 1.65 V limit. At EN rise the pumps forward bias their switches' junctions by up to 0.48 V for a few clock periods, and during operation the clock edges kick inner nodes of the phase circuit and the divider up to about 0.35 V past a rail. Both are past the check's 0.1 V. Break-before-make drive of each driver's two level shifters, reservoirs in inversion and a pump start delayed until the divider has settled are the fixes (Design review, section Review of the test mux gate drive), and the rows stay on the pending list until they are built.
+A change of SEL kicks VNEG up by up to 0.5 V and VPOS down by about 0.1 V, because the level shifters and drivers of both channels switch at once and their cross-over currents flow from VPOS and VDD into VNEG. The levels recover within about 0.5 us, and the bench waits 1 us after a SEL change before it measures leakage. The transient puts up to 1.73 V across a level-shifter device at ss_cold and tt, past the 1.65 V limit. At EN rise the pumps forward bias their switches' junctions by up to 0.48 V for a few clock periods, and during operation the clock edges kick inner nodes of the phase circuit and the divider up to about 0.35 V past a rail. Both are past the check's 0.1 V. Break-before-make drive of each driver's two level shifters, reservoirs in inversion and a pump start delayed until the divider has settled are the fixes (Design review, section Review of the test mux gate drive), and the rows stay on the pending list until they are built.
 
 While EN is low the switches are off at 0 and 1.2 V, and the second review of the drive found each channel leaking about 34 nA at ff and 125 C, which joins the two ring pins through the output. The levels follow VDD, and the same review found VPOS near 1.54 V at VDD 1.26 V. The datasheet is to state EN low as the normal state and VDD 1.2 V for the mux.
 

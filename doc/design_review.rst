@@ -524,7 +524,7 @@ First reading
      - medium
      - Transients put 1.59 to 1.61 V on the driver's lower NMOS and 1.66 V on a pump switch, and an early EN after power-up gives VPOS 1.68 V.
      - The divider's ladder holds the levels before EN, the bench starts from EN low. The transients at SEL changes remain (second reading, finding 3).
-     - ``mux`` bench, ``stress_max_v``, which reads 1.74 V at ss_cold, a miss on the pending list.
+     - ``mux`` bench, ``stress_max_v``, which reads 1.73 V at ss_cold and tt, a miss on the pending list.
    * - 6
      - medium
      - The MOS capacitors are in depletion at 0.3 V across, about 3 fF/um2 against 12 to 15 fF/um2 in inversion.
@@ -555,8 +555,8 @@ Second reading
    * - 1
      - high
      - At ff and 125 C one channel alone leaks 0.62 nA, and the selected channel's NMOS adds 0.72 nA of gate tunnelling, about half into the output, 1.23 nA in all with the selected input at the output's level. Ideal levels of 1.5 V and -0.3 V give 1.17 nA.
-     - The bench measures everything on the output node, and ``mux_leak`` stays on the pending list with its best figure and the off switch's share.
-     - ``mux`` bench, ``leak_max_na`` 1.31 nA at ff_hot. Gate-drive study, section Second measurement, 0.65 nA for the switch alone.
+     - The bench measures everything on the output node. The switch was narrowed from W_n 1 um and W_p 2 um, which gave 1.31 nA at ff_hot, to 0.72 um and 1.44 um, which meets both rows on the schematic with a few percent of margin.
+     - ``mux`` bench, ``leak_max_na`` and ``ron_max_ohm`` at every corner. Gate-drive study, section Second measurement, for the switch alone.
    * - 2
      - high
      - The flying capacitors give 126 to 225 fF at their bias, and each fF on a pump node moves a level by about 5 mV. With 5 fF more, the levels fell to 1.416 V and -0.165 V at ff and 125 C.

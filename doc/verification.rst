@@ -340,13 +340,13 @@ CPU seconds are read from the extracted runs' logs (``Total analysis time``) of 
 Test mux
 --------
 
-The ``mux`` bench ran on the schematic at every corner, with the figures in Sensor design, section Test mux. Ron meets ``mux_ron`` at every corner, 785.7 to 1318.7 Ohm. The leakage on the output node is 0.517 nA at ss and 0.696 nA at tt at 125 C, and 1.307 nA at ff and 125 C, past ``mux_leak``. The device-stress check failed at every corner. The largest terminal voltage is 1.736 V at ss_cold, across a level-shifter device of the channel whose SEL input changed, and 1.494 to 1.656 V at the other corners. Junctions are forward biased by up to 0.483 V at EN rise, where the pumps start, and by about 0.32 to 0.35 V at clock edges on inner nodes of the phase circuit and the divider. The bench therefore exits with a failure, and sign-off reads no value for the mux rows, which are on the pending list.
+The ``mux`` bench ran on the schematic at every corner (``signoff sim signoff/dependence_sensor.toml mux --schematic``), with the figures in Sensor design, section Test mux. Ron meets ``mux_ron`` at every corner, 1097.0 to 1872.5 Ohm. The leakage on the output node at 125 C is 0.363 nA at ss, 0.489 nA at tt and 0.926 nA at ff, which meets ``mux_leak``. The device-stress check failed at every corner. The largest terminal voltage is 1.729 V at ss_cold and 1.727 V at tt, across level-shifter devices of a channel whose SEL input changed, and 1.488 to 1.658 V at the other corners. Junctions are forward biased by up to 0.476 V at EN rise, where the pumps start, and by about 0.32 to 0.35 V at clock edges on inner nodes of the phase circuit and the divider. The bench therefore exits with a failure, and sign-off reads no value for the mux rows, which are on the pending list.
 
-Gear integration with its default truncation tolerance stopped with "timestep too small" at a SEL change or an EN edge in about two runs of five, and the bench repeats such a run once with trtol=1. In the runs above, ss_cold and ff_hot were repeated. The run at tt took 10374 time points over 8.42 us. Each run's command log gives the CPU time of its last ngspice run.
+Gear integration with its default truncation tolerance stopped with "timestep too small" at a SEL change or an EN edge in about two runs of five, and the bench repeats such a run with trtol=1 and then with a step limit of 0.2 ns as well. A run of the narrowed switch at ss_cold that stopped at the first two settings ran through at the third, which takes several times as long. Each run's command log gives the CPU time of its last ngspice run. At tt that was 109 CPU s for 10239 time points over 8.42 us, and at ss_cold, which stopped at the first two settings, 329 CPU s for 58821 time points at the third.
 
-The second measurement of Ron and leakage is the DC run of the switch alone at the bench's settled levels (gate-drive study, section Second measurement). It agrees with the bench within 0.1 % on Ron at ss_cold and ff_hot.
+The second measurement of Ron and leakage is the DC run of the switch alone at the bench's settled levels (gate-drive study, section Second measurement). It agrees with the bench within 0.2 % on Ron at ss_cold and ff_hot.
 
-The device-stress check's arithmetic was compared by hand at one point. In the tt run, over the settled stretch from 1.5 to 1.9 us, the negative pump's PMOS from plate qa to V3 reads 1.4908 V from gate to drain at 1539.44 ns, its gate 1.2094 V and its drain -0.2814 V, 8 mV below VNEG at that instant, read from the waves, and the check gives the same value, pair and time.
+The device-stress check's arithmetic was compared by hand at one point. In the tt run with the first sizing of the switch, which left the pumps and drivers as they are, over the settled stretch from 1.5 to 1.9 us, the negative pump's PMOS from plate qa to V3 reads 1.4908 V from gate to drain at 1539.44 ns, its gate 1.2094 V and its drain -0.2814 V, 8 mV below VNEG at that instant, read from the waves, and the check gives the same value, pair and time.
 
 Layout checks
 -------------

@@ -29,9 +29,10 @@ SEL_WAIT = 1000
 SETTLE_BAND = 0.01
 LEVEL_WINDOW = 300
 
-# Gear with its default truncation tolerance stopped with "timestep too small" at clock edges of early drafts of
-# the block, so a run that stops so is repeated once with trtol=1, which takes about twice as long.
-OPTIONS = (".option method=gear", ".option method=gear trtol=1")
+# Gear with its default truncation tolerance stops with "timestep too small" at a SEL change or an EN edge in about
+# two runs of five, so a run that stops so is repeated with trtol=1, which takes about twice as long, and then with
+# a step limit of 0.2 ns as well, which a run at ss_cold that stopped at both needed.
+OPTIONS = ((".option method=gear", 1.0), (".option method=gear trtol=1", 1.0), (".option method=gear trtol=1", 0.2))
 
 
 class MuxError(ValueError):
@@ -128,7 +129,7 @@ def plan(vdd):
     return Plan(waves, ramps, tuple(leaks), SETTLED - HOLD - EDGE, time)
 
 
-def deck(corner, header, netlist, vdd, probes, option):
+def deck(corner, header, netlist, vdd, probes, option, step=1.0):
     schedule = plan(vdd)
     sources = "\n".join(f"{name} {net} 0 pwl({wave.text()})" for name, (net, wave) in schedule.waves.items())
     columns = " ".join(["i(vout)", "i(vdd)"] + [f"v({net})" for net in probes])
@@ -139,7 +140,7 @@ def deck(corner, header, netlist, vdd, probes, option):
 xdut {' '.join(NETS)} {CELL}
 vdd vdd 0 {vdd}
 {sources}
-.tran 1n {schedule.stop:.3f}n
+.tran {step:g}n {schedule.stop:.3f}n
 .control
 set wr_singlescale
 set wr_vecnames
@@ -282,8 +283,8 @@ def environment():
 
 
 def simulate(folder, corner, header, netlist, vdd, probes):
-    for attempt, option in enumerate(OPTIONS):
-        text = deck(corner, header, netlist, vdd, probes, option)
+    for attempt, (option, step) in enumerate(OPTIONS):
+        text = deck(corner, header, netlist, vdd, probes, option, step)
         job = Job(Path(folder) / f"run{attempt}", text)
         try:
             return run(job)

@@ -170,8 +170,8 @@ XU OFF u ub VDD VPOS VSS mux_shift_up
 XD OFF d db VDD VNEG VSS mux_shift_down
 XGN u d gn VDD VPOS VNEG VSS mux_driver
 XGP ub db gp VDD VPOS VNEG VSS mux_driver
-XSN OUT gn IN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XSP OUT gp IN VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XSN OUT gn IN VSS sg13_lv_nmos w=0.72u l=0.13u ng=1
+XSP OUT gp IN VDD sg13_lv_pmos w=1.44u l=0.13u ng=2
 .ends mux_channel
 
 .subckt test_mux EN SEL IN_KTD IN_OP OUT VDD VSS

@@ -13,8 +13,8 @@ MODELS = kit_root(KIT) / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 OFFSET = 0.01
 
 # the switch of netlist/test_mux.spice, one per channel
-SWITCH = """xn{name} out {gn} {node} 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xp{name} out {gp} {node} vdd sg13_lv_pmos w=2u l=0.13u ng=2
+SWITCH = """xn{name} out {gn} {node} 0 sg13_lv_nmos w=0.72u l=0.13u ng=1
+xp{name} out {gp} {node} vdd sg13_lv_pmos w=1.44u l=0.13u ng=2
 """
 
 

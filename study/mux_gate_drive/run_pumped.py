@@ -112,11 +112,16 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         rows = list(pool.map(lambda task: run_point(*task), tasks))
 
+    # rows of attempts not run this time stay as the table holds them
+    kept = []
+    if TABLE.is_file():
+        with open(TABLE, newline="") as table:
+            kept = [row for row in csv.DictReader(table) if row["name"] not in args.attempts]
     with open(TABLE, "w", newline="") as table:
         writer = csv.DictWriter(table, fieldnames=COLUMNS)
         writer.writeheader()
-        for row in rows:
-            writer.writerow({column: rounded(row.get(column, "")) for column in COLUMNS})
+        written = kept + [{column: rounded(row.get(column, "")) for column in COLUMNS} for row in rows]
+        writer.writerows(sorted(written, key=lambda row: int(row["attempt"])))
     for row in rows:
         print(" ".join(f"{column}={rounded(row.get(column, ''))}" for column in COLUMNS[1:18]))
     return 0
