@@ -451,7 +451,7 @@ The decoder gives each channel an active-low OFF in the VDD domain. A level shif
 Device limit
 ~~~~~~~~~~~~
 
-The SG13G2 Process Specification Rev. 1.2, sections 2.1, 2.2 and 2.3, states V_GS at most 1.65 V at 125 C as the condition of its thin-oxide NMOS, PMOS and isolated NMOS. The project's device-stress check (``maads.stress``) takes that as the largest voltage between any two terminals of a device at any time, and fails a junction forward biased by more than 0.1 V. Settled terminal voltages stay at 1.5 V or less at VDD 1.2 V.
+The SG13G2 Process Specification Rev. 1.2, sections 2.1, 2.2 and 2.3, states V_GS at most 1.65 V at 125 C as the condition of its thin-oxide NMOS, PMOS and isolated NMOS. The project's device-stress check (``maads.stress``) takes that as the largest voltage between any two terminals of a device at any time, and fails a junction forward biased by more than 0.1 V. The design aims to hold settled terminal voltages at 1.5 V or less at VDD 1.2 V, and in the settled stretch of the bench's tt run, from 1.5 to 1.9 us, the largest was 1.494 V.
 
 Figures
 ~~~~~~~
@@ -529,7 +529,7 @@ The leakage is the current the output's source supplies with the off input at th
 Special cases
 ~~~~~~~~~~~~~
 
-A change of SEL kicks VNEG up by up to 0.5 V and VPOS down by about 0.1 V, because the level shifters and drivers of both channels switch at once and their cross-over currents flow from VPOS and VDD into VNEG. The levels recover within about 0.5 us, and the bench waits 1 us after a SEL change before it measures leakage. The transient puts up to 1.73 V across a level-shifter device at ss_cold and tt, past the 1.65 V limit. At EN rise the pumps forward bias their switches' junctions by up to 0.48 V for a few clock periods, and during operation the clock edges kick inner nodes of the phase circuit and the divider up to about 0.35 V past a rail. Both are past the check's 0.1 V. Break-before-make drive of each driver's two level shifters, reservoirs in inversion and a pump start delayed until the divider has settled are the fixes (Design review, section Review of the test mux gate drive), and the rows stay on the pending list until they are built.
+A change of SEL kicks VNEG up, by 0.22 V at ss_cold in the bench and to +0.39 V in the second review's stand-in, and VPOS down by about 0.1 V, because the level shifters and drivers of both channels switch at once and their cross-over currents flow from VPOS and VDD into VNEG. The bench waits 1 us after a SEL change and checks in every leakage window that both levels are back within 10 mV. The transient puts up to 1.73 V across a level-shifter device at ss_cold and tt, past the 1.65 V limit. At EN rise the pumps forward bias their switches' junctions by up to 0.48 V for a few clock periods, and during operation the clock edges kick inner nodes of the phase circuit and the divider up to about 0.35 V past a rail. Both are past the check's 0.1 V. Break-before-make drive of each driver's two level shifters, reservoirs in inversion and a pump start delayed until the divider has settled are the fixes (Design review, section Review of the test mux gate drive), and the rows stay on the pending list until they are built.
 
 While EN is low the switches are off at 0 and 1.2 V, and the second review of the drive found each channel leaking about 34 nA at ff and 125 C, which joins the two ring pins through the output. The levels follow VDD, and the same review found VPOS near 1.54 V at VDD 1.26 V. The datasheet is to state EN low as the normal state and VDD 1.2 V for the mux.
 

@@ -499,6 +499,9 @@ CI
    * - Run
      - Wall time
      - Verdict
+   * - ``bash .ci/run`` on a clean clone of main at bca7214, with the test mux at schematic level and its bench, empty HOME, two cores (``taskset -c 0,1``) while studies ran on other cores, the interpreter on PATH (Python 3.11.7), the project's venv made from scratch
+     - 3323 s
+     - SIGNOFF OPEN, guard-ring check passed on 6 cells, KLayout LVS check passed on 122 cells with ``test_mux`` noted as not laid out, 1684 unit tests passed and 3 expected failures, rebuilt, lock, drc, lvs and pex passed on 122 cells, spec 11 of 29 items passed with every failing row pending, faults caught 3 of 3
    * - ``bash .ci/run`` on a clean clone of main at 22a79aa, with the OP sensor, empty HOME, two cores (``taskset -c 6,7``) while a study ran on the other six, the interpreter on PATH (Python 3.11.7), the project's venv made from scratch
      - 2250 s
      - SIGNOFF OPEN, guard-ring check passed on 6 cells, KLayout LVS check passed on 122 cells, 1561 unit tests passed and 3 expected failures, rebuilt, lock, drc, lvs and pex passed on 122 cells, spec 11 of 27 items passed with every failing row pending, faults caught 3 of 3
@@ -512,7 +515,7 @@ CI
      - 341 s and 321 s
      - SIGNOFF OPEN, 49 cells, 975 unit tests passed and 3 expected failures
 
-In the run at 22a79aa the spec check took 1773 s, and its benches used 2336 CPU s for ``hold``, 400 for ``op_energy``, 265 for ``op_frequency``, 262 for ``ktd_energy``, 177 for ``prescaler_op`` and 22 for ``ring_frequency``, read from the runs' logs. The runs at 3b8f937 installed the venv's packages from the registry, which is part of their wall time. In the run at 3b8f937 the spec check took 894 s. Its benches used 1378 CPU s for ``hold`` (1149 at ff_hot), 251 for ``ktd_energy`` and 19.6 for ``ring_frequency``, read from the runs' logs.
+In the run at bca7214 the spec check took 2758 s. The ``mux`` bench's ten runs, four of them at conditions that another run repeats, took about 15 minutes of it, and four of them were repeated at trtol=1 after Gear stopped at its default tolerance. The run leaves less than 5 minutes of the 60 minutes that CI may take on two cores. In the run at 22a79aa the spec check took 1773 s, and its benches used 2336 CPU s for ``hold``, 400 for ``op_energy``, 265 for ``op_frequency``, 262 for ``ktd_energy``, 177 for ``prescaler_op`` and 22 for ``ring_frequency``, read from the runs' logs. The runs at 3b8f937 installed the venv's packages from the registry, which is part of their wall time. In the run at 3b8f937 the spec check took 894 s. Its benches used 1378 CPU s for ``hold`` (1149 at ff_hot), 251 for ``ktd_energy`` and 19.6 for ``ring_frequency``, read from the runs' logs.
 
 Not verified
 ------------
