@@ -13,6 +13,7 @@ NETS = ("en", "sel", "in_ktd", "in_op", "out", "vdd", "0")
 WAVES = "waves.txt"
 CLOCK = "xdut.ck"
 LEVELS = ("xdut.vpos", "xdut.vneg")
+INPUTS = {"ktd": "i(vink)", "op": "i(vino)"}
 
 # signal range and Ron sweep in volts, times in ns
 TOP = 1.2
@@ -82,6 +83,7 @@ class Plan:
     waves: dict
     ramps: dict
     leaks: tuple
+    disabled: tuple
     settled: float
     stop: float
 
@@ -124,15 +126,27 @@ def plan(vdd):
 
             # the next step starts moving once the window has closed
             time += LEAK_WAIT + LEAK_WINDOW + EDGE
+
+    # Leakage of each channel with EN low, where both are off, with both inputs at the rail opposite the output.
+    # The current of each channel is read at its input, since the output carries both.
+    disabled = []
+    for level in (TOP, 0.0):
+        for wave, target in ((out, level), (ktd, TOP - level), (op, TOP - level)):
+            wave.to(time, target)
+        if en.points[-1][1] != 0:
+            en.to(time, 0)
+            time += SEL_WAIT
+        disabled.append(Case(f"en_low_out_{level:g}", time + LEAK_WAIT, time + LEAK_WAIT + LEAK_WINDOW))
+        time += LEAK_WAIT + LEAK_WINDOW + EDGE
     waves = {"ven": ("en", en), "vsel": ("sel", sel), "vink": ("in_ktd", ktd), "vino": ("in_op", op),
              "vout": ("out", out)}
-    return Plan(waves, ramps, tuple(leaks), SETTLED - HOLD - EDGE, time)
+    return Plan(waves, ramps, tuple(leaks), tuple(disabled), SETTLED - HOLD - EDGE, time)
 
 
 def deck(corner, header, netlist, vdd, probes, option, step=1.0):
     schedule = plan(vdd)
     sources = "\n".join(f"{name} {net} 0 pwl({wave.text()})" for name, (net, wave) in schedule.waves.items())
-    columns = " ".join(["i(vout)", "i(vdd)"] + [f"v({net})" for net in probes])
+    columns = " ".join(["i(vout)", "i(vdd)", *INPUTS.values()] + [f"v({net})" for net in probes])
     return f"""mux at {corner}
 .include {header}
 .include {netlist}
@@ -190,6 +204,13 @@ def whole_periods(edges, start, end):
     return inside[0], inside[-1]
 
 
+def clocked_or_whole(edges, start, end):
+    # a stopped clock leaves no ripple to average out, so the whole window is read
+    if not any(start <= edge <= end for edge in edges):
+        return start, end
+    return whole_periods(edges, start, end)
+
+
 def period_around(edges, time):
     pairs = list(zip(edges, edges[1:]))
     if not pairs:
@@ -225,6 +246,22 @@ def leakage(waves, edges, case, found=None):
     return abs(mean(waves["time"], waves["i(vout)"], start, end))
 
 
+def disabled_leakage(waves, edges, cases):
+    # the levels with EN low are read over the window that ends where the first case starts
+    times = waves["time"]
+    start, end = clocked_or_whole(edges, (cases[0].start - LEVEL_WINDOW) * 1e-9, cases[0].start * 1e-9)
+    found = {net: mean(times, waves[net], start, end) for net in LEVELS}
+    leaks = {}
+    for case in cases:
+        start, end = clocked_or_whole(edges, case.start * 1e-9, case.end * 1e-9)
+        for net, level in found.items():
+            if abs(mean(times, waves[net], start, end) - level) > SETTLE_BAND:
+                raise MuxError(f"{net} moves by more than {SETTLE_BAND * 1e3:.0f} mV in case {case.name}")
+        for channel, column in INPUTS.items():
+            leaks[f"{case.name}_{channel}"] = abs(mean(times, waves[column], start, end))
+    return found, leaks
+
+
 def levels(waves, edges, settled):
     end = settled * 1e-9
     start, end = whole_periods(edges, end - LEVEL_WINDOW * 1e-9, end)
@@ -250,7 +287,7 @@ def settle_time(waves, edges, found, settled):
 
 
 def measure(waves, vdd):
-    for name in ("time", "i(vout)", "i(vdd)", CLOCK) + LEVELS:
+    for name in ("time", "i(vout)", "i(vdd)", CLOCK, *LEVELS, *INPUTS.values()):
         if name not in waves:
             raise MuxError(f"the waves lack {name}")
     schedule = plan(vdd)
@@ -268,6 +305,10 @@ def measure(waves, vdd):
     channel = max(worst, key=lambda name: worst[name][0])
     figures["ron_max_ohm"], figures["ron_at_v"] = worst[channel]
     leaks = {case.name: leakage(waves, edges, case, found) for case in schedule.leaks}
+    disabled, disabled_leaks = disabled_leakage(waves, edges, schedule.disabled)
+    figures["vpos_en_low_v"], figures["vneg_en_low_v"] = disabled["xdut.vpos"], disabled["xdut.vneg"]
+    figures["leak_en_low_na"] = max(disabled_leaks.values()) * 1e9
+    leaks.update(disabled_leaks)
     figures["leak_max_na"] = max(leaks.values()) * 1e9
     periods = [last - first for first, last in zip(edges, edges[1:])]
     figures["period_ns"] = sum(periods) / len(periods) * 1e9

@@ -72,13 +72,32 @@ def output_current(time, ron, leak):
     return channel_current(time, ron)
 
 
-def run_waves(ron=peaked({}), leak=lambda name: 0.1e-9, vpos=settling(1.6), vneg=settling(-0.4)):
+def input_current(time, channel, leak):
+    for case in SCHEDULE.disabled:
+        if case.start - mux.LEAK_WAIT <= time <= case.end:
+            return leak(case.name, channel)
+    return 0.0
+
+
+def clock(stop):
+    def level(time):
+        if stop is not None and time >= stop:
+            return 0.0
+        return VDD if time % CLOCK_PERIOD >= CLOCK_PERIOD / 2 else 0.0
+    return level
+
+
+def run_waves(ron=peaked({}), leak=lambda name: 0.1e-9, vpos=settling(1.6), vneg=settling(-0.4),
+              disabled_leak=lambda name, channel: -0.05e-9, clock_stop=None):
     times = range(int(SCHEDULE.stop) + 1)
+    ticking = clock(clock_stop)
     return {
         "time": [time * 1e-9 for time in times],
         "i(vout)": [output_current(time, ron, leak) for time in times],
         "i(vdd)": [-20e-6 for _ in times],
-        mux.CLOCK: [VDD if time % CLOCK_PERIOD >= CLOCK_PERIOD / 2 else 0.0 for time in times],
+        "i(vink)": [input_current(time, "ktd", disabled_leak) for time in times],
+        "i(vino)": [input_current(time, "op", disabled_leak) for time in times],
+        mux.CLOCK: [ticking(time) for time in times],
         "xdut.vpos": [vpos(time) for time in times],
         "xdut.vneg": [vneg(time) for time in times],
     }
@@ -123,18 +142,39 @@ def test_leakage_cases_put_output_and_off_input_at_opposite_rails():
     assert found == {(channel, out, VDD - out) for channel in ("ktd", "op") for out in (0.0, VDD)}
 
 
+def test_en_low_cases_put_both_inputs_at_the_rail_opposite_the_output():
+    found = set()
+    for case in SCHEDULE.disabled:
+        for time in (case.start, (case.start + case.end) / 2):
+            out = level_of(WAVES["out"], time)
+            assert level_of(WAVES["en"], time) == 0
+            assert level_of(WAVES["in_ktd"], time) == level_of(WAVES["in_op"], time) == VDD - out
+            found.add(out)
+    assert len(SCHEDULE.disabled) == 2
+    assert found == {0.0, VDD}
+
+
+def test_en_low_cases_wait_for_the_levels_after_en_falls():
+    fall = max(time for time, level in WAVES["en"].points if level == VDD)
+    first = SCHEDULE.disabled[0]
+    assert first.start - mux.LEVEL_WINDOW - fall >= mux.SEL_WAIT - mux.LEVEL_WINDOW + mux.LEAK_WAIT
+    assert first.start > SCHEDULE.leaks[-1].end
+
+
 def test_leakage_and_level_windows_lie_inside_the_run():
     windows = [(SCHEDULE.settled - mux.LEVEL_WINDOW, SCHEDULE.settled)]
-    windows += [(case.start, case.end) for case in SCHEDULE.leaks]
+    windows += [(case.start, case.end) for case in SCHEDULE.leaks + SCHEDULE.disabled]
     for start, end in windows:
         assert mux.EN_RISE < start < end <= SCHEDULE.stop
 
 
-MEASURING_WINDOWS = {"level": (SCHEDULE.settled - mux.LEVEL_WINDOW, SCHEDULE.settled)}
-MEASURING_WINDOWS.update({case.name: (case.start, case.end) for case in SCHEDULE.leaks})
+MEASURING_WINDOWS = {"level": (SCHEDULE.settled - mux.LEVEL_WINDOW, SCHEDULE.settled),
+                     "en_low_level": (SCHEDULE.disabled[0].start - mux.LEVEL_WINDOW, SCHEDULE.disabled[0].start)}
+MEASURING_WINDOWS.update({case.name: (case.start, case.end) for case in SCHEDULE.leaks + SCHEDULE.disabled})
 
 
-@pytest.mark.parametrize("window", ["level", "ktd_off_out_0", "ktd_off_out_1.2", "op_off_out_0", "op_off_out_1.2"])
+@pytest.mark.parametrize("window", ["level", "ktd_off_out_0", "ktd_off_out_1.2", "op_off_out_0", "op_off_out_1.2",
+                                    "en_low_level", "en_low_out_0", "en_low_out_1.2"])
 def test_no_wave_moves_inside_a_measuring_window(window):
     start, end = MEASURING_WINDOWS[window]
     for net, wave in WAVES.items():
@@ -149,6 +189,13 @@ def test_rising_interpolates_upward_crossings_only():
     times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
     values = [0.0, 1.2, 1.2, 0.0, 0.6, 1.2]
     assert mux.rising(times, values, 0.6) == [pytest.approx(0.5), pytest.approx(4.0)]
+
+
+def test_a_window_without_a_clock_edge_is_read_whole():
+    assert mux.clocked_or_whole([1.0, 2.0, 6.0], 2.5, 5.5) == (2.5, 5.5)
+    assert mux.clocked_or_whole([1.0, 2.0, 3.0, 4.0], 1.5, 3.5) == (2.0, 3.0)
+    with pytest.raises(MuxError, match="no whole clock period"):
+        mux.clocked_or_whole([1.0, 3.0, 6.0], 2.5, 5.5)
 
 
 @pytest.mark.parametrize("start, end", [(0.5, 3.5), (1.2, 1.8), (0.0, 4.0), (1.0, 3.0)])
@@ -238,6 +285,9 @@ def test_measure_reads_levels_supply_settling_and_clock():
     assert figures["period_ns"] == pytest.approx(CLOCK_PERIOD)
     assert figures["ron_max_ohm"] == pytest.approx(BASE_OHMS)
     assert figures["leak_max_na"] == pytest.approx(0.1)
+    assert figures["leak_en_low_na"] == pytest.approx(0.05)
+    assert figures["vpos_en_low_v"] == pytest.approx(1.6, abs=1e-4)
+    assert figures["vneg_en_low_v"] == pytest.approx(-0.4, abs=1e-4)
 
     # vpos comes within 10 mV of 1.6 V 100 ln 160 ns after Enable, within a clock period
     assert figures["settle_ns"] == pytest.approx(100 * log(160), abs=CLOCK_PERIOD)
@@ -260,9 +310,55 @@ def test_measure_takes_the_largest_leakage_of_the_four_cases(largest):
     assert figures["leak_max_na"] == pytest.approx(0.7)
 
 
+@pytest.mark.parametrize("case", [case.name for case in SCHEDULE.disabled])
+@pytest.mark.parametrize("largest, other", [("ktd", "op"), ("op", "ktd")])
+def test_measure_takes_the_largest_channel_current_with_en_low(case, largest, other):
+    currents = {(case, largest): 0.6e-9, (case, other): -0.4e-9}
+    waves = run_waves(disabled_leak=lambda name, channel: currents.get((name, channel), 0.1e-9))
+    figures, _, found = mux.measure(waves, VDD)
+    assert found == f"{case}_{largest}"
+    assert figures["leak_en_low_na"] == pytest.approx(0.6)
+    assert figures["leak_max_na"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("current", [1.001e-9, 0.999e-9])
+def test_en_low_current_just_either_side_of_the_limit_feeds_the_leakage_figure(current):
+    waves = run_waves(disabled_leak=lambda name, channel: current if channel == "op" else 0.1e-9)
+    figures, _, _ = mux.measure(waves, VDD)
+    assert figures["leak_max_na"] == pytest.approx(current * 1e9, rel=1e-6)
+    assert (figures["leak_max_na"] > LEAK_MAX * 1e9) == (current > LEAK_MAX)
+
+
+def test_en_high_leakage_larger_than_en_low_sets_the_figure():
+    waves = run_waves(leak=lambda name: 0.8e-9, disabled_leak=lambda name, channel: 0.3e-9)
+    figures, _, found = mux.measure(waves, VDD)
+    assert figures["leak_max_na"] == pytest.approx(0.8)
+    assert figures["leak_en_low_na"] == pytest.approx(0.3)
+    assert found in {case.name for case in SCHEDULE.leaks}
+
+
+def test_a_clock_stopped_by_en_low_reads_whole_windows():
+    fall = max(time for time, level in WAVES["en"].points if level == VDD)
+    waves = run_waves(clock_stop=fall + 20, disabled_leak=lambda name, channel: 25.9e-9,
+                      vpos=lambda time: VDD if time > fall else settling(1.6)(time),
+                      vneg=lambda time: 0.0 if time > fall else settling(-0.4)(time))
+    figures, _, _ = mux.measure(waves, VDD)
+    assert figures["leak_max_na"] == pytest.approx(25.9)
+    assert (figures["vpos_en_low_v"], figures["vneg_en_low_v"]) == pytest.approx((VDD, 0.0))
+
+
+def test_levels_that_move_in_an_en_low_case_fail():
+    # vpos falls by 20 mV during the second case
+    second = SCHEDULE.disabled[1]
+    waves = run_waves(vpos=lambda time: settling(1.6)(time) - (0.02 if time >= second.start else 0.0))
+    with pytest.raises(MuxError, match="xdut.vpos moves by more than 10 mV in case en_low_out_0"):
+        mux.measure(waves, VDD)
+
+
 @pytest.mark.parametrize("name, column", [
     ("lacking_current_waves.txt", "i(vout)"),
     ("lacking_level_waves.txt", "xdut.vneg"),
+    ("lacking_input_current_waves.txt", "i(vino)"),
 ])
 def test_waves_lacking_a_column_fail(name, column):
     waves = stress.read_waves(CASES / name)
