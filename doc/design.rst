@@ -408,7 +408,7 @@ Level shifters
 Test mux
 --------
 
-``test_mux`` routes either ring pin, each tapped by its own sense wire at the ring, to one output net that goes to a pad. Each input has one transmission gate, an NMOS of W 0.72 um with its body on VSS and a PMOS of W 1.44 um in two fingers with its n-well on VDD, both L 0.13 um. The width sits inside the narrow range where both rows hold, since Ron falls and the leakage rises with it. A gate driven between 0 and 1.2 V cannot meet both the on-resistance and the leakage rows (gate-drive study, attempts 1 and 2), so each switch gate swings between VNEG and VPOS, which the block makes from VDD while EN is high. The schematic is ``netlist/test_mux.spice``. Its layout is not built.
+``test_mux`` routes either ring pin, each tapped by its own sense wire at the ring, to one output net that goes to a pad. Each input has one transmission gate, an NMOS of W 0.72 um with its body on VSS and a PMOS of W 1.44 um in two fingers with its n-well on VDD, both L 0.13 um. The width sits inside the narrow range where both rows hold, since Ron falls and the leakage rises with it. A gate driven between 0 and 1.2 V cannot meet both the on-resistance and the leakage rows (gate-drive study, attempts 1 and 2), so each switch gate swings between VNEG and VPOS, which the block makes from VDD whenever VDD is up. The schematic is ``netlist/test_mux.spice``. Its layout is not built.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +418,7 @@ Test mux
      - Function
    * - EN
      - in
-     - high runs the oscillator and pumps and turns the selected channel on
+     - high turns the selected channel on, low turns both off
    * - SEL
      - in
      - low selects IN_KTD, high selects IN_OP
@@ -435,23 +435,23 @@ Test mux
 Levels
 ~~~~~~
 
-A five-stage ring of W 0.3 um, L 3 um devices, started by EN through its NAND, gives a clock of 30 to 60 ns period over the corners. A feed-forward circuit makes two phases A and B, high in turn and apart by the delay of four L 0.5 um inverters, with their complements and copies delayed by two inverters.
+A five-stage ring of W 0.3 um, L 3 um devices gives a clock of 30 to 60 ns period over the corners. Its first stage is a NAND with one input tied to VDD. A feed-forward circuit makes two phases A and B, high in turn and apart by the delay of four L 0.5 um inverters, with their complements and copies delayed by two inverters.
 
-A switched-capacitor divider clocked by A and B makes V2 = VDD/2 from VDD and VSS, V4 = V2/2 and V3 = (VDD + V2)/2, each with a flying PMOS capacitor of 6 by 3 um and a bypass capacitor. Four equal diode-connected PMOS of W 0.15 um and L 2 um, each in its own n-well on its source, hold the three levels near their values while the clock is stopped, so that the pumps start from them. The levels are ratios of VDD, so they do not drift with temperature as a level referred to a threshold would.
+A switched-capacitor divider clocked by A and B makes V2 = VDD/2 from VDD and VSS, V4 = V2/2 and V3 = (VDD + V2)/2, each with a flying PMOS capacitor of 6 by 3 um and a bypass capacitor. Four equal diode-connected PMOS of W 0.15 um and L 2 um, each in its own n-well on its source, pull the three levels towards their ratios before the clock runs. The levels are ratios of VDD, so they do not drift with temperature as a level referred to a threshold would.
 
 The positive pump has two branches. Each is a flying PMOS capacitor of 12 by 6 um, gate on the top plate, n-well and source and drain on the bottom plate, which an inverter drives between 0 and VDD. Both bottom plates are high between the phases. A top plate goes to V4 through an NMOS gated by the delayed phase while its bottom plate is low, and to VPOS through a PMOS gated by the other branch's top plate. The negative pump is its mirror, with flying NMOS capacitors of 12 by 6 um in isolated p-wells, both plates low between the phases, the plate to V3 through a PMOS gated by the inverted delayed phase and to VNEG through an isolated NMOS gated by the other branch's plate. VPOS settles at V4 plus 1.2 V times the flying capacitor's share of its node's capacitance, VNEG at V3 less the same. Each has a 10 by 10 um reservoir capacitor in accumulation, a PMOS to VDD and an NMOS to VSS.
 
-While EN is low a PMOS in an n-well on VPOS ties VPOS to VDD and an NMOS in an isolated p-well on VNEG ties VNEG to VSS, each gated through a level shifter of EN, so that both switches are off at plain levels.
+The oscillator, the divider and the pumps start as VDD ramps up and run whenever VDD is up, whatever EN is. A switch that is off therefore has its gates at VNEG and VPOS with EN low as with the other channel selected, since one whose gates sit at the rails passes about 26 nA at ff and 125 C (gate-drive study, attempt 5).
 
 Switch drive
 ~~~~~~~~~~~~
 
-The decoder gives each channel an active-low OFF in the VDD domain. A level shifter into the VSS-VPOS domain (NMOS pull-downs, cross-coupled PMOS on VPOS) and one into the VNEG-VDD domain (PMOS pull-ups, cross-coupled isolated NMOS on VNEG) feed two cascoded drivers, one for each switch gate. A driver's pull-up is a PMOS from VPOS followed by a PMOS with its gate on VSS, and its pull-down an isolated NMOS from VNEG followed by an isolated NMOS with its gate on VDD. Each cascode device sits in its own well with its body on its source, so that no device of the driver carries the whole swing from VNEG to VPOS. Every isolated p-well's n-type isolation is tied to VDD.
+The decoder gives each channel an OFF signal in the VDD domain, the NAND of EN and the channel's select, which is high while the channel is off. A level shifter into the VSS-VPOS domain (NMOS pull-downs, cross-coupled PMOS on VPOS) and one into the VNEG-VDD domain (PMOS pull-ups, cross-coupled isolated NMOS on VNEG) feed two cascoded drivers, one for each switch gate. A driver's pull-up is a PMOS from VPOS followed by a PMOS with its gate on VSS, and its pull-down an isolated NMOS from VNEG followed by an isolated NMOS with its gate on VDD. Each cascode device sits in its own well with its body on its source, so that no device of the driver carries the whole swing from VNEG to VPOS. Every isolated p-well's n-type isolation is tied to VDD.
 
 Device limit
 ~~~~~~~~~~~~
 
-The SG13G2 Process Specification Rev. 1.2, sections 2.1, 2.2 and 2.3, states V_GS at most 1.65 V at 125 C as the condition of its thin-oxide NMOS, PMOS and isolated NMOS. The project's device-stress check (``maads.stress``) takes that as the largest voltage between any two terminals of a device at any time, and fails a junction forward biased by more than 0.1 V. The design aims to hold settled terminal voltages at 1.5 V or less at VDD 1.2 V, and in the settled stretch of the bench's tt run, from 1.5 to 1.9 us, the largest was 1.494 V.
+The SG13G2 Process Specification Rev. 1.2, sections 2.1, 2.2 and 2.3, states V_GS at most 1.65 V at 125 C as the condition of its thin-oxide NMOS, PMOS and isolated NMOS. The project's device-stress check (``maads.stress``) takes that as the largest voltage between any two terminals of a device at any time, and fails a junction forward biased by more than 0.1 V. The design aims to hold settled terminal voltages at 1.5 V or less at VDD 1.2 V. In the settled stretch of the bench's tt run, from 2.1 to 2.5 us, the largest was 1.529 V, from gate to drain of the negative pump's PMOS between a plate and V3, which misses that aim.
 
 Figures
 ~~~~~~~
@@ -461,7 +461,8 @@ Figures
 
    * - Corner
      - Largest Ron (Ohm)
-     - Leakage at 125 C (nA)
+     - Leakage at 125 C, other channel selected (nA)
+     - Leakage at 125 C, EN low, per channel (nA)
      - VPOS (V)
      - VNEG (V)
      - Settling (ns)
@@ -470,68 +471,75 @@ Figures
      - Largest stress (V)
      - Largest forward bias (V)
    * - tt, 27 C
-     - 1442.6
-     - 0.489
-     - 1.474
-     - -0.276
-     - 679
-     - 6.94
-     - 41.4
-     - 1.727
-     - 0.320
+     - 1450.8
+     - 0.476
+     - 0.229
+     - 1.465
+     - -0.281
+     - 560
+     - 6.98
+     - 41.8
+     - 1.640
+     - 0.316
    * - ss, -55 C
-     - 1872.5
-     - 0.363
+     - 1871.3
+     - 0.358
+     - 0.177
      - 1.462
      - -0.281
-     - 597
+     - 510
      - 7.54
-     - 34.3
-     - 1.729
-     - 0.476
+     - 34.8
+     - 1.727
+     - 0.423
    * - ss, 125 C
-     - 1812.2
-     - 0.363
-     - 1.474
-     - -0.276
-     - 908
-     - 4.85
-     - 59.0
-     - 1.658
-     - 0.348
+     - 1828.5
+     - 0.358
+     - 0.177
+     - 1.464
+     - -0.280
+     - 766
+     - 4.81
+     - 59.6
+     - 1.629
+     - 0.282
    * - ff, -55 C
-     - 1097.0
-     - 0.926
-     - 1.473
-     - -0.276
-     - 455
-     - 10.46
-     - 29.6
-     - 1.612
-     - 0.324
+     - 1105.6
+     - 0.896
+     - 0.448
+     - 1.464
+     - -0.280
+     - 374
+     - 10.34
+     - 29.7
+     - 1.637
+     - 0.295
    * - ff, 125 C
-     - 1189.2
-     - 0.926
-     - 1.449
-     - -0.248
-     - 679
-     - 7.96
-     - 50.7
-     - 1.488
-     - 0.340
+     - 1175.4
+     - 0.896
+     - 0.448
+     - 1.465
+     - -0.253
+     - 492
+     - 8.03
+     - 51.5
+     - 1.534
+     - 0.193
 
-The leakage column of each corner is the run of that corner's process at 125 C. Settling is from EN rising to the last clock period whose mean VPOS or VNEG lay more than 10 mV from its settled level. The VDD current is the block's mean over whole clock periods once settled.
+The leakage columns of each corner are the run of that corner's process at 125 C. Settling is from VDD reaching 1.2 V to the last clock period whose mean VPOS or VNEG lay more than 10 mV from its settled level, and it includes the kick of EN rising 100 ns later. The VDD current is the block's mean over whole clock periods once settled, and the block draws it whenever VDD is up.
 
-The figures above are from ``signoff sim signoff/dependence_sensor.toml mux --schematic`` with the bench and netlist as committed. The largest Ron falls between 0.66 and 0.84 V of input. A DC run of the switch alone with its gates held at the bench's settled levels gives 1869.8 Ohm at ss_cold and 1189.3 Ohm at ff_hot (gate-drive study, section Second measurement).
+The figures above are from ``signoff sim signoff/dependence_sensor.toml mux --schematic`` with the bench and netlist as committed. The largest Ron falls between 0.66 and 0.80 V of input. A DC run of the switch alone with its gates held at the bench's settled levels gives 1872.1 Ohm at ss_cold (gate-drive study, section Second measurement).
 
-The leakage is the current the output's source supplies with the off input at the opposite rail and the on channel's input at the output's level, so it holds everything on the output node. At ff and 125 C the off switch alone passes 0.49 nA at the settled levels, and the on channel's NMOS adds its gate tunnelling current of about 0.45 nA at 1.45 V on its gate, about half of which flows into the output. Both currents and Ron scale with the switch's width, and only widths between about 0.66 and 0.76 of 1 um and 2 um meet both rows, so the margins are 6 % on Ron at ss_cold and 7 % on leakage at ff_hot, before extraction.
+With the other channel selected, the leakage is the current the output's source supplies with the off input at the opposite rail and the on channel's input at the output's level, so it holds everything on the output node. At ff and 125 C the off switch alone passes about 0.44 nA at the settled levels, and the on channel's NMOS adds its gate tunnelling current of about 0.48 nA at 1.46 V on its gate, about half of which flows into the output. Both currents and Ron scale with the switch's width, and only widths between about 0.66 and 0.76 of 1 um and 2 um meet both rows, so the margins are 6 % on Ron at ss_cold and 10 % on leakage at ff_hot, before extraction.
+
+With EN low, both inputs sit at the rail opposite the output and each channel's current is read at its input. The largest is 0.448 nA at ff and 125 C, with the output at 1.2 V, against 0.4408 nA from the DC run of the switch alone at the bench's EN-low levels. The output then carries both channels, at most 0.905 nA (``leak_en_low_output_na``). The current at an input differs from the current at the output, since the off devices also pass current to their bodies.
 
 Special cases
 ~~~~~~~~~~~~~
 
-A change of SEL kicks VNEG up, by 0.22 V at ss_cold in the bench and to +0.39 V in the second review's stand-in, and VPOS down by about 0.1 V, because the level shifters and drivers of both channels switch at once and their cross-over currents flow from VPOS and VDD into VNEG. The bench waits 1 us after a SEL change and checks in every leakage window that both levels are back within 10 mV. The transient puts up to 1.73 V across a level-shifter device at ss_cold and tt, past the 1.65 V limit. At EN rise the pumps forward bias their switches' junctions by up to 0.48 V for a few clock periods, and during operation the clock edges kick inner nodes of the phase circuit and the divider up to about 0.35 V past a rail. Both are past the check's 0.1 V. Break-before-make drive of each driver's two level shifters, reservoirs in inversion and a pump start delayed until the divider has settled are the fixes (Design review, section Review of the test mux gate drive), and the rows stay on the pending list until they are built.
+A change of SEL kicks VNEG up, by 0.22 V at ss_cold in the bench and to +0.39 V in the second review's stand-in, and VPOS down by about 0.1 V, because the level shifters and drivers of both channels switch at once and their cross-over currents flow from VPOS and VDD into VNEG. The bench waits 1 us after a SEL change and checks in every leakage window that both levels are back within 10 mV. The transient puts up to 1.73 V across a level-shifter device at ss_cold, past the 1.65 V limit. As VDD ramps up, V4's bypass capacitor to VDD lifts V4 above V2 and forward biases the ladder PMOS between them by up to 0.42 V at ss_cold, and the negative pump's switches to V3 by up to 0.36 V. EN, SEL and input edges lift drains of the level shifters into the VNEG-VDD domain above VDD by up to 0.33 V and kick the divider's switches past a rail by up to 0.27 V, and clock edges kick inner nodes of the phase circuit up to 0.24 V past a rail, with EN low as well. All are past the check's 0.1 V. Break-before-make drive of each driver's two level shifters, reservoirs in inversion and V4's bypass capacitor on VSS are the fixes (Design review, section Review of the test mux gate drive), and the rows stay on the pending list until they are built.
 
-While EN is low the switches are off at 0 and 1.2 V, and the second review of the drive found each channel leaking about 34 nA at ff and 125 C, which joins the two ring pins through the output. The levels follow VDD, and the same review found VPOS near 1.54 V at VDD 1.26 V. The datasheet is to state EN low as the normal state and VDD 1.2 V for the mux.
+EN low is the mux's normal state. The generator keeps running then, so the block draws 4.8 to 10.3 uA from VDD whenever VDD is up, and the noise that its clock puts on the supplies and the substrate beside the rings has not been simulated. The bench ramps VDD up in 1 us with EN low. Faster ramps forward bias the ladder further, 0.51 V at 100 ns in the third review's stand-in, and power-up with EN high, power-down and ring pins up before VDD are not run. Each switch PMOS has its n-well on VDD, so a ring pin up while VDD is down forward biases that junction. The levels follow VDD, and the second review found VPOS near 1.54 V at VDD 1.26 V. The datasheet is to state VDD 1.2 V for the mux, and VDD up before the ring pins and down after them.
 
 The switches will sit inside a guard ring of substrate and well taps, and the output net will run between grounded shield lines on its metal, over a grounded plane on the metal below.
 
@@ -574,6 +582,6 @@ Sign-off is the ``signoff`` command with ``signoff/dependence_sensor.toml``. Its
      - the KTD ring alone and the OP ring inside the OP sensor, Enable high, a few periods
    * - ``mux``
      - ``mux_ron``, ``mux_leak``, on the schematic until the layout exists
-     - one transient per corner that raises EN from the operating point with EN low, waits 2 us for the levels, ramps each channel's input from 0 to 1.2 V with the output 10 mV from it and reads Ron at each 20 mV step over one clock period, then holds the four leakage cases over whole clock periods, and runs the device-stress check over every device terminal of the whole transient
+     - one transient per corner that ramps VDD up in 1 us with EN low, raises EN at 1.1 us, reads the levels before 2.5 us, ramps each channel's input from 0 to 1.2 V with the output 10 mV from it and reads Ron at each 20 mV step over one clock period, holds the four leakage cases over whole clock periods, lowers EN and holds the two EN-low cases, and runs the device-stress check over every device terminal of the whole transient
 
 No bench in CI simulates a whole Enable window. The energy and hold benches are each compared once with a whole-window run outside CI.

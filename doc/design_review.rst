@@ -487,7 +487,7 @@ The reader found these sound. At 1.2 V and 3.3 us the resolution is about 1.59 C
 Review of the test mux gate drive
 ---------------------------------
 
-The change Test mux gate drive (Changes to the plan) was reviewed twice before it was built, each time by one fresh reader who had only the plan and the change and who built its own schematic stand-ins from the change's text. The first reading was of levels taken from a diode ladder's VDD/4 node by pumps with level-shifted clocks, the second of the divider and pumps as built. The pending list of sign-off names these as mux drive review findings and second mux drive review findings.
+The change Test mux gate drive (Changes to the plan) was reviewed three times before it was built, each time by one fresh reader who had only the plan and the change and who built its own schematic stand-ins from the change's text. The first reading was of levels taken from a diode ladder's VDD/4 node by pumps with level-shifted clocks, the second of the divider and pumps as built, and the third of the generator running whenever VDD is up. The pending list of sign-off names these as mux drive review findings, second mux drive review findings and third mux drive review findings.
 
 First reading
 ~~~~~~~~~~~~~
@@ -513,8 +513,8 @@ First reading
    * - 3
      - high
      - With EN low nothing holds VPOS and VNEG. A DC run put both at about 0.1 V at ff and 125 C, both PMOS switches on, and 129 uA from one ring pin to the other.
-     - While EN is low VPOS is tied to VDD and VNEG to VSS, so both switches are off at plain levels.
-     - The ``mux`` bench starts from the operating point with EN low. An EN-low bench after a long EN low and a fault that removes the clamps are not built (``build:bench:mux``).
+     - The generator runs whenever VDD is up, so VPOS and VNEG hold their levels while EN is low (third reading).
+     - ``mux`` bench, ``vpos_en_low_v`` and ``vneg_en_low_v`` and the EN-low cases of ``leak_max_na``.
    * - 4
      - medium
      - The 1.65 V figure is the condition of the process specification's parameter tables, not a rating of every terminal pair, and at VDD 1.32 V the levels reach 1.65 V settled.
@@ -523,7 +523,7 @@ First reading
    * - 5
      - medium
      - Transients put 1.59 to 1.61 V on the driver's lower NMOS and 1.66 V on a pump switch, and an early EN after power-up gives VPOS 1.68 V.
-     - The divider's ladder holds the levels before EN, the bench starts from EN low. The transients at SEL changes remain (second reading, finding 3).
+     - The pumps start as VDD ramps up and EN only drives the decoder. The transients at SEL changes remain (second reading, finding 3).
      - ``mux`` bench, ``stress_max_v``, which reads 1.73 V at ss_cold and tt, a miss on the pending list.
    * - 6
      - medium
@@ -571,7 +571,7 @@ Second reading
      - high
      - With EN tied high during power-up at ss and -55 C VNEG reached -0.424 V, with 1.69 V on a pump PMOS and 0.58 V forward bias. The ladder holds V2 at 0.471 V and V3 at 0.805 V while EN is low there.
      - Release the pump plates after a fixed count of divider cycles, not built.
-     - A power-up bench at ss and -55 C, not built (``build:bench:mux``).
+     - The ``mux`` bench ramps VDD in 1 us with EN low at every corner. Power-up with EN high is not built (``build:bench:mux``).
    * - 5
      - medium
      - A SEL change lifts VNEG to +0.39 V and drops VPOS to 1.19 V at ss and -55 C, for 380 to 560 ns.
@@ -600,7 +600,58 @@ Second reading
    * - 10
      - low
      - With EN low the switches are off at 0 and 1.2 V and each channel leaks 34 nA at ff and 125 C between the ring pins. The block drew 716 nA from VDD with EN low at ff and 125 C in the reader's build.
-     - The datasheet states it.
-     - The datasheet, not built (``build:view:datasheet``).
+     - The generator runs whenever VDD is up, so EN low leaves both switches at VNEG and VPOS (third reading).
+     - ``mux`` bench, EN-low cases of ``leak_max_na`` at every corner's process at 125 C.
 
 The readers found these sound. The ideal-level table reproduces. Ron at ss and -55 C is 1.29 to 1.46 kOhm at the change's levels. A single channel meets the leakage row at ss and tt at 125 C. Settled stress in the switches and drivers stays at 1.47 V or less at VDD 1.2 V. The divider converges from zero in about 1 us, the pumps cannot latch into a wrong state, and the unloaded ladder gives exact ratios. They did not check extraction, mismatch, the sf and fs corners, the T-switch attempt, whether Magic extracts the isolated p-wells as their own nets, or the phase 2 pad.
+
+Third reading
+~~~~~~~~~~~~~
+
+The reader built a stand-in of 160 devices from the change's text, with its own logic sizes, whose VNEG reached only -0.18 to -0.22 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - high
+     - V4's bypass capacitor to VDD lifts V4 above V2 as VDD ramps, and at ss and -55 C the ladder PMOS from V2 to V4 is forward biased by 0.51 V for a ramp of 100 ns, 0.42 V for 1 us and 0.31 V for 100 us.
+     - V4's bypass capacitor to VSS, which gave 0.074 V for 1 us in the stand-in. Not built.
+     - ``mux`` bench, ``forward_bias_max_v`` over the 1 us ramp, a miss on the pending list. No other ramp is run.
+   * - 2
+     - high
+     - The switch PMOS n-wells sit on VDD. A ring pin at 1.2 V with VDD at 0 V forward biases a junction by 1.2 V, and with VDD floating it lifts VDD to 0.36 V and passes 77 uA from the KTD pin into the OP pin at tt and 27 C.
+     - VDD comes up before the ring pins and goes down after them.
+     - The datasheet, not built (``build:view:datasheet``).
+   * - 3
+     - medium
+     - The change named the decoder's output an active-low OFF, which read as written turns both channels on with EN low, 117 uA between the ring pins in the reader's build.
+     - OFF is high while the channel is off (Sensor design, section Switch drive).
+     - ``mux`` bench, EN-low cases and the Ron sweep. No planted fault inverts the decoder.
+   * - 4
+     - medium
+     - After EN falls VPOS dips to 1.24 V and VNEG rises to +0.02 V for about 0.5 us at ss and -55 C, and the clock puts peaks of 0.11 uA on each input's current. VNEG at -0.10 V gives 1.05 nA at ff and 125 C.
+     - The bench waits 1 us after EN falls, requires both levels within 10 mV in each case and averages over whole clock periods.
+     - ``mux`` bench and the unit tests of ``maads.mux``.
+   * - 5
+     - medium
+     - EN and SEL edges lift VNEG to +0.23 V and pull VPOS to 1.25 V at ss and -55 C, with 0.44 V forward bias, since the reservoirs sit in depletion, 0.166 pF at -0.2 V for the 10 by 10 um NMOS.
+     - Reservoirs sized for the switching charge at their bias. Not built.
+     - ``mux`` bench, ``stress_max_v`` and ``forward_bias_max_v`` over every EN and SEL edge, misses on the pending list.
+   * - 6
+     - medium
+     - VDD falling in 1 us at ss and -55 C leaves V2 at 0.36 V, which forward biases the divider's PMOS wells on VDD by 0.36 V for 2.3 us.
+     - A discharge path for the levels or a stated fall time. Not built.
+     - None. The ``mux`` bench has no power-down case (``build:bench:mux``).
+   * - 7
+     - low
+     - The clock never stops, so inner nodes of the phase gates pass a rail by about 0.2 V at clock edges in every state, EN low included.
+     - None in this change.
+     - ``mux`` bench, ``forward_bias_max_v`` over the EN-low cases, a miss on the pending list.
+
+The reader found these sound. With the gates at the rails its deck gives 25.8, 4.9 and 0.74 nA per channel at ff, tt and ss at 125 C, and with the generator running at most 0.58 nA at ff and 125 C. Both switches stay off through power-up with EN low. The largest terminal voltage over its power-up runs is 1.56 V, and a SEL change passes at most 43 fC through both switches at once. It did not check the block's own sizes, extraction, the isolation junctions, VDD above 1.2 V, oxide wear with 1.46 V held at all times, or the noise that a clock that never stops puts on the supplies and the substrate beside the rings.

@@ -118,9 +118,9 @@ The plan bounds every mux device at 1.5 V between any two terminals and lets eac
 - The limit of a device is taken from the kit's process specification. The SG13G2 Process Specification Rev. 1.2, sections 2.1, 2.2 and 2.3, states V_GS at most 1.65 V at 125 C as the condition of its thin-oxide NMOS, PMOS and isolated NMOS. The project's device-stress check fails any device with more than 1.65 V between any two of its terminals at any time of the mux bench, and any junction forward biased by more than 0.1 V. Settled terminal voltages are held at 1.5 V or less at VDD 1.2 V, so 1.65 V is the ceiling for transients.
 - Each switch gate swings between VNEG and VPOS. A switched-capacitor divider makes VDD/2, VDD/4 and 3VDD/4 from VDD, and two charge pumps put 1.2 V of clock swing under and over them, so the levels follow VDD and capacitor ratios and not a threshold.
 - Cascoded drivers swing each gate, with each cascode device in its own well and its body on its source, so that no driver device sees the whole swing.
-- The block has an oscillator started by EN. While EN is low the clock stops, VPOS is tied to VDD and VNEG to VSS, and both switches are off.
+- The block's oscillator, divider and pumps run whenever VDD is up and start as it ramps up. EN drives the decoder alone, so with EN low both switches are off with their gates at VNEG and VPOS, as the off switch is with EN high. A switch whose gates sit at the rails passes about 26 nA at ff and 125 C, past the leakage row (gate-drive study, attempt 5).
 
-The change was reviewed twice before it was built, first with the levels taken from a diode ladder and then as the divider and pumps (Design review, section Review of the test mux gate drive). The first review found that the ladder could not feed the pumps, which left the levels drifting and collapsing at ss and -55 C. The gate-drive study records five attempts, and Sensor design, section Test mux, gives the drive as built.
+The change was reviewed three times before it was built, first with the levels taken from a diode ladder, then as the divider and pumps, and then with the generator running whenever VDD is up (Design review, section Review of the test mux gate drive). The first review found that the ladder could not feed the pumps, which left the levels drifting and collapsing at ss and -55 C. The gate-drive study records six attempts, and Sensor design, section Test mux, gives the drive as built.
 
 Review
 ------

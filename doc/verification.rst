@@ -340,11 +340,11 @@ CPU seconds are read from the extracted runs' logs (``Total analysis time``) of 
 Test mux
 --------
 
-The ``mux`` bench ran on the schematic at every corner (``signoff sim signoff/dependence_sensor.toml mux --schematic``), with the figures in Sensor design, section Test mux. Ron meets ``mux_ron`` at every corner, 1097.0 to 1872.5 Ohm. The leakage on the output node at 125 C is 0.363 nA at ss, 0.489 nA at tt and 0.926 nA at ff, which meets ``mux_leak``. The device-stress check failed at every corner. The largest terminal voltage is 1.729 V at ss_cold and 1.727 V at tt, across level-shifter devices of a channel whose SEL input changed, and 1.488 to 1.658 V at the other corners. Junctions are forward biased by up to 0.476 V at EN rise, where the pumps start, and by about 0.32 to 0.35 V at clock edges on inner nodes of the phase circuit and the divider. The bench therefore exits with a failure, and sign-off reads no value for the mux rows, which are on the pending list.
+The ``mux`` bench ran on the schematic at every corner (``signoff sim signoff/dependence_sensor.toml mux --schematic``), with the figures in Sensor design, section Test mux. Ron meets ``mux_ron`` at every corner, 1105.6 to 1871.3 Ohm. At 125 C the leakage on the output node with the other channel selected is 0.358 nA at ss, 0.476 nA at tt and 0.896 nA at ff, and with EN low each channel passes 0.177, 0.229 and 0.448 nA at its input, which meets ``mux_leak``. The device-stress check failed at every corner. The largest terminal voltage is 1.727 V at ss_cold, across a level-shifter device of a channel whose SEL input changed, and 1.534 to 1.640 V at the other corners. Junctions are forward biased by up to 0.423 V as VDD ramps up, on the ladder PMOS from V2 to V4 at every corner but ff_hot, whose largest is 0.193 V at a clock edge in the phase circuit. The bench therefore exits with a failure, and sign-off reads no value for the mux rows, which are on the pending list.
 
-Gear integration with its default truncation tolerance stopped with "timestep too small" at a SEL change or an EN edge in about two runs of five, and the bench repeats such a run with trtol=1 and then with a step limit of 0.2 ns as well. A run of the narrowed switch at ss_cold that stopped at the first two settings ran through at the third, which takes several times as long. Each run's command log gives the CPU time of its last ngspice run. At tt that was 109 CPU s for 10239 time points over 8.42 us, and at ss_cold, which stopped at the first two settings, 329 CPU s for 58821 time points at the third.
+Gear integration with its default truncation tolerance stopped with "timestep too small" in six of the ten runs, and the bench repeats such a run with trtol=1 and then with a step limit of 0.2 ns as well. The runs at tt and ss_cold stopped at the second setting too. Each run's command log gives the CPU time of its last ngspice run. At ff_hot that was 67.7 CPU s for 12614 time points over 10.5 us, and at ss_cold, at the third setting, 269.0 CPU s for 72168 time points.
 
-The second measurement of Ron and leakage is the DC run of the switch alone at the bench's settled levels (gate-drive study, section Second measurement). It agrees with the bench within 0.2 % on Ron at ss_cold and ff_hot.
+The second measurement of Ron and leakage is the DC run of the switch alone at the bench's settled levels (gate-drive study, section Second measurement). It agrees with the bench within 0.1 % on Ron at ss_cold and 1.2 % at ff_hot, and within 1.7 % on the EN-low current of a channel at ff_hot.
 
 The device-stress check's arithmetic was compared by hand at one point. In the tt run with the first sizing of the switch, which left the pumps and drivers as they are, over the settled stretch from 1.5 to 1.9 us, the negative pump's PMOS from plate qa to V3 reads 1.4908 V from gate to drain at 1539.44 ns, its gate 1.2094 V and its drain -0.2814 V, 8 mV below VNEG at that instant, read from the waves, and the check gives the same value, pair and time.
 

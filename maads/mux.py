@@ -20,8 +20,9 @@ TOP = 1.2
 STEP = 0.02
 OFFSET = 0.01
 EDGE = 5.0
-EN_RISE = 50
-SETTLED = 2000
+POWER_UP = 1000
+EN_RISE = 1100
+SETTLED = 2600
 RAMP = 1800
 HOLD = 100
 LEAK_WAIT = 100
@@ -30,9 +31,9 @@ SEL_WAIT = 1000
 SETTLE_BAND = 0.01
 LEVEL_WINDOW = 300
 
-# Gear with its default truncation tolerance stops with "timestep too small" at a SEL change or an EN edge in about
-# two runs of five, so a run that stops so is repeated with trtol=1, which takes about twice as long, and then with
-# a step limit of 0.2 ns as well, which a run at ss_cold that stopped at both needed.
+# Gear with its default truncation tolerance stops with "timestep too small" in about half the runs, so a run that
+# stops so is repeated with trtol=1, which takes about twice as long, and then with a step limit of 0.2 ns as well,
+# which the runs at tt and ss_cold that stopped at both needed.
 OPTIONS = ((".option method=gear", 1.0), (".option method=gear trtol=1", 1.0), (".option method=gear trtol=1", 0.2))
 
 
@@ -89,8 +90,12 @@ class Plan:
 
 
 def plan(vdd):
-    en, sel, ktd, op, out = Wave(), Wave(), Wave(), Wave(TOP / 2), Wave(OFFSET)
+    supply, en, sel, ktd, op, out = Wave(), Wave(), Wave(), Wave(), Wave(), Wave(OFFSET)
+
+    # the generator starts as VDD ramps up, with EN low and the inputs at 0 V so that no switch junction conducts
+    supply.ramp(EDGE, POWER_UP, vdd)
     en.to(EN_RISE, vdd)
+    op.to(EN_RISE, TOP / 2)
 
     # Ron of each channel, the output OFFSET above the input up to mid-range and OFFSET below it from there, so
     # that the output never leaves the rails
@@ -138,8 +143,8 @@ def plan(vdd):
             time += SEL_WAIT
         disabled.append(Case(f"en_low_out_{level:g}", time + LEAK_WAIT, time + LEAK_WAIT + LEAK_WINDOW))
         time += LEAK_WAIT + LEAK_WINDOW + EDGE
-    waves = {"ven": ("en", en), "vsel": ("sel", sel), "vink": ("in_ktd", ktd), "vino": ("in_op", op),
-             "vout": ("out", out)}
+    waves = {"vdd": ("vdd", supply), "ven": ("en", en), "vsel": ("sel", sel), "vink": ("in_ktd", ktd),
+             "vino": ("in_op", op), "vout": ("out", out)}
     return Plan(waves, ramps, tuple(leaks), tuple(disabled), SETTLED - HOLD - EDGE, time)
 
 
@@ -152,7 +157,6 @@ def deck(corner, header, netlist, vdd, probes, option, step=1.0):
 .include {netlist}
 {option}
 xdut {' '.join(NETS)} {CELL}
-vdd vdd 0 {vdd}
 {sources}
 .tran {step:g}n {schedule.stop:.3f}n
 .control
@@ -251,7 +255,7 @@ def disabled_leakage(waves, edges, cases):
     times = waves["time"]
     start, end = clocked_or_whole(edges, (cases[0].start - LEVEL_WINDOW) * 1e-9, cases[0].start * 1e-9)
     found = {net: mean(times, waves[net], start, end) for net in LEVELS}
-    leaks = {}
+    leaks, outputs = {}, {}
     for case in cases:
         start, end = clocked_or_whole(edges, case.start * 1e-9, case.end * 1e-9)
         for net, level in found.items():
@@ -259,7 +263,8 @@ def disabled_leakage(waves, edges, cases):
                 raise MuxError(f"{net} moves by more than {SETTLE_BAND * 1e3:.0f} mV in case {case.name}")
         for channel, column in INPUTS.items():
             leaks[f"{case.name}_{channel}"] = abs(mean(times, waves[column], start, end))
-    return found, leaks
+        outputs[case.name] = abs(mean(times, waves["i(vout)"], start, end))
+    return found, leaks, outputs
 
 
 def levels(waves, edges, settled):
@@ -273,17 +278,17 @@ def levels(waves, edges, settled):
 def settle_time(waves, edges, found, settled):
     # the end of the last whole period whose mean level lies outside the band
     times = waves["time"]
-    rise, end = EN_RISE * 1e-9, settled * 1e-9
-    periods = [(first, last) for first, last in zip(edges, edges[1:]) if rise <= first and last <= end]
+    start, end = POWER_UP * 1e-9, settled * 1e-9
+    periods = [(first, last) for first, last in zip(edges, edges[1:]) if start <= first and last <= end]
     if not periods:
         raise MuxError("no whole clock period before the levels are read")
-    last_outside = rise
+    last_outside = start
     for first, last in periods:
         if any(abs(mean(times, waves[net], first, last) - found[net]) > SETTLE_BAND for net in LEVELS):
             last_outside = last
     if last_outside >= periods[-1][1]:
         raise MuxError(f"the levels had not settled within {SETTLE_BAND * 1e3:.0f} mV by {settled} ns")
-    return last_outside - rise
+    return last_outside - start
 
 
 def measure(waves, vdd):
@@ -305,9 +310,10 @@ def measure(waves, vdd):
     channel = max(worst, key=lambda name: worst[name][0])
     figures["ron_max_ohm"], figures["ron_at_v"] = worst[channel]
     leaks = {case.name: leakage(waves, edges, case, found) for case in schedule.leaks}
-    disabled, disabled_leaks = disabled_leakage(waves, edges, schedule.disabled)
+    disabled, disabled_leaks, outputs = disabled_leakage(waves, edges, schedule.disabled)
     figures["vpos_en_low_v"], figures["vneg_en_low_v"] = disabled["xdut.vpos"], disabled["xdut.vneg"]
     figures["leak_en_low_na"] = max(disabled_leaks.values()) * 1e9
+    figures["leak_en_low_output_na"] = max(outputs.values()) * 1e9
     leaks.update(disabled_leaks)
     figures["leak_max_na"] = max(leaks.values()) * 1e9
     periods = [last - first for first, last in zip(edges, edges[1:])]

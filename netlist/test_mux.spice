@@ -1,5 +1,5 @@
 * Test mux: one transmission gate per input, gates driven between VNEG and VPOS, which a switched-capacitor
-* divider and two charge pumps make from VDD while EN is high
+* divider and two charge pumps make from VDD whenever VDD is up
 
 .subckt mux_inverter A Y VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -42,9 +42,9 @@ XNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends mux_nor2
 
-* five-stage ring of long devices, started by EN
-.subckt mux_oscillator EN CK VDD VSS
-X0 EN r5 r1 VDD VSS mux_nand2_long
+* five-stage ring of long devices, whose NAND input is tied high so that it runs whenever VDD is up
+.subckt mux_oscillator CK VDD VSS
+X0 VDD r5 r1 VDD VSS mux_nand2_long
 X1 r1 r2 VDD VSS mux_inverter_long
 X2 r2 r3 VDD VSS mux_inverter_long
 X3 r3 r4 VDD VSS mux_inverter_long
@@ -177,8 +177,7 @@ XSP OUT gp IN VDD sg13_lv_pmos w=1.44u l=0.13u ng=2
 .subckt test_mux EN SEL IN_KTD IN_OP OUT VDD VSS
 
 * clock
-XENB EN enb VDD VSS mux_inverter
-XOSC EN ck VDD VSS mux_oscillator
+XOSC ck VDD VSS mux_oscillator
 XPH ck a b VDD VSS mux_phases
 XAD1 a ad1 VDD VSS mux_inverter
 XAD2 ad1 ad VDD VSS mux_inverter
@@ -193,12 +192,6 @@ XUP a b ad bd v4 vpos VDD VSS mux_pump_up
 XDN a b ad bd v3 vneg VDD VSS mux_pump_down
 XRP VDD vpos VDD VDD sg13_lv_pmos w=10u l=10u ng=1
 XRN VSS vneg VSS VSS sg13_lv_nmos w=10u l=10u ng=1
-
-* clamps while EN is low
-XLE EN enp enpb VDD vpos VSS mux_shift_up
-XLF enb enn ennb VDD vneg VSS mux_shift_down
-XKP vpos enp VDD vpos sg13_lv_pmos w=0.3u l=0.13u ng=1
-XKN vneg enn VSS vneg sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * decoder and channels
 XSELB SEL selb VDD VSS mux_inverter

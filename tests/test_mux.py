@@ -38,9 +38,9 @@ def level_of(wave, time):
 
 def settling(final):
     def level(time):
-        if time < mux.EN_RISE:
+        if time < mux.POWER_UP:
             return 0.0
-        return final * (1 - exp(-(time - mux.EN_RISE) / 100))
+        return final * (1 - exp(-(time - mux.POWER_UP) / 100))
     return level
 
 
@@ -65,10 +65,15 @@ def channel_current(time, ron):
     return segment.sign * mux.OFFSET / ron(channel, level)
 
 
-def output_current(time, ron, leak):
+def output_current(time, ron, leak, disabled_leak):
     for case in SCHEDULE.leaks:
         if case.start - mux.LEAK_WAIT <= time <= case.end:
             return leak(case.name)
+
+    # with EN low the output carries the currents of both channels
+    for case in SCHEDULE.disabled:
+        if case.start - mux.LEAK_WAIT <= time <= case.end:
+            return -sum(disabled_leak(case.name, channel) for channel in INPUTS)
     return channel_current(time, ron)
 
 
@@ -93,7 +98,7 @@ def run_waves(ron=peaked({}), leak=lambda name: 0.1e-9, vpos=settling(1.6), vneg
     ticking = clock(clock_stop)
     return {
         "time": [time * 1e-9 for time in times],
-        "i(vout)": [output_current(time, ron, leak) for time in times],
+        "i(vout)": [output_current(time, ron, leak, disabled_leak) for time in times],
         "i(vdd)": [-20e-6 for _ in times],
         "i(vink)": [input_current(time, "ktd", disabled_leak) for time in times],
         "i(vino)": [input_current(time, "op", disabled_leak) for time in times],
@@ -126,6 +131,17 @@ def test_ramps_sweep_the_input_with_the_output_10_mv_above_then_below(channel):
             level = segment.low + share * (segment.high - segment.low)
             assert level_of(WAVES[INPUTS[channel]], time) == pytest.approx(level)
             assert level_of(WAVES["out"], time) - level == pytest.approx(above)
+
+
+def test_vdd_ramps_up_while_en_is_low_and_no_pin_lies_above_it():
+    supply = WAVES["vdd"]
+    assert supply.points[0] == (0.0, 0.0)
+    assert supply.points[-1] == (mux.POWER_UP, VDD)
+    for time in range(0, mux.POWER_UP + 1, 5):
+        assert level_of(WAVES["en"], time) == level_of(WAVES["sel"], time) == 0
+        assert level_of(WAVES["in_ktd"], time) == level_of(WAVES["in_op"], time) == 0
+        assert level_of(WAVES["out"], time) <= mux.OFFSET
+    assert mux.POWER_UP < mux.EN_RISE < SCHEDULE.settled - mux.LEVEL_WINDOW
 
 
 def test_leakage_cases_put_output_and_off_input_at_opposite_rails():
@@ -286,10 +302,11 @@ def test_measure_reads_levels_supply_settling_and_clock():
     assert figures["ron_max_ohm"] == pytest.approx(BASE_OHMS)
     assert figures["leak_max_na"] == pytest.approx(0.1)
     assert figures["leak_en_low_na"] == pytest.approx(0.05)
+    assert figures["leak_en_low_output_na"] == pytest.approx(0.1)
     assert figures["vpos_en_low_v"] == pytest.approx(1.6, abs=1e-4)
     assert figures["vneg_en_low_v"] == pytest.approx(-0.4, abs=1e-4)
 
-    # vpos comes within 10 mV of 1.6 V 100 ln 160 ns after Enable, within a clock period
+    # vpos comes within 10 mV of 1.6 V 100 ln 160 ns after VDD is up, within a clock period
     assert figures["settle_ns"] == pytest.approx(100 * log(160), abs=CLOCK_PERIOD)
 
 
@@ -319,6 +336,15 @@ def test_measure_takes_the_largest_channel_current_with_en_low(case, largest, ot
     assert found == f"{case}_{largest}"
     assert figures["leak_en_low_na"] == pytest.approx(0.6)
     assert figures["leak_max_na"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("first, second", [(0.9e-9, 0.3e-9), (0.3e-9, 0.9e-9)])
+def test_the_output_current_with_en_low_is_the_larger_case_and_feeds_no_row(first, second):
+    currents = {case.name: current for case, current in zip(SCHEDULE.disabled, (first, second))}
+    waves = run_waves(disabled_leak=lambda name, channel: currents.get(name, 0.0))
+    figures, _, _ = mux.measure(waves, VDD)
+    assert figures["leak_en_low_output_na"] == pytest.approx(1.8)
+    assert figures["leak_max_na"] == pytest.approx(0.9)
 
 
 @pytest.mark.parametrize("current", [1.001e-9, 0.999e-9])

@@ -84,12 +84,16 @@ vo out 0 0
 .control
 op
 let alone = abs(i(vo))
+let input = abs(i(vinoff))
 echo "alone_out_low = $&alone"
+echo "alone_input_out_low = $&input"
 alter vinoff 0
 alter vo 1.2
 op
 let alone = abs(i(vo))
+let input = abs(i(vinoff))
 echo "alone_out_high = $&alone"
+echo "alone_input_out_high = $&input"
 .endc
 .end
 """
@@ -108,11 +112,16 @@ def main(argv=None):
     low = run(Job(RUNS / f"{name}_ron_low", ron_deck(*point), ("ron_low",)))
     high = run(Job(RUNS / f"{name}_ron_high", ron_high_deck(*point), ("ron_high",)))
     leak = run(Job(RUNS / f"{name}_leak", leak_deck(*point), ("pad_out_low", "pad_out_high", "on_gate_out_low")))
-    alone = run(Job(RUNS / f"{name}_alone", alone_deck(*point), ("alone_out_low", "alone_out_high")))
+    alone = run(Job(RUNS / f"{name}_alone", alone_deck(*point),
+                    ("alone_out_low", "alone_out_high", "alone_input_out_low", "alone_input_out_high")))
     print(f"ron_max_ohm = {max(low.values['ron_low'], high.values['ron_high']):.6g}")
     print(f"leak_pad_na = {max(leak.values['pad_out_low'], leak.values['pad_out_high']) * 1e9:.4g}")
     print(f"leak_switch_alone_na = {max(alone.values['alone_out_low'], alone.values['alone_out_high']) * 1e9:.4g}")
     print(f"on_gate_current_na = {leak.values['on_gate_out_low'] * 1e9:.4g}")
+
+    # with EN low the bench reads each channel at its input, where the off devices' body currents also flow
+    inputs = (alone.values['alone_input_out_low'], alone.values['alone_input_out_high'])
+    print(f"leak_switch_alone_input_na = {max(inputs) * 1e9:.4g}")
     return 0
 
 

@@ -17,7 +17,8 @@ MODELS = kit_root(KIT) / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 SUPPLY = 1.2
 POINTS = (("tt", 27), ("tt", -55), ("tt", 125), ("ss", -55), ("ss", 125), ("ff", -55), ("ff", 125))
 COLUMNS = ("attempt", "name", "corner", "temperature_c", "vpos_v", "vneg_v", "settle_ns", "supply_ua", "period_ns",
-           "ron_max_ohm", "ron_channel", "ron_at_v", "leak_max_na", "leak_case", "stress_max_v", "stress_device",
+           "ron_max_ohm", "ron_channel", "ron_at_v", "leak_max_na", "leak_case", "leak_en_low_na", "leak_en_low_case",
+           "stress_max_v", "stress_device",
            "forward_bias_max_v", "forward_device", "note", "run")
 
 
@@ -31,7 +32,8 @@ class Attempt:
 ATTEMPTS = (
     Attempt(3, "ladder_flip", STUDY / "ladder_flip.spice"),
     Attempt(4, "ladder_cross", STUDY / "ladder_cross.spice"),
-    Attempt(5, "divider_pumps", ROOT / "netlist" / "test_mux.spice"),
+    Attempt(5, "divider_pumps", STUDY / "divider_pumps.spice"),
+    Attempt(6, "running_generator", ROOT / "netlist" / "test_mux.spice"),
 )
 
 
@@ -64,6 +66,12 @@ def attempt_figures(waves, found):
         leaks = {case.name: mux.leakage(waves, edges, case) for case in schedule.leaks}
         case = max(leaks, key=leaks.get)
         figures.update(leak_max_na=leaks[case] * 1e9, leak_case=case)
+    except mux.MuxError as error:
+        notes.append(str(error))
+    try:
+        _, leaks, _ = mux.disabled_leakage(waves, edges, schedule.disabled)
+        case = max(leaks, key=leaks.get)
+        figures.update(leak_en_low_na=leaks[case] * 1e9, leak_en_low_case=case)
     except mux.MuxError as error:
         notes.append(str(error))
     records = stress.stress(found, waves, isolation="vdd")
@@ -123,7 +131,7 @@ def main(argv=None):
         written = kept + [{column: rounded(row.get(column, "")) for column in COLUMNS} for row in rows]
         writer.writerows(sorted(written, key=lambda row: int(row["attempt"])))
     for row in rows:
-        print(" ".join(f"{column}={rounded(row.get(column, ''))}" for column in COLUMNS[1:18]))
+        print(" ".join(f"{column}={rounded(row.get(column, ''))}" for column in COLUMNS[1:20]))
     return 0
 
 
