@@ -201,7 +201,7 @@ The schematic is ``netlist/ring_ktd.spice``, the layout comes from ``maads.block
    * - Figure
      - Value
      - Where
-   * - Resolution at T_EN_KTD
+   * - Resolution of the unloaded schematic ring at T_EN_KTD
      - 0.63 C per count
      - ss, 1.2 V
    * - Ring-pin energy over 5.0 us, the shared window that T_EN_KTD replaced
@@ -211,7 +211,7 @@ The schematic is ``netlist/ring_ktd.spice``, the layout comes from ``maads.block
      - 2804
      - ff, -55 C
 
-These come from the full run of the OP ring study (KTD rows), at schematic level with Enable held high and no tap load, the frequencies scaled by the KTD ring's extraction ratio of that time, 0.815 for resolution and 0.848 for the fastest point. Inside the extracted sensor the ring runs slower and draws more, and the Verification record (section KTD sensor) gives those figures.
+These come from the full run of the OP ring study (KTD rows), at schematic level with Enable held high and no tap load, the frequencies scaled by the KTD ring's extraction ratio of that time, 0.815 for resolution and 0.848 for the fastest point. Inside the extracted sensor the ring runs slower and draws more, so the sensor's resolution is coarser than the table's. The Verification record (section KTD sensor) gives the extracted sensor's period and energy. Its resolution on the extracted cell is not yet measured, and ``ktd_resolution`` stays on the pending list until the KTD sweep bench exists.
 
 OP ring
 -------
@@ -296,7 +296,7 @@ The table gives the ring's weakest figure for each row at the window of its sett
 
 Near its insensitive supply the ring reads supply far more than temperature. At 0.9 V the re-centred ring lies closer to its insensitive supply than before, and the review of the change found 4 to 46 C per mV of supply change between two compared samples with a stand-in ring (Design review, section Review of the OP ring after extraction, finding 4). The datasheet states the supply range of each setting and the temperature that 1 mV reads as at each corner, from the extracted cell.
 
-The ring's own insensitive supply lies between the settings at ss and tt, and near 0.9 V at ff and -55 C. Rings of the kit's ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` cells, which stand for the island's logic, cross at 1.069 V to 1.106 V (study Minimum-length logic as a reference ring). The sensor therefore reports the island's dependence at 0.9 V and 1.2 V and at no setting between about 0.95 V and 1.15 V.
+The ring's own insensitive supply lies between the settings at ss and tt, and near 0.9 V at ff and -55 C. Rings of the kit's ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` cells, which stand for the island's logic, cross at 1.069 V to 1.106 V (study Minimum-length logic as a reference ring). The sensor therefore reports the island's dependence at 0.9 V and 1.2 V, each only within a narrow supply band that is not yet measured, and at no setting between. At ff and -55 C a VOP a little above 0.9 V passes the ring's own insensitive supply, so the ring reads ND at the cold end, the wrong sign for that setting. At ss the 1.2 V tempco holds by 0.0032 %/C, so a VOP a little below 1.2 V misses the specification's 0.05 %/C. The OP sweep bench is to measure each setting's supply band at its ends (``build:bench:op_sweep`` on the pending list).
 
 Component sensor
 ----------------
