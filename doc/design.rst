@@ -478,7 +478,7 @@ Figures
      - -0.281
      - 560
      - 6.98
-     - 41.8
+     - 41.1
      - 1.640
      - 0.316
    * - ss, -55 C
@@ -489,7 +489,7 @@ Figures
      - -0.281
      - 510
      - 7.54
-     - 34.8
+     - 34.3
      - 1.727
      - 0.423
    * - ss, 125 C
@@ -500,7 +500,7 @@ Figures
      - -0.280
      - 766
      - 4.81
-     - 59.6
+     - 58.7
      - 1.629
      - 0.282
    * - ff, -55 C
@@ -511,7 +511,7 @@ Figures
      - -0.280
      - 374
      - 10.34
-     - 29.7
+     - 29.3
      - 1.637
      - 0.295
    * - ff, 125 C
@@ -522,11 +522,11 @@ Figures
      - -0.253
      - 492
      - 8.03
-     - 51.5
+     - 50.9
      - 1.534
      - 0.193
 
-The leakage columns of each corner are the run of that corner's process at 125 C. Settling is from VDD reaching 1.2 V to the last clock period whose mean VPOS or VNEG lay more than 10 mV from its settled level, and it includes the kick of EN rising 100 ns later. The VDD current is the block's mean over whole clock periods once settled, and the block draws it whenever VDD is up.
+The leakage columns of each corner are the run of that corner's process at 125 C. Settling is from VDD reaching 1.2 V to the last clock period whose mean VPOS or VNEG lay more than 10 mV from its settled level, and it includes the kick of EN rising 100 ns later. The VDD current is the block's mean over whole clock periods once settled, and the block draws it whenever VDD is up. The clock period is the mean once VDD is up.
 
 The figures above are from ``signoff sim signoff/dependence_sensor.toml mux --schematic`` with the bench and netlist as committed. The largest Ron falls between 0.66 and 0.80 V of input. A DC run of the switch alone with its gates held at the bench's settled levels gives 1872.1 Ohm at ss_cold (gate-drive study, section Second measurement).
 

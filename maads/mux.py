@@ -316,7 +316,9 @@ def measure(waves, vdd):
     figures["leak_en_low_output_na"] = max(outputs.values()) * 1e9
     leaks.update(disabled_leaks)
     figures["leak_max_na"] = max(leaks.values()) * 1e9
-    periods = [last - first for first, last in zip(edges, edges[1:])]
+
+    # the clock starts part-way up the VDD ramp, so its slow first periods are left out
+    periods = [last - first for first, last in zip(edges, edges[1:]) if first >= POWER_UP * 1e-9]
     figures["period_ns"] = sum(periods) / len(periods) * 1e9
     return figures, channel, max(leaks, key=leaks.get)
 

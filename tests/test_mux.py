@@ -171,9 +171,9 @@ def test_en_low_cases_put_both_inputs_at_the_rail_opposite_the_output():
 
 
 def test_en_low_cases_wait_for_the_levels_after_en_falls():
-    fall = max(time for time, level in WAVES["en"].points if level == VDD)
+    fallen = max(time for time, level in WAVES["en"].points if level == VDD) + mux.EDGE
     first = SCHEDULE.disabled[0]
-    assert first.start - mux.LEVEL_WINDOW - fall >= mux.SEL_WAIT - mux.LEVEL_WINDOW + mux.LEAK_WAIT
+    assert first.start - fallen == mux.SEL_WAIT + mux.LEAK_WAIT
     assert first.start > SCHEDULE.leaks[-1].end
 
 
@@ -308,6 +308,14 @@ def test_measure_reads_levels_supply_settling_and_clock():
 
     # vpos comes within 10 mV of 1.6 V 100 ln 160 ns after VDD is up, within a clock period
     assert figures["settle_ns"] == pytest.approx(100 * log(160), abs=CLOCK_PERIOD)
+
+
+def test_clock_periods_during_the_vdd_ramp_are_left_out():
+    waves = run_waves()
+    slow = [VDD if time % 40 >= 20 else 0.0 for time in range(mux.POWER_UP)]
+    waves[mux.CLOCK][:mux.POWER_UP] = slow
+    figures, _, _ = mux.measure(waves, VDD)
+    assert figures["period_ns"] == pytest.approx(CLOCK_PERIOD)
 
 
 @pytest.mark.parametrize("ktd_ohms, op_ohms, channel", [(1500.0, 1800.0, "op"), (1800.0, 1500.0, "ktd")])
