@@ -451,7 +451,7 @@ The decoder gives each channel an OFF signal in the VDD domain, the NAND of EN a
 Device limit
 ~~~~~~~~~~~~
 
-The SG13G2 Process Specification Rev. 1.2, sections 2.1, 2.2 and 2.3, states V_GS at most 1.65 V at 125 C as the condition of its thin-oxide NMOS, PMOS and isolated NMOS. The project's device-stress check (``maads.stress``) takes that as the largest voltage between any two terminals of a device at any time, and fails a junction forward biased by more than 0.1 V. The design aims to hold settled terminal voltages at 1.5 V or less at VDD 1.2 V. In the settled stretch of the bench's tt run, from 2.1 to 2.5 us, the largest was 1.529 V, from gate to drain of the negative pump's PMOS between a plate and V3, which misses that aim.
+The SG13G2 Process Specification Rev. 1.2, sections 2.1, 2.2 and 2.3, states V_GS at most 1.65 V at 125 C as the condition of its thin-oxide NMOS, PMOS and isolated NMOS. The project's device-stress check (``maads.stress``) takes that as the largest voltage between any two terminals of a device at any time, and fails a junction forward biased by more than 0.1 V. The design aims to hold settled terminal voltages at 1.5 V or less at VDD 1.2 V. In the settled stretch of the bench's tt run, from 1.8 to 2.2 us, the largest was 1.491 V, from gate to drain of the negative pump's PMOS between a plate and V3. The gate-drive study's run at tt and 27 C, at trtol=1 and 0.2 ns, gave 1.531 V there, which misses that aim.
 
 Figures
 ~~~~~~~
@@ -471,75 +471,75 @@ Figures
      - Largest stress (V)
      - Largest forward bias (V)
    * - tt, 27 C
-     - 1450.8
-     - 0.476
+     - 1443.0
+     - 0.478
      - 0.229
-     - 1.465
-     - -0.281
-     - 560
-     - 6.98
-     - 41.1
-     - 1.640
-     - 0.316
+     - 1.473
+     - -0.276
+     - 566
+     - 6.93
+     - 41.4
+     - 1.581
+     - 0.320
    * - ss, -55 C
-     - 1871.3
-     - 0.358
-     - 0.177
-     - 1.462
-     - -0.281
-     - 510
-     - 7.54
-     - 34.3
-     - 1.727
-     - 0.423
+     - 1858.7
+     - 0.364
+     - 0.182
+     - 1.470
+     - -0.276
+     - 446
+     - 7.35
+     - 34.5
+     - 1.699
+     - 0.424
    * - ss, 125 C
-     - 1828.5
-     - 0.358
-     - 0.177
-     - 1.464
-     - -0.280
-     - 766
-     - 4.81
-     - 58.7
-     - 1.629
-     - 0.282
+     - 1814.0
+     - 0.364
+     - 0.182
+     - 1.471
+     - -0.274
+     - 657
+     - 4.55
+     - 59.4
+     - 1.620
+     - 0.297
    * - ff, -55 C
-     - 1105.6
-     - 0.896
-     - 0.448
-     - 1.464
-     - -0.280
-     - 374
-     - 10.34
-     - 29.3
-     - 1.637
-     - 0.295
+     - 1097.0
+     - 0.894
+     - 0.452
+     - 1.473
+     - -0.276
+     - 409
+     - 10.46
+     - 29.6
+     - 1.621
+     - 0.324
    * - ff, 125 C
-     - 1175.4
-     - 0.896
-     - 0.448
-     - 1.465
+     - 1165.3
+     - 0.894
+     - 0.452
+     - 1.462
      - -0.253
-     - 492
-     - 8.03
-     - 50.9
+     - 501
+     - 7.31
+     - 51.4
      - 1.534
-     - 0.193
+     - 0.190
 
 The leakage columns of each corner are the run of that corner's process at 125 C. Settling is from VDD reaching 1.2 V to the last clock period whose mean VPOS or VNEG lay more than 10 mV from its settled level, and it includes the kick of EN rising 100 ns later. The VDD current is the block's mean over whole clock periods once settled, and the block draws it whenever VDD is up. The clock period is the mean once VDD is up.
 
-The figures above are from ``signoff sim signoff/dependence_sensor.toml mux --schematic`` with the bench and netlist as committed. The largest Ron falls between 0.66 and 0.80 V of input. A DC run of the switch alone with its gates held at the bench's settled levels gives 1872.1 Ohm at ss_cold (gate-drive study, section Second measurement).
+The figures above are from ``signoff sim signoff/dependence_sensor.toml mux --schematic`` with the bench and netlist as committed. The largest Ron falls between 0.68 and 0.80 V of input. A DC run of the switch alone with its gates held at the bench's settled levels gives 1861.7 Ohm at ss_cold (gate-drive study, section Second measurement). The bench's first integration setting reads Ron about 0.7 % low and the leakage up to 6 % low against its finest (Verification record, section Test mux).
 
-With the other channel selected, the leakage is the current the output's source supplies with the off input at the opposite rail and the on channel's input at the output's level, so it holds everything on the output node. At ff and 125 C the off switch alone passes about 0.44 nA at the settled levels, and the on channel's NMOS adds its gate tunnelling current of about 0.48 nA at 1.46 V on its gate, about half of which flows into the output. Both currents and Ron scale with the switch's width, and only widths between about 0.66 and 0.76 of 1 um and 2 um meet both rows, so the margins are 6 % on Ron at ss_cold and 10 % on leakage at ff_hot, before extraction.
+With the other channel selected, the leakage is the current the output's source supplies with the off input at the opposite rail and the on channel's input at the output's level, so it holds everything on the output node. At ff and 125 C the off switch alone passes about 0.45 nA at the settled levels, and the on channel's NMOS adds its gate tunnelling current of about 0.48 nA at 1.46 V on its gate, about half of which flows into the output. Both currents and Ron scale with the switch's width, and only widths between about 0.66 and 0.76 of 1 um and 2 um meet both rows, so the margins are 6 % on Ron at ss_cold and 10 % on leakage at ff_hot at the finest setting, before extraction.
 
-With EN low, both inputs sit at the rail opposite the output and each channel's current is read at its input. The largest is 0.448 nA at ff and 125 C, with the output at 1.2 V, against 0.4408 nA from the DC run of the switch alone at the bench's EN-low levels. The output then carries both channels, at most 0.905 nA (``leak_en_low_output_na``). The current at an input differs from the current at the output, since the off devices also pass current to their bodies.
+With EN low, both inputs sit at the rail opposite the output and each channel's current is read at its input. The largest is 0.452 nA at ff and 125 C, with the output at 1.2 V, against 0.4486 nA from the DC run of the switch alone at the bench's EN-low levels, and 0.479 nA at the finest setting. The output then carries both channels, at most 0.901 nA (``leak_en_low_output_na``), and 0.952 nA at the finest setting. The current at an input differs from the current at the output, since the off devices also pass current to their bodies.
 
 Special cases
 ~~~~~~~~~~~~~
 
-A change of SEL kicks VNEG up, by 0.22 V at ss_cold in the bench and to +0.39 V in the second review's stand-in, and VPOS down by about 0.1 V, because the level shifters and drivers of both channels switch at once and their cross-over currents flow from VPOS and VDD into VNEG. The bench waits 1 us after a SEL change and checks in every leakage window that both levels are back within 10 mV. The transient puts up to 1.73 V across a level-shifter device at ss_cold, past the 1.65 V limit. As VDD ramps up, V4's bypass capacitor to VDD lifts V4 above V2 and forward biases the ladder PMOS between them by up to 0.42 V at ss_cold, and the negative pump's switches to V3 by up to 0.36 V. EN, SEL and input edges lift drains of the level shifters into the VNEG-VDD domain above VDD by up to 0.33 V and kick the divider's switches past a rail by up to 0.27 V, and clock edges kick inner nodes of the phase circuit up to 0.24 V past a rail, with EN low as well. All are past the check's 0.1 V. Break-before-make drive of each driver's two level shifters, reservoirs in inversion and V4's bypass capacitor on VSS are the fixes (Design review, section Review of the test mux gate drive), and the rows stay on the pending list until they are built.
+A change of SEL kicks VNEG up, by 0.21 V at ss_cold in the bench and to +0.39 V in the second review's stand-in, and VPOS down by about 0.1 V, because the level shifters and drivers of both channels switch at once and their cross-over currents flow from VPOS and VDD into VNEG. The bench reads no leakage case after a SEL change, waits 0.7 us after EN falls, and checks in every leakage window that both levels lie within 10 mV of their settled values. The transient puts up to 1.70 V across a level-shifter device at ss_cold, past the 1.65 V limit. As VDD ramps up, V4's bypass capacitor to VDD lifts V4 above V2 and forward biases the ladder PMOS between them by up to 0.42 V at ss_cold, and the negative pump's switches to V3 by up to 0.30 V. Clock edges, which never stop, kick inner nodes of the phase circuit and the divider past a rail by 0.19 to 0.42 V over the corners, and EN and SEL edges forward bias junctions of the level shifters and drivers. All are past the check's 0.1 V, and the peaks move by tens of mV with the integration setting. Break-before-make drive of each driver's two level shifters, reservoirs in inversion and V4's bypass capacitor on VSS are the fixes (Design review, section Review of the test mux gate drive), and the rows stay on the pending list until they are built.
 
-EN low is the mux's normal state. The generator keeps running then, so the block draws 4.8 to 10.3 uA from VDD whenever VDD is up, and the noise that its clock puts on the supplies and the substrate beside the rings has not been simulated. The bench ramps VDD up in 1 us with EN low. Faster ramps forward bias the ladder further, 0.51 V at 100 ns in the third review's stand-in, and power-up with EN high, power-down and ring pins up before VDD are not run. Each switch PMOS has its n-well on VDD, so a ring pin up while VDD is down forward biases that junction. The levels follow VDD, and the second review found VPOS near 1.54 V at VDD 1.26 V. The datasheet is to state VDD 1.2 V for the mux, and VDD up before the ring pins and down after them.
+EN low is the mux's normal state. The generator keeps running then, so the block draws 4.6 to 10.5 uA from VDD whenever VDD is up, and the noise that its clock puts on the supplies and the substrate beside the rings has not been simulated. The bench ramps VDD up in 1 us with EN low. Faster ramps forward bias the ladder further, 0.51 V at 100 ns in the third review's stand-in, and power-up with EN high, power-down and ring pins up before VDD are not run. Each switch PMOS has its n-well on VDD, so a ring pin up while VDD is down forward biases that junction. The levels follow VDD, and the second review found VPOS near 1.54 V at VDD 1.26 V. The datasheet is to state VDD 1.2 V for the mux, and VDD up before the ring pins and down after them.
 
 The switches will sit inside a guard ring of substrate and well taps, and the output net will run between grounded shield lines on its metal, over a grounded plane on the metal below.
 
@@ -582,6 +582,6 @@ Sign-off is the ``signoff`` command with ``signoff/dependence_sensor.toml``. Its
      - the KTD ring alone and the OP ring inside the OP sensor, Enable high, a few periods
    * - ``mux``
      - ``mux_ron``, ``mux_leak``, on the schematic until the layout exists
-     - one transient per corner that ramps VDD up in 1 us with EN low, raises EN at 1.1 us, reads the levels before 2.5 us, ramps each channel's input from 0 to 1.2 V with the output 10 mV from it and reads Ron at each 20 mV step over one clock period, holds the four leakage cases over whole clock periods, lowers EN and holds the two EN-low cases, and runs the device-stress check over every device terminal of the whole transient
+     - one transient per corner that ramps VDD up in 1 us with EN low, raises EN at 1.1 us, reads the levels before 2.2 us, ramps each channel's input from 0 to 1.2 V with the output 10 mV from it and reads Ron at each 20 mV step over one clock period, and runs the device-stress check over every device terminal of the whole transient. At 125 C each sweep is followed by the other channel's two leakage cases over whole clock periods, and the run ends with EN low and the two EN-low cases. At other temperatures, where no leakage row is judged, the run ends with SEL and then EN falling, 300 ns apart
 
 No bench in CI simulates a whole Enable window. The energy and hold benches are each compared once with a whole-window run outside CI.

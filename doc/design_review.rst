@@ -575,7 +575,7 @@ Second reading
    * - 5
      - medium
      - A SEL change lifts VNEG to +0.39 V and drops VPOS to 1.19 V at ss and -55 C, for 380 to 560 ns.
-     - The bench waits 1 us after a SEL change before it measures leakage, and each leakage window checks that both levels lie within 10 mV of their settled values. Break-before-make and inversion reservoirs are the fix, not built.
+     - The bench reads each leakage case after the sweep of the channel that the same SEL turns on, with no SEL change between, and each leakage window checks that both levels lie within 10 mV of their settled values. Break-before-make and inversion reservoirs are the fix, not built.
      - ``mux`` bench, leakage windows, and the unit tests of ``maads.mux``.
    * - 6
      - medium
@@ -636,7 +636,7 @@ The reader built a stand-in of 160 devices from the change's text, with its own 
    * - 4
      - medium
      - After EN falls VPOS dips to 1.24 V and VNEG rises to +0.02 V for about 0.5 us at ss and -55 C, and the clock puts peaks of 0.11 uA on each input's current. VNEG at -0.10 V gives 1.05 nA at ff and 125 C.
-     - The bench waits 1 us after EN falls, requires both levels within 10 mV in each case and averages over whole clock periods.
+     - The bench waits 0.7 us after EN falls, about twice the longest recovery it sees, requires both levels within 10 mV in each case and averages over whole clock periods.
      - ``mux`` bench and the unit tests of ``maads.mux``.
    * - 5
      - medium

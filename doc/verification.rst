@@ -340,11 +340,13 @@ CPU seconds are read from the extracted runs' logs (``Total analysis time``) of 
 Test mux
 --------
 
-The ``mux`` bench ran on the schematic at every corner (``signoff sim signoff/dependence_sensor.toml mux --schematic``), with the figures in Sensor design, section Test mux. Ron meets ``mux_ron`` at every corner, 1105.6 to 1871.3 Ohm. At 125 C the leakage on the output node with the other channel selected is 0.358 nA at ss, 0.476 nA at tt and 0.896 nA at ff, and with EN low each channel passes 0.177, 0.229 and 0.448 nA at its input, which meets ``mux_leak``. The device-stress check failed at every corner. The largest terminal voltage is 1.727 V at ss_cold, across a level-shifter device of a channel whose SEL input changed, and 1.534 to 1.640 V at the other corners. Junctions are forward biased by up to 0.423 V as VDD ramps up, on the ladder PMOS from V2 to V4 at every corner but ff_hot, whose largest is 0.193 V at a clock edge in the phase circuit. The bench therefore exits with a failure, and sign-off reads no value for the mux rows, which are on the pending list.
+The ``mux`` bench ran on the schematic at every corner (``signoff sim signoff/dependence_sensor.toml mux --schematic``), with the figures in Sensor design, section Test mux. Ron meets ``mux_ron`` at every corner, 1097.0 to 1858.7 Ohm. At 125 C the leakage on the output node with the other channel selected is 0.364 nA at ss, 0.478 nA at tt and 0.894 nA at ff, and with EN low each channel passes 0.182, 0.229 and 0.452 nA at its input, which meets ``mux_leak``. The device-stress check failed at every corner. The largest terminal voltage is 1.699 V at ss_cold, across a level-shifter device of a channel whose SEL input changed, and 1.534 to 1.621 V at the other corners. Junctions are forward biased by up to 0.424 V, at ss_cold, at a clock edge of the phase circuit just after VDD reaches 1.2 V and on the ladder PMOS from V2 to V4 during the ramp. The bench therefore exits with a failure, and sign-off reads no value for the mux rows, which are on the pending list.
 
-Gear integration with its default truncation tolerance stopped with "timestep too small" in six of the ten runs, and the bench repeats such a run with trtol=1 and then with a step limit of 0.2 ns as well. The runs at tt and ss_cold stopped at the second setting too. Each run's command log gives the CPU time of its last ngspice run. At ff_hot that was 67.7 CPU s for 12614 time points over 10.5 us, and at ss_cold, at the third setting, 269.0 CPU s for 72168 time points.
+The runs at tt and ff_cold stopped with "timestep too small" at the oscillator at the first setting, Gear with a 2 ns step limit, and ran through at the second, a 1 ns limit. The mux bench's ten runs took 5 min 55 s on two cores (``taskset -c 2,3``) and 664 CPU s, and the run at ff_hot 35.8 CPU s for 6141 time points over 9.03 us.
 
-The second measurement of Ron and leakage is the DC run of the switch alone at the bench's settled levels (gate-drive study, section Second measurement). It agrees with the bench within 0.1 % on Ron at ss_cold and 1.2 % at ff_hot, and within 1.7 % on the EN-low current of a channel at ff_hot.
+The integration setting moves the figures. A run whose first two settings stop falls back to trtol=1 with a 0.2 ns step limit, and such runs of the same deck, in a ``signoff sim`` of the bench before its first setting took the 2 ns limit, gave 1872.7 Ohm at ss_cold against 1858.7 Ohm, and at ff_hot 0.903 nA with the other channel selected, 0.479 nA per channel and 0.952 nA at the output with EN low, against 0.894, 0.452 and 0.901 nA. VPOS lay 8 to 11 mV lower there. The settled stretch at tt gave 1.491 V at the 1 ns limit and 1.531 V at the finest setting in the gate-drive study's run, and the forward-bias peaks at clock edges move by tens of mV between settings. The VDD current reads 3 to 8 % lower at the 2 ns limit than at the finer settings.
+
+The second measurement of Ron and leakage is the DC run of the switch alone at the bench's settled levels (gate-drive study, section Second measurement). It agrees with the bench within 0.2 % on Ron at ss_cold and ff_hot, and within 0.7 % on the EN-low current of a channel at ff_hot.
 
 The device-stress check's arithmetic was compared by hand at one point. In the tt run with the first sizing of the switch, which left the pumps and drivers as they are, over the settled stretch from 1.5 to 1.9 us, the negative pump's PMOS from plate qa to V3 reads 1.4908 V from gate to drain at 1539.44 ns, its gate 1.2094 V and its drain -0.2814 V, 8 mV below VNEG at that instant, read from the waves, and the check gives the same value, pair and time.
 
@@ -499,6 +501,9 @@ CI
    * - Run
      - Wall time
      - Verdict
+   * - ``bash .ci/run`` on a clean clone of main at b202ad5, with the mux generator running whenever VDD is up and the bench's EN-low cases at every temperature, empty HOME, two cores (``taskset -c 0,1``), in a folder with no ``../shared``, on a machine where the same decks run slower than in the rows below
+     - 4246 s, past the 60 minutes that CI may take
+     - SIGNOFF OPEN, lock not applicable as no lock was beside the clone, guard-ring check passed on 6 cells, KLayout LVS check passed on 122 cells, 1704 unit tests passed and 3 expected failures, rebuilt, drc, lvs and pex passed on 122 cells, spec 11 of 29 items passed with every failing row pending, faults caught 3 of 3
    * - ``bash .ci/run`` on a clean clone of main at bca7214, with the test mux at schematic level and its bench, empty HOME, two cores (``taskset -c 0,1``) while studies ran on other cores, the interpreter on PATH (Python 3.11.7), the project's venv made from scratch
      - 3323 s
      - SIGNOFF OPEN, guard-ring check passed on 6 cells, KLayout LVS check passed on 122 cells with ``test_mux`` noted as not laid out, 1684 unit tests passed and 3 expected failures, rebuilt, lock, drc, lvs and pex passed on 122 cells, spec 11 of 29 items passed with every failing row pending, faults caught 3 of 3
@@ -515,7 +520,7 @@ CI
      - 341 s and 321 s
      - SIGNOFF OPEN, 49 cells, 975 unit tests passed and 3 expected failures
 
-In the run at bca7214 the spec check took 2758 s. The ``mux`` bench's ten runs, four of them at conditions that another run repeats, took about 15 minutes of it, and four of them were repeated at trtol=1 after Gear stopped at its default tolerance. The run leaves less than 5 minutes of the 60 minutes that CI may take on two cores. In the run at 22a79aa the spec check took 1773 s, and its benches used 2336 CPU s for ``hold``, 400 for ``op_energy``, 265 for ``op_frequency``, 262 for ``ktd_energy``, 177 for ``prescaler_op`` and 22 for ``ring_frequency``, read from the runs' logs. The runs at 3b8f937 installed the venv's packages from the registry, which is part of their wall time. In the run at 3b8f937 the spec check took 894 s. Its benches used 1378 CPU s for ``hold`` (1149 at ff_hot), 251 for ``ktd_energy`` and 19.6 for ``ring_frequency``, read from the runs' logs.
+In the run at b202ad5 the spec check took 3697 s, of which the ``mux`` bench's ten runs took 24 minutes of wall time and 2780 CPU s and the ``hold`` bench 27 minutes, and one phase deck of the ``hold`` bench took 87 CPU s alone on that machine, where the run-time table above averages about 55 CPU s for each of its 31 runs at ff_hot. The ``mux`` bench was then cut to leave its leakage cases out away from 125 C, to read each leakage case after the sweep that needs no change of SEL, and to start at a 2 ns step limit (section Test mux). In the run at bca7214 the spec check took 2758 s. The ``mux`` bench's ten runs, four of them at conditions that another run repeats, took about 15 minutes of it, and four of them were repeated at trtol=1 after Gear stopped at its default tolerance. The run leaves less than 5 minutes of the 60 minutes that CI may take on two cores. In the run at 22a79aa the spec check took 1773 s, and its benches used 2336 CPU s for ``hold``, 400 for ``op_energy``, 265 for ``op_frequency``, 262 for ``ktd_energy``, 177 for ``prescaler_op`` and 22 for ``ring_frequency``, read from the runs' logs. The runs at 3b8f937 installed the venv's packages from the registry, which is part of their wall time. In the run at 3b8f937 the spec check took 894 s. Its benches used 1378 CPU s for ``hold`` (1149 at ff_hot), 251 for ``ktd_energy`` and 19.6 for ``ring_frequency``, read from the runs' logs.
 
 Not verified
 ------------

@@ -22,19 +22,25 @@ OFFSET = 0.01
 EDGE = 5.0
 POWER_UP = 1000
 EN_RISE = 1100
-SETTLED = 2600
+SETTLED = 2300
 RAMP = 1800
 HOLD = 100
 LEAK_WAIT = 100
 LEAK_WINDOW = 150
-SEL_WAIT = 1000
+EN_WAIT = 700
 SETTLE_BAND = 0.01
 LEVEL_WINDOW = 300
+EVENT_HOLD = 300
 
-# Gear with its default truncation tolerance stops with "timestep too small" in about half the runs, so a run that
-# stops so is repeated with trtol=1, which takes about twice as long, and then with a step limit of 0.2 ns as well,
-# which the runs at tt and ss_cold that stopped at both needed.
-OPTIONS = ((".option method=gear", 1.0), (".option method=gear trtol=1", 1.0), (".option method=gear trtol=1", 0.2))
+# The leakage row is judged at 125 C alone, so runs at other temperatures leave the leakage cases out and keep only
+# their SEL and EN edges for the stress check, which keeps the bench's ten sign-off runs inside CI's time.
+LEAKAGE_TEMPERATURE = 125
+
+# Gear with its default truncation tolerance stops with "timestep too small" at the oscillator in about one run of
+# five, at a time that moves with the step limit, so a run that stops so is repeated with a step limit of 1 ns and
+# then with trtol=1 and 0.2 ns, which takes three to four times as long. The 2 ns limit of the first setting keeps
+# the ten sign-off runs inside CI's time and moves Ron and the leakage by about 1 % against 1 ns.
+OPTIONS = ((".option method=gear", 2.0), (".option method=gear", 1.0), (".option method=gear trtol=1", 0.2))
 
 
 class MuxError(ValueError):
@@ -89,8 +95,10 @@ class Plan:
     stop: float
 
 
-def plan(vdd):
+def plan(vdd, leakage=True):
     supply, en, sel, ktd, op, out = Wave(), Wave(), Wave(), Wave(), Wave(), Wave(OFFSET)
+    waves = {"vdd": ("vdd", supply), "ven": ("en", en), "vsel": ("sel", sel), "vink": ("in_ktd", ktd),
+             "vino": ("in_op", op), "vout": ("out", out)}
 
     # the generator starts as VDD ramps up, with EN low and the inputs at 0 V so that no switch junction conducts
     supply.ramp(EDGE, POWER_UP, vdd)
@@ -98,9 +106,11 @@ def plan(vdd):
     op.to(EN_RISE, TOP / 2)
 
     # Ron of each channel, the output OFFSET above the input up to mid-range and OFFSET below it from there, so
-    # that the output never leaves the rails
-    ramps, start, middle = {}, SETTLED, TOP / 2
-    for name, selected, other, select in (("ktd", ktd, op, 0), ("op", op, ktd, vdd)):
+    # that the output never leaves the rails. After each channel's sweep the other channel's leakage is read, with
+    # the swept input at the output's level, while the same SEL keeps the other channel off, so that the cases
+    # follow no change of SEL, which kicks VPOS and VNEG for hundreds of ns.
+    ramps, leaks, start, middle = {}, [], SETTLED, TOP / 2
+    for name, selected, other, select, off in (("ktd", ktd, op, 0, "op"), ("op", op, ktd, vdd, "ktd")):
         sel.to(start - HOLD, select)
         selected.to(start - HOLD, 0)
         out.to(start - HOLD, OFFSET)
@@ -114,23 +124,22 @@ def plan(vdd):
         out.ramp(second, second + RAMP / 2, TOP - OFFSET)
         ramps[name] = (Segment(start, first_end, 0.0, middle, -1.0), Segment(second, second + RAMP / 2, middle, TOP, 1.0))
         start = second + RAMP / 2 + 2 * HOLD
-
-    # Leakage of the off channel, with the on channel's input at the output's level. A change of SEL kicks VPOS and
-    # VNEG, and the switch gates that ride on them draw displacement current through the output for hundreds of ns,
-    # so the cases after it wait until the levels are back.
-    leaks, time = [], start
-    for off, on_wave, off_wave, select in (("ktd", op, ktd, vdd), ("op", ktd, op, 0)):
+        if not leakage:
+            continue
         for level in (0.0, TOP):
-            out.to(time, level)
-            on_wave.to(time, level)
-            off_wave.to(time, TOP - level)
-            if sel.points[-1][1] != select:
-                sel.to(time, select)
-                time += SEL_WAIT
-            leaks.append(Case(f"{off}_off_out_{level:g}", time + LEAK_WAIT, time + LEAK_WAIT + LEAK_WINDOW))
+            out.to(start, level)
+            selected.to(start, level)
+            other.to(start, TOP - level)
+            leaks.append(Case(f"{off}_off_out_{level:g}", start + LEAK_WAIT, start + LEAK_WAIT + LEAK_WINDOW))
 
             # the next step starts moving once the window has closed
-            time += LEAK_WAIT + LEAK_WINDOW + EDGE
+            start += LEAK_WAIT + LEAK_WINDOW + EDGE
+        start += HOLD
+    if not leakage:
+        sel.to(start, 0)
+        en.to(start + EVENT_HOLD, 0)
+        return Plan(waves, ramps, (), (), SETTLED - HOLD - EDGE, start + 2 * EVENT_HOLD)
+    time = start - HOLD
 
     # Leakage of each channel with EN low, where both are off, with both inputs at the rail opposite the output.
     # The current of each channel is read at its input, since the output carries both.
@@ -140,16 +149,14 @@ def plan(vdd):
             wave.to(time, target)
         if en.points[-1][1] != 0:
             en.to(time, 0)
-            time += SEL_WAIT
+            time += EN_WAIT
         disabled.append(Case(f"en_low_out_{level:g}", time + LEAK_WAIT, time + LEAK_WAIT + LEAK_WINDOW))
         time += LEAK_WAIT + LEAK_WINDOW + EDGE
-    waves = {"vdd": ("vdd", supply), "ven": ("en", en), "vsel": ("sel", sel), "vink": ("in_ktd", ktd),
-             "vino": ("in_op", op), "vout": ("out", out)}
     return Plan(waves, ramps, tuple(leaks), tuple(disabled), SETTLED - HOLD - EDGE, time)
 
 
-def deck(corner, header, netlist, vdd, probes, option, step=1.0):
-    schedule = plan(vdd)
+def deck(corner, header, netlist, vdd, probes, option, step=1.0, leakage=True):
+    schedule = plan(vdd, leakage)
     sources = "\n".join(f"{name} {net} 0 pwl({wave.text()})" for name, (net, wave) in schedule.waves.items())
     columns = " ".join(["i(vout)", "i(vdd)", *INPUTS.values()] + [f"v({net})" for net in probes])
     return f"""mux at {corner}
@@ -242,7 +249,7 @@ def ron_sweep(waves, edges, segments):
     return found
 
 
-def leakage(waves, edges, case, found=None):
+def off_leakage(waves, edges, case, found=None):
     start, end = whole_periods(edges, case.start * 1e-9, case.end * 1e-9)
     for net, level in (found or {}).items():
         if abs(mean(waves["time"], waves[net], start, end) - level) > SETTLE_BAND:
@@ -291,11 +298,11 @@ def settle_time(waves, edges, found, settled):
     return last_outside - start
 
 
-def measure(waves, vdd):
+def measure(waves, vdd, leakage=True):
     for name in ("time", "i(vout)", "i(vdd)", CLOCK, *LEVELS, *INPUTS.values()):
         if name not in waves:
             raise MuxError(f"the waves lack {name}")
-    schedule = plan(vdd)
+    schedule = plan(vdd, leakage)
     edges = rising(waves["time"], waves[CLOCK], vdd / 2)
     found, supply = levels(waves, edges, schedule.settled)
     figures = {
@@ -309,31 +316,34 @@ def measure(waves, vdd):
         worst[channel] = max(ron_sweep(waves, edges, segments))
     channel = max(worst, key=lambda name: worst[name][0])
     figures["ron_max_ohm"], figures["ron_at_v"] = worst[channel]
-    leaks = {case.name: leakage(waves, edges, case, found) for case in schedule.leaks}
+
+    # the clock starts part-way up the VDD ramp, so its slow first periods are left out
+    periods = [last - first for first, last in zip(edges, edges[1:]) if first >= POWER_UP * 1e-9]
+    figures["period_ns"] = sum(periods) / len(periods) * 1e9
+    if not leakage:
+        return figures, channel, None
+
+    leaks = {case.name: off_leakage(waves, edges, case, found) for case in schedule.leaks}
     disabled, disabled_leaks, outputs = disabled_leakage(waves, edges, schedule.disabled)
     figures["vpos_en_low_v"], figures["vneg_en_low_v"] = disabled["xdut.vpos"], disabled["xdut.vneg"]
     figures["leak_en_low_na"] = max(disabled_leaks.values()) * 1e9
     figures["leak_en_low_output_na"] = max(outputs.values()) * 1e9
     leaks.update(disabled_leaks)
     figures["leak_max_na"] = max(leaks.values()) * 1e9
-
-    # the clock starts part-way up the VDD ramp, so its slow first periods are left out
-    periods = [last - first for first, last in zip(edges, edges[1:]) if first >= POWER_UP * 1e-9]
-    figures["period_ns"] = sum(periods) / len(periods) * 1e9
     return figures, channel, max(leaks, key=leaks.get)
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MuxError(f"{', '.join(missing)} not set; the mux bench runs under signoff")
     return {name: os.environ[name] for name in names}
 
 
-def simulate(folder, corner, header, netlist, vdd, probes):
+def simulate(folder, corner, header, netlist, vdd, probes, leakage=True):
     for attempt, (option, step) in enumerate(OPTIONS):
-        text = deck(corner, header, netlist, vdd, probes, option, step)
+        text = deck(corner, header, netlist, vdd, probes, option, step, leakage)
         job = Job(Path(folder) / f"run{attempt}", text)
         try:
             return run(job)
@@ -352,14 +362,15 @@ def main(argv=None):
     try:
         setting = environment()
         vdd = float(setting["SIGNOFF_VDD"])
+        leakage = float(setting["SIGNOFF_TEMP"]) == LEAKAGE_TEMPERATURE
         text = stress.read_netlist(setting["SIGNOFF_NETLIST"])
         found = stress.devices(text, CELL, "xdut", list(NETS))
         nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
         probes = sorted((nets | {CLOCK, *LEVELS}) - {"0"})
         result = simulate(setting["SIGNOFF_DIR"], setting["SIGNOFF_CORNER"], setting["SIGNOFF_HEADER"],
-                          setting["SIGNOFF_NETLIST"], vdd, probes)
+                          setting["SIGNOFF_NETLIST"], vdd, probes, leakage)
         waves = stress.read_waves(result.folder / WAVES)
-        figures, channel, leak_case = measure(waves, vdd)
+        figures, channel, leak_case = measure(waves, vdd, leakage)
         records = stress.stress(found, waves, isolation=args.isolation)
         failures = stress.judge(records)
     except (MuxError, SimulationError, stress.StressError) as error:
@@ -371,7 +382,7 @@ def main(argv=None):
     by_voltage, by_forward = stress.worst(records)
     print(f"stress_max_v = {by_voltage.voltage:.4f}")
     print(f"forward_bias_max_v = {by_forward.forward_bias:.4f}")
-    print(f"largest Ron on the {channel} channel, largest leakage in case {leak_case}")
+    print(f"largest Ron on the {channel} channel" + (f", largest leakage in case {leak_case}" if leak_case else ""))
     print(f"last run {result.folder.name}: {result.cpu_seconds:.1f} CPU s, {len(waves['time'])} time points")
     print(f"worst stress on {by_voltage.device.name}, {by_voltage.terminals} at {by_voltage.voltage_at * 1e9:.3f} ns")
     print(f"worst forward bias on {by_forward.device.name}, {by_forward.junction} "

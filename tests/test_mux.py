@@ -9,6 +9,7 @@ from maads.mux import Case, MuxError
 from maads.stress import StressError
 
 CASES = Path(__file__).parent / "cases" / "mux"
+NETLIST = Path(__file__).parents[1] / "netlist" / "test_mux.spice"
 VDD = 1.2
 SCHEDULE = mux.plan(VDD)
 WAVES = {net: wave for net, wave in SCHEDULE.waves.values()}
@@ -52,33 +53,33 @@ def peaked(peaks):
     return ron
 
 
-def channel_current(time, ron):
+def channel_current(time, ron, schedule=SCHEDULE):
     # the level of the nearest ramp, held before and after it
     def distance(pair):
         segment = pair[1]
         return max(segment.start - time, time - segment.end, 0.0)
 
-    pairs = [(channel, segment) for channel, segments in SCHEDULE.ramps.items() for segment in segments]
+    pairs = [(channel, segment) for channel, segments in schedule.ramps.items() for segment in segments]
     channel, segment = min(pairs, key=distance)
     share = min(max((time - segment.start) / (segment.end - segment.start), 0.0), 1.0)
     level = segment.low + share * (segment.high - segment.low)
     return segment.sign * mux.OFFSET / ron(channel, level)
 
 
-def output_current(time, ron, leak, disabled_leak):
-    for case in SCHEDULE.leaks:
+def output_current(time, ron, leak, disabled_leak, schedule=SCHEDULE):
+    for case in schedule.leaks:
         if case.start - mux.LEAK_WAIT <= time <= case.end:
             return leak(case.name)
 
     # with EN low the output carries the currents of both channels
-    for case in SCHEDULE.disabled:
+    for case in schedule.disabled:
         if case.start - mux.LEAK_WAIT <= time <= case.end:
             return -sum(disabled_leak(case.name, channel) for channel in INPUTS)
-    return channel_current(time, ron)
+    return channel_current(time, ron, schedule)
 
 
-def input_current(time, channel, leak):
-    for case in SCHEDULE.disabled:
+def input_current(time, channel, leak, schedule=SCHEDULE):
+    for case in schedule.disabled:
         if case.start - mux.LEAK_WAIT <= time <= case.end:
             return leak(case.name, channel)
     return 0.0
@@ -93,15 +94,15 @@ def clock(stop):
 
 
 def run_waves(ron=peaked({}), leak=lambda name: 0.1e-9, vpos=settling(1.6), vneg=settling(-0.4),
-              disabled_leak=lambda name, channel: -0.05e-9, clock_stop=None):
-    times = range(int(SCHEDULE.stop) + 1)
+              disabled_leak=lambda name, channel: -0.05e-9, clock_stop=None, schedule=SCHEDULE):
+    times = range(int(schedule.stop) + 1)
     ticking = clock(clock_stop)
     return {
         "time": [time * 1e-9 for time in times],
-        "i(vout)": [output_current(time, ron, leak, disabled_leak) for time in times],
+        "i(vout)": [output_current(time, ron, leak, disabled_leak, schedule) for time in times],
         "i(vdd)": [-20e-6 for _ in times],
-        "i(vink)": [input_current(time, "ktd", disabled_leak) for time in times],
-        "i(vino)": [input_current(time, "op", disabled_leak) for time in times],
+        "i(vink)": [input_current(time, "ktd", disabled_leak, schedule) for time in times],
+        "i(vino)": [input_current(time, "op", disabled_leak, schedule) for time in times],
         mux.CLOCK: [ticking(time) for time in times],
         "xdut.vpos": [vpos(time) for time in times],
         "xdut.vneg": [vneg(time) for time in times],
@@ -158,6 +159,13 @@ def test_leakage_cases_put_output_and_off_input_at_opposite_rails():
     assert found == {(channel, out, VDD - out) for channel in ("ktd", "op") for out in (0.0, VDD)}
 
 
+def test_no_change_of_sel_comes_between_a_channel_sweep_and_the_leakage_cases_after_it():
+    edges = [time for time, _ in WAVES["sel"].points[1::2]]
+    for case in SCHEDULE.leaks:
+        on = OTHER[case.name.split("_")[0]]
+        assert not any(SCHEDULE.ramps[on][0].start < edge < case.end for edge in edges), case.name
+
+
 def test_en_low_cases_put_both_inputs_at_the_rail_opposite_the_output():
     found = set()
     for case in SCHEDULE.disabled:
@@ -173,7 +181,7 @@ def test_en_low_cases_put_both_inputs_at_the_rail_opposite_the_output():
 def test_en_low_cases_wait_for_the_levels_after_en_falls():
     fallen = max(time for time, level in WAVES["en"].points if level == VDD) + mux.EDGE
     first = SCHEDULE.disabled[0]
-    assert first.start - fallen == mux.SEL_WAIT + mux.LEAK_WAIT
+    assert first.start - fallen == mux.EN_WAIT + mux.LEAK_WAIT
     assert first.start > SCHEDULE.leaks[-1].end
 
 
@@ -197,6 +205,60 @@ def test_no_wave_moves_inside_a_measuring_window(window):
         levels = {level_of(wave, start), level_of(wave, end)}
         levels |= {level for time, level in wave.points if start <= time <= end}
         assert len(levels) == 1, net
+
+
+SHORT = mux.plan(VDD, leakage=False)
+SHORT_WAVES = {net: wave for net, wave in SHORT.waves.values()}
+
+
+def test_without_leakage_the_run_keeps_the_ron_sweep_and_ends_with_sel_and_en_falling():
+    assert SHORT.ramps["ktd"] == SCHEDULE.ramps["ktd"] and SHORT.settled == SCHEDULE.settled
+    assert SHORT.leaks == () and SHORT.disabled == ()
+    end = SHORT.ramps["ktd"][1].end
+    for net in ("vdd", "in_ktd", "in_op", "out", "en", "sel"):
+        for time in range(0, int(end) + 1, 5):
+            assert level_of(SHORT_WAVES[net], time) == level_of(WAVES[net], time), (net, time)
+
+    # the op channel's sweep follows the ktd channel's at once
+    assert SHORT.ramps["op"][0].start - SHORT.ramps["ktd"][1].end == 2 * mux.HOLD
+    end = SHORT.ramps["op"][1].end
+    sel_fall = max(time for time, level in SHORT_WAVES["sel"].points if level == VDD) + mux.EDGE
+    en_fall = max(time for time, level in SHORT_WAVES["en"].points if level == VDD) + mux.EDGE
+    assert end < sel_fall and en_fall - sel_fall == mux.EVENT_HOLD == SHORT.stop - en_fall
+    assert SHORT.stop < SCHEDULE.stop
+
+
+def short_run_waves():
+    return run_waves(schedule=SHORT)
+
+
+def test_measure_without_leakage_gives_ron_and_levels_only():
+    figures, channel, case = mux.measure(short_run_waves(), VDD, leakage=False)
+    assert figures["ron_max_ohm"] == pytest.approx(BASE_OHMS)
+    assert figures["vpos_v"] == pytest.approx(1.6, abs=1e-4)
+    assert case is None
+    assert not any(name.startswith("leak") or "en_low" in name for name in figures)
+
+
+def test_measure_with_leakage_on_a_run_without_it_fails():
+    with pytest.raises(MuxError):
+        mux.measure(short_run_waves(), VDD)
+
+
+@pytest.mark.parametrize("temperature, leakage", [("125", True), ("27", False), ("-55", False), ("124.9", False)])
+def test_the_leakage_cases_run_at_the_row_temperature_alone(monkeypatch, tmp_path, temperature, leakage):
+    seen = {}
+
+    def fake_simulate(folder, corner, header, netlist, vdd, probes, leakage):
+        seen["leakage"] = leakage
+        raise mux.MuxError("stopped after the choice")
+
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", str(NETLIST)), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", temperature)):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(mux, "simulate", fake_simulate)
+    assert mux.main([]) == 1
+    assert seen["leakage"] is leakage
 
 
 # crossings, means and periods
@@ -286,7 +348,7 @@ def test_leakage_is_the_constant_under_a_ripple_of_the_clock(constant, sign):
     times = [index * 1e-9 for index in range(300)]
     current = [sign * constant + 100e-9 * cos(2 * pi * index / 7) for index in range(300)]
     edges = [index * 7e-9 for index in range(43)]
-    found = mux.leakage({"time": times, "i(vout)": current}, edges, Case("test", 100, 250))
+    found = mux.off_leakage({"time": times, "i(vout)": current}, edges, Case("test", 100, 250))
     assert found == pytest.approx(constant, rel=1e-6)
     assert (found > LEAK_MAX) == (constant > LEAK_MAX)
 
@@ -413,8 +475,8 @@ def test_levels_that_have_not_settled_fail():
 
 
 def test_the_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert mux.main([]) != 0
     error = capsys.readouterr().err
-    assert "SIGNOFF_VDD" in error and "not set" in error
+    assert "SIGNOFF_VDD" in error and "SIGNOFF_TEMP" in error and "not set" in error

@@ -63,7 +63,7 @@ def attempt_figures(waves, found):
     except mux.MuxError as error:
         notes.append(str(error))
     try:
-        leaks = {case.name: mux.leakage(waves, edges, case) for case in schedule.leaks}
+        leaks = {case.name: mux.off_leakage(waves, edges, case) for case in schedule.leaks}
         case = max(leaks, key=leaks.get)
         figures.update(leak_max_na=leaks[case] * 1e9, leak_case=case)
     except mux.MuxError as error:
